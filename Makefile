@@ -1,0 +1,24 @@
+# tsense build and test entry points
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlup
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test reading mastercurve clean
+
+all: netlists rtl
+
+# xschem needs a home folder of its own, and runs one at a time
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+build/xschem/tsense_core.spice: xschem/tsense_integ.sch xschem/tsense_cmp.sch
+
+clean:
+	rm -rf build
