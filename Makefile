@@ -20,5 +20,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 build/xschem/tsense_core.spice: xschem/tsense_integ.sch xschem/tsense_cmp.sch
 
+# the controller as d_cosim loads it in the whole-circuit decks
+rtl: build/rtl/tsense_cosim.vvp
+
+build/rtl/tsense_cosim.vvp: rtl/tsense_cosim.sv rtl/tsense_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tsense_cosim -o $@ $^
+
+# master curve from typical-corner readings, written into the committed include
+mastercurve: netlists rtl
+	TSENSE_MASTERCURVE_OUT=$(CURDIR)/benches/mastercurve.inc signoff sim signoff/tsense.toml mastercurve --corner tt
+
 clean:
 	rm -rf build

@@ -1,0 +1,48 @@
+`timescale 1ns / 1ps
+
+// ngspice d_cosim top around tsense_ctrl, simulation only
+module tsense_cosim (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic start,
+    input  logic fine,
+    input  logic cmp_pt,
+    input  logic cmp_ct,
+    output logic rst,
+    output logic reference,
+    output logic meas,
+    output logic swap,
+    output logic busy,
+    output logic done,
+    output logic error
+);
+
+  logic [9:0] count;
+  logic [15:0] data;
+
+  tsense_ctrl controller (
+      .clk,
+      .rst_n,
+      .start,
+      .fine,
+      .cmp_pt,
+      .cmp_ct,
+      .rst,
+      .\ref (reference),
+      .meas,
+      .swap,
+      .busy,
+      .done,
+      .error,
+      .count,
+      .data
+  );
+
+  // one line a conversion, read at the falling edge after count is loaded
+  always @(negedge clk)
+    if (controller.converted)
+      $display("tsense_ctrl: conversion %0d swap %0d count %0d timeout %0d",
+               controller.conversion, swap, $signed(count),
+               controller.timed_out);
+
+endmodule

@@ -1,0 +1,172 @@
+`timescale 1ns / 1ps
+
+// Conversion controller of the tsense temperature sensor. A reading starts
+// when start is high and runs 4 conversions, each a 16-cycle reset, a
+// 128-cycle reference phase that sets V_REF, and a measure phase that ends
+// once both synchronised comparator edges have been seen or after 512 cycles
+// (error). The signed number of cycles between the two edges is held on
+// count, positive when the PTAT ramp crosses first, and swap alternates the
+// comparator inputs from one conversion to the next.
+module tsense_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        fine,
+    input  logic        cmp_pt,
+    input  logic        cmp_ct,
+    output logic        rst,
+    output logic        \ref ,
+    output logic        meas,
+    output logic        swap,
+    output logic        busy,
+    output logic        done,
+    output logic        error,
+    output logic [9:0]  count,
+    output logic [15:0] data
+);
+
+  localparam logic [9:0] ResetCycles = 10'd16;
+  localparam logic [9:0] ReferenceCycles = 10'd128;
+  localparam logic [9:0] MeasureCycles = 10'd512;
+  localparam logic [6:0] Conversions = 7'd4;
+
+  // Fine mode, averaging and data come later: fine is unused and data is 0.
+  assign data = '0;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    RESET,
+    REFERENCE,
+    MEASURE,
+    RELEASE
+  } state_t;
+
+  state_t state;
+  logic [9:0] phase;
+  logic [6:0] conversion;
+  logic [1:0] pt_sync, ct_sync;
+  logic pt_last, ct_last;
+  logic pt_seen, ct_seen, pt_lead;
+  logic [9:0] span;
+  logic converted, timed_out;
+
+  // comparator synchronisers, polarity undone with swap
+  wire pt_fired = pt_sync[1] ^ swap;
+  wire ct_fired = ct_sync[1] ^ swap;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pt_sync <= '0;
+      ct_sync <= '0;
+      pt_last <= 1'b0;
+      ct_last <= 1'b0;
+    end else begin
+      pt_sync <= {pt_sync[0], cmp_pt};
+      ct_sync <= {ct_sync[0], cmp_ct};
+      pt_last <= pt_fired;
+      ct_last <= ct_fired;
+    end
+
+  // edge tracking within the measure phase
+  wire pt_next = pt_seen | (pt_fired & ~pt_last);
+  wire ct_next = ct_seen | (ct_fired & ~ct_last);
+  wire lone = pt_next ^ ct_next;
+  wire both = pt_next & ct_next;
+  wire expired = (phase == MeasureCycles - 10'd1) && !both;
+  wire [9:0] span_next = (lone && span != 10'd511) ? span + 10'd1 : span;
+  wire lead_next = pt_lead | (pt_next & ~ct_next);
+  wire last = (conversion == Conversions - 7'd1);
+
+  // sequence
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      phase <= '0;
+      conversion <= '0;
+      rst <= 1'b0;
+      \ref <= 1'b0;
+      meas <= 1'b0;
+      swap <= 1'b0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      error <= 1'b0;
+      count <= '0;
+      pt_seen <= 1'b0;
+      ct_seen <= 1'b0;
+      pt_lead <= 1'b0;
+      span <= '0;
+      converted <= 1'b0;
+      timed_out <= 1'b0;
+    end else begin
+      converted <= 1'b0;
+      phase <= phase + 10'd1;
+
+      case (state)
+        IDLE:
+          if (start) begin
+            state <= RESET;
+            phase <= '0;
+            conversion <= '0;
+            rst <= 1'b1;
+            busy <= 1'b1;
+            done <= 1'b0;
+            error <= 1'b0;
+          end
+
+        // Swap moves halfway through the reset, so it is settled well
+        // before the reference phase and never changes outside rst.
+        RESET: begin
+          if (phase == ResetCycles / 10'd2 - 10'd1) swap <= conversion[0];
+          if (phase == ResetCycles - 10'd1) begin
+            state <= REFERENCE;
+            phase <= '0;
+            rst <= 1'b0;
+            \ref <= 1'b1;
+          end
+        end
+
+        REFERENCE:
+          if (phase == ReferenceCycles - 10'd1) begin
+            state <= MEASURE;
+            phase <= '0;
+            \ref <= 1'b0;
+            meas <= 1'b1;
+            pt_seen <= 1'b0;
+            ct_seen <= 1'b0;
+            pt_lead <= 1'b0;
+            span <= '0;
+          end
+
+        MEASURE: begin
+          pt_seen <= pt_next;
+          ct_seen <= ct_next;
+          pt_lead <= lead_next;
+          span <= span_next;
+          if (both || expired) begin
+            count <= lead_next ? span_next : -span_next;
+            timed_out <= expired;
+            error <= error | expired;
+            converted <= 1'b1;
+            conversion <= conversion + 7'd1;
+            meas <= 1'b0;
+            phase <= '0;
+            if (last) begin
+              state <= RELEASE;
+              busy <= 1'b0;
+              done <= 1'b1;
+            end else begin
+              state <= RESET;
+              rst <= 1'b1;
+            end
+          end
+        end
+
+        // a start held high gives one reading
+        RELEASE:
+          if (!start) state <= IDLE;
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

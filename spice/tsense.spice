@@ -1,0 +1,51 @@
+* tsense: analog blocks with the conversion controller in d_cosim (Icarus)
+
+.subckt tsense VDDA VDDD VSS clk rst_n start fine busy done error
+
+* logic inputs
+Aclk [%vd(clk VSS)] [clk_dig] tsense_in
+Arst_n [%vd(rst_n VSS)] [rst_n_dig] tsense_in
+Astart [%vd(start VSS)] [start_dig] tsense_in
+Afine [%vd(fine VSS)] [fine_dig] tsense_in
+
+* controller
+Actrl [clk_dig rst_n_dig start_dig fine_dig cmp_pt_dig cmp_ct_dig]
++ [rst_dig ref_dig meas_dig swap_dig busy_dig done_dig error_dig] tsense_ctrl_cosim
+
+* controls to the analog blocks, each through a kit buffer on VDDD
+Arst [rst_dig] [rst_drv] tsense_out
+Aref [ref_dig] [ref_drv] tsense_out
+Ameas [meas_dig] [meas_drv] tsense_out
+Aswap [swap_dig] [swap_drv] tsense_out
+Xbuf_rst rst_d rst_drv VDDD VSS sg13g2_buf_1
+Xbuf_ref ref_d ref_drv VDDD VSS sg13g2_buf_1
+Xbuf_meas meas_d meas_drv VDDD VSS sg13g2_buf_1
+Xbuf_swap swap_d swap_drv VDDD VSS sg13g2_buf_1
+
+Xanalog VDDA VDDD VSS rst_d ref_d meas_d swap_d out_pt out_ct tsense_analog
+
+* comparator outputs back to the controller
+Xbuf_pt cmp_pt out_pt VDDD VSS sg13g2_buf_1
+Xbuf_ct cmp_ct out_ct VDDD VSS sg13g2_buf_1
+Acmp_pt [%vd(cmp_pt VSS)] [cmp_pt_dig] tsense_in
+Acmp_ct [%vd(cmp_ct VSS)] [cmp_ct_dig] tsense_in
+
+* status outputs
+Abusy [busy_dig] [busy] tsense_out
+Adone [done_dig] [done] tsense_out
+Aerror [error_dig] [error] tsense_out
+
+* Threshold at half the logic supply with no band between, so an input
+* never reaches the controller as unknown.
+.model tsense_in adc_bridge in_low={vdig/2} in_high={vdig/2}
++ rise_delay=50p fall_delay=50p
+
+* Outputs are ground-referenced, so VSS must be the deck's ground.
+.model tsense_out dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2}
++ t_rise=100p t_fall=100p input_load=1f
+
+* flop clock-to-output delay on every controller output
+.model tsense_ctrl_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/tsense_cosim.vvp"] delay=200p
+
+.ends tsense

@@ -1,0 +1,131 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import whole  # noqa: E402
+
+
+def project(tmp_path, kit):
+    root = tmp_path / "Project"
+    (root / "benches").mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "build").mkdir()
+    (root / "build" / "Ctrl.vvp").write_text("vvp\n")
+    (root / "benches" / "whole.inc").write_text(
+        "* body\n"
+        ".include $ROOT/spice/top.spice\n"
+        f".lib {kit}/models/corner.lib mos_tt\n"
+        ".tran 10n 300u\n")
+    (root / "spice" / "top.spice").write_text(
+        "* top\n"
+        ".include 'leaf.spice'\n"
+        ".model ctrl d_cosim simulation=\"ivlng\"\n"
+        "+ sim_args=[\"$ROOT/build/Ctrl.vvp\"]\n"
+        "* data in $ROOT/data\n")
+    (root / "spice" / "leaf.spice").write_text("* leaf\n.subckt leaf a\n.ends\n")
+    return root
+
+
+def environment(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".temp 37\n")
+    netlist.write_text("* cells\n")
+    return whole.Environment(header, netlist, tmp_path / "run", 1.5, 1.2, "tt")
+
+
+def test_prepare_copies_and_links(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    root = project(tmp_path, kit)
+    env = environment(tmp_path)
+    folder = whole.prepare(env, 45, root / "benches" / "whole.inc", root)
+
+    deck = (folder / "deck.sp").read_text().splitlines()
+    assert deck[0].startswith("*")
+    header_line = deck.index(f".include {env.header}")
+    assert deck.index(".temp 45") > header_line
+    assert ".param fclk=4e+06" in deck
+    assert "echo fclk_run = 4e+06" in deck
+    assert "let out_ct = v(xdut.cmp_ct)" in deck
+    assert deck.index("wrdata reading.txt clk rst ref meas swap out_pt out_ct done") > \
+        deck.index("let done = v(done)")
+
+    body = (folder / "project" / "benches" / "whole.inc").read_text()
+    top = folder / "project" / "spice" / "top.spice"
+    assert f".include {top}" in body
+    assert f".lib {kit}/models/corner.lib mos_tt" in body
+    top_text = top.read_text()
+    assert f".include {folder / 'project' / 'spice' / 'leaf.spice'}" in top_text
+    assert "sim_args=[\"./ctrl.vvp\"]" in top_text
+    assert f"* data in {root}/data" in top_text
+    assert "$ROOT" not in body + top_text
+    link = folder / "ctrl.vvp"
+    assert link.is_symlink() and link.resolve() == (root / "build" / "Ctrl.vvp").resolve()
+
+
+def test_prepare_missing_include(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    root = project(tmp_path, tmp_path / "kit")
+    (root / "spice" / "leaf.spice").unlink()
+    with pytest.raises(whole.SimulationError):
+        whole.prepare(environment(tmp_path), 0, root / "benches" / "whole.inc", root)
+
+
+def test_prepare_missing_cosim_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    root = project(tmp_path, tmp_path / "kit")
+    (root / "build" / "Ctrl.vvp").unlink()
+    with pytest.raises(whole.SimulationError):
+        whole.prepare(environment(tmp_path), 0, root / "benches" / "whole.inc", root)
+
+
+def test_log_errors():
+    text = ("Note: No compatibility mode selected!\n"
+            "tsense_ctrl: conversion 1 swap 0 count 3 timeout 0\n"
+            "Warning: vector nosuch is not available\n"
+            "Error: no such vector x\n"
+            "doAnalyses: TRAN:  Timestep too small; time = 1e-05\n")
+    assert whole.log_errors(text) == ["Error: no such vector x",
+                                      "doAnalyses: TRAN:  Timestep too small; time = 1e-05"]
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    path = binary / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("script, failure", [
+    ("echo 'Error: unknown subckt'\ntouch reading.txt\n", "ngspice error"),
+    ("echo 'Error: unknown subckt' >&2\ntouch reading.txt\n", "ngspice error"),
+    ("echo 'Doing analysis at TEMP = 37.000000'\ntouch reading.txt\n", "temperatures"),
+    ("touch reading.txt\nexit 1\n", "exited with 1"),
+    ("echo 'Doing analysis at TEMP = 45.000000'\n", "no reading.txt"),
+])
+def test_failed_simulation(tmp_path, monkeypatch, script, failure):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "deck.sp").write_text("* deck\n")
+    _, reason = whole.simulate(folder, 45)
+    assert failure in reason
+
+
+def test_unreadable_output_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    root = project(tmp_path, tmp_path / "kit")
+    fake_ngspice(tmp_path, monkeypatch,
+                 "echo fclk_run = 4e6\necho 'time clk' > reading.txt\n"
+                 "sed -n 's/^.temp \\(.*\\)/Doing analysis at TEMP = \\1/p' deck.sp\n")
+    outcomes = whole.run_temperatures(environment(tmp_path), [0, 70],
+                                      root / "benches" / "whole.inc", root, parallel=2)
+    assert [outcome.temp for outcome in outcomes] == [0, 70]
+    assert all("missing column" in outcome.failure for outcome in outcomes)

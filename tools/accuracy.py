@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Reading error after the 37 C trim, whole circuit at nine temperatures (command bench)."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tsense_meas as meas  # noqa: E402
+import whole  # noqa: E402
+
+MASTER_CURVE = whole.ROOT / "benches" / "mastercurve.inc"
+
+
+def text(value, digits=3):
+    return "nan" if math.isnan(value) else f"{value:.{digits}f}"
+
+
+def main():
+    try:
+        env = whole.environment()
+        coefficients, generated = meas.read_master_curve(MASTER_CURVE)
+        outcomes = whole.run_temperatures(env, meas.ERROR_TEMPS)
+    except (whole.SimulationError, meas.MeasurementError, OSError) as error:
+        print(f"accuracy: {error}", file=sys.stderr)
+        return 1
+
+    failures = [outcome for outcome in outcomes if outcome.failure]
+    for outcome in failures:
+        print(f"accuracy: {outcome.temp:g} C in {outcome.folder}: {outcome.failure}",
+              file=sys.stderr)
+    if failures:
+        return 1
+
+    readings = {outcome.temp: outcome.reading.d for outcome in outcomes}
+    errors = meas.reading_errors(coefficients, readings)
+    if not generated:
+        print("# master curve: placeholder include, not from make mastercurve")
+    print(f"# corner {env.corner or 'unknown'}, trim at {meas.TRIM_TEMP:g} C")
+    print("#   T (C)   D (cycles)   T_read (C)   error (C)   valid")
+    d_trim = readings[meas.TRIM_TEMP]
+    for outcome in outcomes:
+        d = outcome.reading.d
+        t_read = meas.trimmed_temp(coefficients, d, d_trim)
+        print(f"#  {outcome.temp:6g}   {text(d):>10}   {text(t_read):>10}"
+              f"   {text(errors[outcome.temp]):>9}   {outcome.reading.valid}")
+        for conversion in outcome.reading.conversions:
+            if not conversion.valid:
+                print(f"#          conversion {conversion.index}: {conversion.reason}")
+
+    print(f"valid = {min(outcome.reading.valid for outcome in outcomes)}")
+    print(f"error_c = {text(meas.worst_error(errors), 4)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

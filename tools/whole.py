@@ -1,0 +1,285 @@
+"""Whole-circuit readings for the command benches: decks, ngspice runs and their checks."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import tsense_meas as meas
+
+ROOT = Path(__file__).resolve().parents[1]
+BODY = ROOT / "benches" / "whole.inc"
+FCLK = 4e6
+PARALLEL = 3
+
+PROBES = (
+    ("clk", "v(clk)"),
+    ("rst", "v(xdut.rst_d)"),
+    ("ref", "v(xdut.ref_d)"),
+    ("meas", "v(xdut.meas_d)"),
+    ("swap", "v(xdut.swap_d)"),
+    ("out_pt", "v(xdut.cmp_pt)"),
+    ("out_ct", "v(xdut.cmp_ct)"),
+    ("done", "v(done)"),
+)
+
+INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]*\"|'[^']*'|\S+)(.*)$",
+                     re.IGNORECASE)
+SIM_ARGS = re.compile(r"(sim_args\s*=\s*\[)([^\]]*)(\])", re.IGNORECASE)
+QUOTED = re.compile(r"\"([^\"]*)\"")
+LOG_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+    r"no simulations run|singular matrix",
+    re.IGNORECASE)
+
+
+ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Environment:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    vdig: float
+    corner: str
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_VDIG")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdig = float(os.environ["SIGNOFF_VDIG"])
+    except ValueError as error:
+        raise SimulationError(f"supply: {error}") from error
+    env = Environment(Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                      Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                      Path(os.environ["SIGNOFF_DIR"]).resolve(), vdd, vdig,
+                      os.environ.get("SIGNOFF_CORNER", ""))
+    for path in (env.header, env.netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such file")
+    return env
+
+
+# project includes
+
+def under(path, folder):
+    try:
+        path.resolve().relative_to(folder.resolve())
+        return True
+    except ValueError:
+        return False
+
+
+def kit_root():
+    value = os.environ.get("PDK_ROOT")
+    return Path(value).resolve() if value else None
+
+
+def resolve_include(target, including_file, root):
+    """Project file that an include names, or None when it is not the project's."""
+    target = target.strip("\"'")
+    target = target.replace("$ROOT", str(root)).replace("${ROOT}", str(root))
+    path = Path(target)
+    if not path.is_absolute():
+        path = including_file.parent / path
+    kit = kit_root()
+    if kit is not None and under(path, kit):
+        return None
+    if not under(path, root):
+        return None
+    return path.resolve()
+
+
+def link_sim_args(text, run_folder, root, links):
+    """Point every file in a d_cosim sim_args at a link in the run folder.
+
+    ngspice lowers the case of these strings, so an absolute path with capitals
+    breaks. The link's own name is lower case and sits beside the deck.
+    """
+    def replace_list(match):
+        def replace_item(item):
+            value = item.group(1).replace("$ROOT", str(root))
+            path = Path(value)
+            if not path.is_absolute():
+                return f"\"{value}\""
+            if path.exists():
+                target, name = path, path.name.lower()
+            elif path.with_name(path.name + ".vvp").exists():
+                target, name = path.with_name(path.name + ".vvp"), path.name.lower()
+                name_link = name + ".vvp"
+                links.setdefault(name_link, target)
+                if links[name_link] != target:
+                    raise SimulationError(f"two d_cosim files named {name_link}")
+                return f"\"./{name}\""
+            else:
+                raise SimulationError(f"d_cosim file {path} does not exist")
+            links.setdefault(name, target)
+            if links[name] != target:
+                raise SimulationError(f"two d_cosim files named {name}")
+            return f"\"./{name}\""
+
+        return match.group(1) + QUOTED.sub(replace_item, match.group(2)) + match.group(3)
+
+    return SIM_ARGS.sub(replace_list, text)
+
+
+def copy_includes(source, run_folder, root, links, copies):
+    """Copy a project SPICE file and the project files that it includes.
+
+    ngspice does not expand $ROOT, so each copy gets the project root written
+    in. Includes of the kit and of files outside the project stay as they are.
+    """
+    source = source.resolve()
+    if source in copies:
+        return copies[source]
+    if not source.is_file():
+        raise SimulationError(f"{source}: no such file")
+    relative = source.relative_to(root)
+    target = run_folder / "project" / relative
+    copies[source] = target
+
+    lines = []
+    for line in source.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            included = resolve_include(match.group(2), source, root)
+            if included is not None:
+                copy = copy_includes(included, run_folder, root, links, copies)
+                line = f"{match.group(1)}{copy}{match.group(3)}"
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    text = link_sim_args(text, run_folder, root, links)
+    text = text.replace("${ROOT}", str(root)).replace("$ROOT", str(root))
+
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+# decks
+
+def deck_text(title, env, temp, body, fclk=FCLK):
+    lets = "\n".join(f"let {name} = {probe}" for name, probe in PROBES)
+    saves = " ".join(probe for _, probe in PROBES)
+    names = " ".join(name for name, _ in PROBES)
+    return f"""{title}
+.include {env.header}
+.include {env.netlist}
+.temp {temp:g}
+.param fclk={fclk:g}
+.include {body}
+.save {saves}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo fclk_run = {fclk:g}
+run
+{lets}
+wrdata reading.txt {names}
+.endc
+.end
+"""
+
+
+def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK):
+    folder = env.folder / f"temp_{temp:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("reading.txt", "ngspice.log", "ngspice.err"):
+        (folder / stale).unlink(missing_ok=True)
+
+    links = {}
+    body_copy = copy_includes(Path(body), folder, root, links, {})
+    for name, target in links.items():
+        link = folder / name
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
+
+    title = f"* tsense whole circuit, one fast-mode reading at {temp:g} C"
+    (folder / "deck.sp").write_text(deck_text(title, env, temp, body_copy, fclk))
+    return folder
+
+
+# runs
+
+@dataclass(frozen=True)
+class Outcome:
+    temp: float
+    folder: Path
+    reading: meas.Reading | None
+    failure: str
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+
+
+def simulate(folder, temp=None):
+    """Run one deck; the log text and a failure, empty when the run is sound.
+
+    stderr goes to a file of its own because it is unbuffered and could land
+    inside a controller line of the buffered stdout.
+    """
+    log = folder / "ngspice.log"
+    errors_log = folder / "ngspice.err"
+    with open(log, "w") as out, open(errors_log, "w") as err:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                stdout=out, stderr=err)
+    text = log.read_text(errors="replace")
+    errors = log_errors(errors_log.read_text(errors="replace")) + log_errors(text)
+    if result.returncode != 0:
+        return text, f"ngspice exited with {result.returncode}"
+    if errors:
+        return text, f"ngspice error: {errors[0]}"
+    if temp is not None:
+        temps = [float(value) for value in ANALYSIS_TEMP.findall(text)]
+        if not temps or any(abs(value - temp) > 1e-6 for value in temps):
+            return text, f"analysis temperatures {temps}, expected {temp:g}"
+    if not (folder / "reading.txt").is_file():
+        return text, "no reading.txt"
+    return text, ""
+
+
+def read_run(temp, folder, text, vdig, fclk):
+    clocks = meas.parse_fclk_lines(text)
+    if clocks != [fclk]:
+        raise meas.MeasurementError(f"{folder}: fclk_run lines {clocks}, expected [{fclk:g}]")
+    runs = meas.split_runs(meas.parse_controller_lines(text))
+    if len(runs) > 1:
+        raise meas.MeasurementError(f"{folder}: {len(runs)} runs of controller lines")
+    waves = meas.read_waveform(folder / "reading.txt")
+    return meas.evaluate_reading(waves, runs[0] if runs else [], fclk, vdig)
+
+
+def run_temperatures(env, temps, body=BODY, root=ROOT, fclk=FCLK, parallel=PARALLEL):
+    """One reading at each temperature. A failed simulation or an unreadable
+    output is reported in the outcome's failure, a conversion that fails is not."""
+    folders = {temp: prepare(env, temp, body, root, fclk) for temp in temps}
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        logs = dict(zip(temps, pool.map(simulate, [folders[t] for t in temps], temps)))
+
+    outcomes = []
+    for temp in temps:
+        text, failure = logs[temp]
+        reading = None
+        if not failure:
+            try:
+                reading = read_run(temp, folders[temp], text, env.vdig, fclk)
+            except meas.MeasurementError as error:
+                failure = str(error)
+        outcomes.append(Outcome(temp, folders[temp], reading, failure))
+    return outcomes
