@@ -171,15 +171,16 @@ def copy_includes(source, run_folder, root, links, copies):
 
 # decks
 
-def deck_text(title, env, temp, body, fclk=FCLK):
+def deck_text(title, env, temp, body, fclk=FCLK, vdd=None):
     lets = "\n".join(f"let {name} = {probe}" for name, probe in PROBES)
     saves = " ".join(probe for _, probe in PROBES)
     names = " ".join(name for name, _ in PROBES)
+    rail = "" if vdd is None else f".param vdd={vdd:g}\n"
     return f"""{title}
 .include {env.header}
 .include {env.netlist}
 .temp {temp:g}
-.param fclk={fclk:g}
+{rail}.param fclk={fclk:g}
 .include {body}
 .save {saves}
 
@@ -196,8 +197,8 @@ wrdata reading.txt {names}
 """
 
 
-def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK):
-    folder = env.folder / f"temp_{temp:g}"
+def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK, vdd=None, label=None):
+    folder = env.folder / (label or f"temp_{temp:g}")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("reading.txt", "ngspice.log", "ngspice.err"):
         (folder / stale).unlink(missing_ok=True)
@@ -210,7 +211,11 @@ def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK):
         link.symlink_to(target)
 
     title = f"* tsense whole circuit, one fast-mode reading at {temp:g} C"
-    (folder / "deck.sp").write_text(deck_text(title, env, temp, body_copy, fclk))
+    if vdd is not None:
+        title += f", VDDA {vdd:g} V"
+    if fclk != FCLK:
+        title += f", {fclk / 1e6:g} MHz"
+    (folder / "deck.sp").write_text(deck_text(title, env, temp, body_copy, fclk, vdd))
     return folder
 
 
@@ -282,4 +287,37 @@ def run_temperatures(env, temps, body=BODY, root=ROOT, fclk=FCLK, parallel=PARAL
             except meas.MeasurementError as error:
                 failure = str(error)
         outcomes.append(Outcome(temp, folders[temp], reading, failure))
+    return outcomes
+
+
+@dataclass(frozen=True)
+class Point:
+    label: str
+    temp: float
+    fclk: float = FCLK
+    vdd: float | None = None
+
+
+def run_points(env, points, body=BODY, root=ROOT, parallel=PARALLEL):
+    """One reading at each point of a sweep (temperature, clock, analog rail);
+    failures are reported as in run_temperatures."""
+    labels = [point.label for point in points]
+    if len(set(labels)) != len(labels):
+        raise SimulationError("two sweep points share a label")
+    folders = {point.label: prepare(env, point.temp, body, root, point.fclk, point.vdd,
+                                    point.label) for point in points}
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        logs = list(pool.map(simulate, [folders[label] for label in labels],
+                             [point.temp for point in points]))
+
+    outcomes = []
+    for point, (text, failure) in zip(points, logs):
+        reading = None
+        if not failure:
+            try:
+                reading = read_run(point.temp, folders[point.label], text, env.vdig,
+                                   point.fclk)
+            except meas.MeasurementError as error:
+                failure = str(error)
+        outcomes.append(Outcome(point.temp, folders[point.label], reading, failure))
     return outcomes

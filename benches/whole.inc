@@ -1,0 +1,26 @@
+* whole circuit, one fast-mode reading after power-up
+.include $ROOT/spice/tsense_analog.spice
+.include $ROOT/spice/tsense.spice
+
+.param t_start=100u
+.param t_stop={t_start + 1450/fclk}
+
+* rails ramp up in 10 us through a source resistance
+Vdda vdda_src 0 dc {vdd} pwl(0 0 10u {vdd})
+Rdda vdda_src vdda 10
+Vddd vddd_src 0 dc {vdig} pwl(0 0 10u {vdig})
+Rddd vddd_src vddd 10
+
+* clock, reset and start from the bench, with real edges and a source resistance
+Vclk clk_src 0 pulse(0 {vdig} 0 2n 2n {0.5/fclk - 2n} {1/fclk})
+Rclk clk_src clk 50
+Cclk clk 0 10f
+Vrst rst_src 0 pwl(0 0 20u 0 20.002u {vdig})
+Rrst rst_src rst_n 1k
+Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdig})
+Rstart start_src start 1k
+Vfine fine 0 0
+
+Xdut vdda vddd 0 clk rst_n start fine busy done error tsense
+
+.tran 20n {t_stop}

@@ -1,0 +1,35 @@
+* tsense analog top: front end, mirror, core and the control level shifters
+
+.subckt tsense_analog VDDA VDDD VSS rst ref meas swap out_pt out_ct
+
+* controls up to VDDA
+Xlv_rst VDDA VDDD VSS rst rst_a rstb tsense_lvlup
+Xlv_ref VDDA VDDD VSS ref ref_a ref_b tsense_lvlup
+Xlv_meas VDDA VDDD VSS meas meas_a meas_b tsense_lvlup
+Xlv_swap VDDA VDDD VSS swap swap_a swap_b tsense_lvlup
+
+* current chain
+Xfe VDDA VSS ipt ict icmp1 icmp2 tsense_fe
+Xmirror VDDA VSS ipt ict vpt vct vref ref_a meas_a tsense_mirror
+
+* integrators and comparators
+Xcore VDDA VDDD VSS vpt vct vref rstb swap_a swap_b icmp1 icmp2 out_pt out_ct tsense_core
+
+* Estimated wire loads. The ramp and reference wires are drawn with lengths
+* in the ratio of their capacitors (1:1:2), so their load keeps C_ref = 2 C_pt.
+Cw_ipt ipt VSS 20f
+Cw_ict ict VSS 20f
+Cw_icmp1 icmp1 VSS 30f
+Cw_icmp2 icmp2 VSS 30f
+Cw_vpt vpt VSS 25f
+Cw_vct vct VSS 25f
+Cw_vref vref VSS 50f
+Cw_rstb rstb VSS 20f
+Cw_ref ref_a VSS 20f
+Cw_meas meas_a VSS 20f
+Cw_swap swap_a VSS 20f
+Cw_swapb swap_b VSS 20f
+Cw_out_pt out_pt VSS 10f
+Cw_out_ct out_ct VSS 10f
+
+.ends tsense_analog
