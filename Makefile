@@ -29,7 +29,22 @@ build/rtl/tsense_cosim.vvp: rtl/tsense_cosim.sv rtl/tsense_ctrl.sv
 
 # master curve from typical-corner readings, written into the committed include
 mastercurve: netlists rtl
-	TSENSE_MASTERCURVE_OUT=$(CURDIR)/benches/mastercurve.inc signoff sim signoff/tsense.toml mastercurve --corner tt
+	TSENSE_MASTERCURVE_OUT=$(CURDIR)/benches/mastercurve.inc signoff sim benches/mastercurve.toml mastercurve --corner tt
+
+# one fast-mode reading of the whole circuit at typical, 37 C: D, temperature, rail current
+reading: netlists rtl
+	signoff sim signoff/tsense.toml current --corner tt
+
+# what CI runs: the measurement tests, every sign-off configuration, the open items
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -12,7 +12,9 @@ Vddd vddd_src 0 dc {vdig} pwl(0 0 10u {vdig})
 Rddd vddd_src vddd 10
 
 * clock, reset and start from the bench, with real edges and a source resistance
-Vclk clk_src 0 pulse(0 {vdig} 0 2n 2n {0.5/fclk - 2n} {1/fclk})
+* The clock starts shortly before start: its edges set most of the run's time
+* steps, and the controller waits in reset or idle until then.
+Vclk clk_src 0 pulse(0 {vdig} {t_start - 2u} 2n 2n {0.5/fclk - 2n} {1/fclk})
 Rclk clk_src clk 50
 Cclk clk 0 10f
 Vrst rst_src 0 pwl(0 0 20u 0 20.002u {vdig})
@@ -23,4 +25,4 @@ Vfine fine 0 0
 
 Xdut vdda vddd 0 clk rst_n start fine busy done error tsense
 
-.tran 20n {t_stop}
+.tran 100n {t_stop}

@@ -89,7 +89,8 @@ def test_single(tmp_path):
     code, figures, _ = post(tmp_path, "single")
     assert code == 0
     assert figures["d_counts"] == pytest.approx(-7.25, abs=1e-6)
-    assert figures["temp_c"] == pytest.approx(meas.master_temp(CURVE, -7.25), abs=1e-6)
+    # printed to six significant digits
+    assert figures["temp_c"] == pytest.approx(meas.master_temp(CURVE, -7.25), abs=1e-4)
     assert figures["valid"] == 4
 
 

@@ -135,6 +135,11 @@ def test_tie_counts_zero_and_is_valid():
     assert reading.valid == 4
     assert reading.d == pytest.approx(0.3, abs=1e-6)
 
+    items = [conversion(130.3, 130, swap) for swap in (0, 1, 0, 1)]
+    reading = reading_of(items, [0, 0, 0, 0])
+    assert reading.valid == 4
+    assert reading.d == pytest.approx(-0.3, abs=1e-6)
+
 
 def test_count_within_one_cycle():
     items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]

@@ -94,6 +94,16 @@ def test_log_errors():
                                       "doAnalyses: TRAN:  Timestep too small; time = 1e-05"]
 
 
+def test_node_named_error_is_no_message():
+    # the initial solution lists every node, and the top level has a net "error"
+    text = ("busy                                         0\n"
+            "error                                        0\n"
+            "Error on line 12 or its substitute:\n"
+            "error: unknown subckt\n")
+    assert whole.log_errors(text) == ["Error on line 12 or its substitute:",
+                                      "error: unknown subckt"]
+
+
 def fake_ngspice(tmp_path, monkeypatch, script):
     binary = tmp_path / "bin"
     binary.mkdir()

@@ -98,36 +98,32 @@ def parse_values(text, labels):
 def deck(header, netlist, temps):
     steps = []
     for label, temp in temps:
+        sweeps = []
+        for swap, (swap_level, swapb_level) in enumerate((("0", "$vdd_v"), ("$vdd_v", "0"))):
+            sweeps.append(f"""alter Vswap dc = {swap_level}
+alter Vswapb dc = {swapb_level}""")
+            for channel in ("pt", "ct"):
+                name = f"trip_{channel}_swap{swap}_{label}"
+                sweeps.append(f"""dc V{channel} $top_v $bottom_v -{SWEEP_STEP:g}
+meas dc v{name} when v(out_{channel})=$half_v cross=1
+let {name} = v{name} - $vref_v
+print {name}""")
+        body = "\n".join(sweeps)
         steps.append(f"""
 * blocks at {temp:g} C
 option temp={temp:g}
 alter Vref_ctl dc = 0
-alter Vmeas_ctl dc = $&vdd_now
+alter Vmeas_ctl dc = $vdd_v
 op
-let i_pt_{label} = -i(Vsnk_pt)
-let i_ct_{label} = -i(Vsnk_ct)
-alter Vref_ctl dc = $&vdd_now
+let i_pt_{label} = abs(i(Vsnk_pt))
+let i_ct_{label} = abs(i(Vsnk_ct))
+print i_pt_{label} i_ct_{label}
+alter Vref_ctl dc = $vdd_v
 alter Vmeas_ctl dc = 0
 op
-let i_ref_{label} = -i(Vsnk_ref)
-print i_pt_{label} i_ct_{label} i_ref_{label}
-alter Vswap dc = 0
-alter Vswapb dc = $&vdd_now
-dc Vpt $&sweep_top $&sweep_bottom -{SWEEP_STEP:g}
-meas dc vtrip_pt_swap0_{label} when v(out_pt)=$&half_vdig cross=1
-dc Vct $&sweep_top $&sweep_bottom -{SWEEP_STEP:g}
-meas dc vtrip_ct_swap0_{label} when v(out_ct)=$&half_vdig cross=1
-alter Vswap dc = $&vdd_now
-alter Vswapb dc = 0
-dc Vpt $&sweep_top $&sweep_bottom -{SWEEP_STEP:g}
-meas dc vtrip_pt_swap1_{label} when v(out_pt)=$&half_vdig cross=1
-dc Vct $&sweep_top $&sweep_bottom -{SWEEP_STEP:g}
-meas dc vtrip_ct_swap1_{label} when v(out_ct)=$&half_vdig cross=1
-let trip_pt_swap0_{label} = vtrip_pt_swap0_{label} - vref_now
-let trip_ct_swap0_{label} = vtrip_ct_swap0_{label} - vref_now
-let trip_pt_swap1_{label} = vtrip_pt_swap1_{label} - vref_now
-let trip_ct_swap1_{label} = vtrip_ct_swap1_{label} - vref_now
-print trip_pt_swap0_{label} trip_ct_swap0_{label} trip_pt_swap1_{label} trip_ct_swap1_{label}""")
+let i_ref_{label} = abs(i(Vsnk_ref))
+print i_ref_{label}
+{body}""")
     body = "\n".join(steps)
     return f"""* tsense front end, mirror and comparators: one mismatch sample
 .include {header}
@@ -164,6 +160,11 @@ let vref_now = v(vref)
 let half_vdig = v(vddd) / 2
 let sweep_top = vref_now + {SWEEP_SPAN / 2:g}
 let sweep_bottom = vref_now - {SWEEP_SPAN / 2:g}
+set vdd_v = $&vdd_now
+set vref_v = $&vref_now
+set half_v = $&half_vdig
+set top_v = $&sweep_top
+set bottom_v = $&sweep_bottom
 {body}
 .endc
 .end

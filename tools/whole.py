@@ -29,8 +29,11 @@ INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]*\"|'[^']*'|\S+)(.*
                      re.IGNORECASE)
 SIM_ARGS = re.compile(r"(sim_args\s*=\s*\[)([^\]]*)(\])", re.IGNORECASE)
 QUOTED = re.compile(r"\"([^\"]*)\"")
+# ngspice lists node voltages by name at the start of a transient, and our
+# top level has a net called error, so a bare "error" at a line's start is no
+# message: messages go on with a colon or "on line".
 LOG_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+    r"^\s*(error|fatal)\s*(:|on\b)|timestep too small|simulation\(s\) aborted|"
     r"no simulations run|singular matrix",
     re.IGNORECASE)
 

@@ -1,0 +1,129 @@
+tsense stacks: V_DS - V_DSsat of every device in the analog stacks
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdig}
+
+* front end and mirror, sinks into ramp nodes held at their lowest (0.74 V)
+Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_ctl meas_ctl tsense_mirror
+Vref_ctl ref_ctl 0 0
+Vmeas_ctl meas_ctl 0 {vdd}
+Vsnk_pt snk_pt 0 0.74
+Vsnk_ct snk_ct 0 0.74
+Vsnk_ref snk_ref 0 0.74
+
+* comparators at the low end of their input range, V_REF = VDDA - 0.55 V
+Xcore vdda vddd 0 vin vin vin vdda 0 vdda icmp1 icmp2 out_pt out_ct tsense_core
+Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
+Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
+Vin vin 0 {vdd - 0.55}
+
+.control
+set num_threads=1
+op
+
+* front end: pair, base driver and output bank
+let fe_mp1 = abs(@n.xfe.xmp1.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmp1.nsg13_hv_pmos[vdss])
+let fe_mp2 = abs(@n.xfe.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmp2.nsg13_hv_pmos[vdss])
+let fe_mn3 = abs(@n.xfe.xmn3.nsg13_hv_nmos[vds]) - abs(@n.xfe.xmn3.nsg13_hv_nmos[vdss])
+let fe_mpb = abs(@n.xfe.xmpb.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmpb.nsg13_hv_pmos[vdss])
+let fe_mpo1 = abs(@n.xfe.xmpo1.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmpo1.nsg13_hv_pmos[vdss])
+let fe_mpo2 = abs(@n.xfe.xmpo2.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmpo2.nsg13_hv_pmos[vdss])
+let fe_mc1a = abs(@n.xfe.xmc1a.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc1a.nsg13_hv_pmos[vdss])
+let fe_mc1b = abs(@n.xfe.xmc1b.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc1b.nsg13_hv_pmos[vdss])
+let fe_mc2a = abs(@n.xfe.xmc2a.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc2a.nsg13_hv_pmos[vdss])
+let fe_mc2b = abs(@n.xfe.xmc2b.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc2b.nsg13_hv_pmos[vdss])
+
+* mirror inputs, bias and sinks steered to their own capacitors
+let mir_pt_in_cas = @n.xmirror.xmpt_in_cas.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_in_cas.nsg13_hv_nmos[vdss]
+let mir_pt_in = @n.xmirror.xmpt_in.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_in.nsg13_hv_nmos[vdss]
+let mir_ct_in_cas = @n.xmirror.xmct_in_cas.nsg13_hv_nmos[vds] - @n.xmirror.xmct_in_cas.nsg13_hv_nmos[vdss]
+let mir_ct_in = @n.xmirror.xmct_in.nsg13_hv_nmos[vds] - @n.xmirror.xmct_in.nsg13_hv_nmos[vdss]
+let mir_pt_sink = @n.xmirror.xmpt_sink.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_sink.nsg13_hv_nmos[vdss]
+let mir_ct_sink = @n.xmirror.xmct_sink.nsg13_hv_nmos[vds] - @n.xmirror.xmct_sink.nsg13_hv_nmos[vdss]
+let mir_pt_to_cap = @n.xmirror.xmpt_to_cap.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_to_cap.nsg13_hv_nmos[vdss]
+let mir_ct_to_cap = @n.xmirror.xmct_to_cap.nsg13_hv_nmos[vds] - @n.xmirror.xmct_to_cap.nsg13_hv_nmos[vdss]
+let mir_bias_copy = @n.xmirror.xmbias_copy.nsg13_hv_nmos[vds] - @n.xmirror.xmbias_copy.nsg13_hv_nmos[vdss]
+let mir_bias_pmirror = abs(@n.xmirror.xmbias_pmirror.nsg13_hv_pmos[vds]) - abs(@n.xmirror.xmbias_pmirror.nsg13_hv_pmos[vdss])
+
+* comparator stacks, both channels
+let pt_tail = @n.xcore.xpt.xmtail.nsg13_hv_nmos[vds] - @n.xcore.xpt.xmtail.nsg13_hv_nmos[vdss]
+let pt_inp = @n.xcore.xpt.xminp.nsg13_hv_nmos[vds] - @n.xcore.xpt.xminp.nsg13_hv_nmos[vdss]
+let pt_inn = @n.xcore.xpt.xminn.nsg13_hv_nmos[vds] - @n.xcore.xpt.xminn.nsg13_hv_nmos[vdss]
+let pt_loadx = abs(@n.xcore.xpt.xmloadx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmloadx.nsg13_hv_pmos[vdss])
+let pt_loady = abs(@n.xcore.xpt.xmloady.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmloady.nsg13_hv_pmos[vdss])
+let pt_outx = abs(@n.xcore.xpt.xmoutx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmoutx.nsg13_hv_pmos[vdss])
+let pt_outy = abs(@n.xcore.xpt.xmouty.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmouty.nsg13_hv_pmos[vdss])
+let pt_bias = @n.xcore.xpt.xmbias.nsg13_hv_nmos[vds] - @n.xcore.xpt.xmbias.nsg13_hv_nmos[vdss]
+let ct_tail = @n.xcore.xct.xmtail.nsg13_hv_nmos[vds] - @n.xcore.xct.xmtail.nsg13_hv_nmos[vdss]
+let ct_inp = @n.xcore.xct.xminp.nsg13_hv_nmos[vds] - @n.xcore.xct.xminp.nsg13_hv_nmos[vdss]
+let ct_inn = @n.xcore.xct.xminn.nsg13_hv_nmos[vds] - @n.xcore.xct.xminn.nsg13_hv_nmos[vdss]
+let ct_loadx = abs(@n.xcore.xct.xmloadx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmloadx.nsg13_hv_pmos[vdss])
+let ct_loady = abs(@n.xcore.xct.xmloady.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmloady.nsg13_hv_pmos[vdss])
+let ct_outx = abs(@n.xcore.xct.xmoutx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmoutx.nsg13_hv_pmos[vdss])
+let ct_outy = abs(@n.xcore.xct.xmouty.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmouty.nsg13_hv_pmos[vdss])
+let ct_bias = @n.xcore.xct.xmbias.nsg13_hv_nmos[vds] - @n.xcore.xct.xmbias.nsg13_hv_nmos[vdss]
+
+* smallest margin so far
+let low_first = fe_mp1
+let low_first = (low_first + fe_mp2 - abs(low_first - fe_mp2)) / 2
+let low_first = (low_first + fe_mn3 - abs(low_first - fe_mn3)) / 2
+let low_first = (low_first + fe_mpb - abs(low_first - fe_mpb)) / 2
+let low_first = (low_first + fe_mpo1 - abs(low_first - fe_mpo1)) / 2
+let low_first = (low_first + fe_mpo2 - abs(low_first - fe_mpo2)) / 2
+let low_first = (low_first + fe_mc1a - abs(low_first - fe_mc1a)) / 2
+let low_first = (low_first + fe_mc1b - abs(low_first - fe_mc1b)) / 2
+let low_first = (low_first + fe_mc2a - abs(low_first - fe_mc2a)) / 2
+let low_first = (low_first + fe_mc2b - abs(low_first - fe_mc2b)) / 2
+let low_first = (low_first + mir_pt_in_cas - abs(low_first - mir_pt_in_cas)) / 2
+let low_first = (low_first + mir_pt_in - abs(low_first - mir_pt_in)) / 2
+let low_first = (low_first + mir_ct_in_cas - abs(low_first - mir_ct_in_cas)) / 2
+let low_first = (low_first + mir_ct_in - abs(low_first - mir_ct_in)) / 2
+let low_first = (low_first + mir_pt_sink - abs(low_first - mir_pt_sink)) / 2
+let low_first = (low_first + mir_ct_sink - abs(low_first - mir_ct_sink)) / 2
+let low_first = (low_first + mir_pt_to_cap - abs(low_first - mir_pt_to_cap)) / 2
+let low_first = (low_first + mir_ct_to_cap - abs(low_first - mir_ct_to_cap)) / 2
+let low_first = (low_first + mir_bias_copy - abs(low_first - mir_bias_copy)) / 2
+let low_first = (low_first + mir_bias_pmirror - abs(low_first - mir_bias_pmirror)) / 2
+let low_first = (low_first + pt_tail - abs(low_first - pt_tail)) / 2
+let low_first = (low_first + pt_inp - abs(low_first - pt_inp)) / 2
+let low_first = (low_first + pt_inn - abs(low_first - pt_inn)) / 2
+let low_first = (low_first + pt_loadx - abs(low_first - pt_loadx)) / 2
+let low_first = (low_first + pt_loady - abs(low_first - pt_loady)) / 2
+let low_first = (low_first + pt_outx - abs(low_first - pt_outx)) / 2
+let low_first = (low_first + pt_outy - abs(low_first - pt_outy)) / 2
+let low_first = (low_first + pt_bias - abs(low_first - pt_bias)) / 2
+let low_first = (low_first + ct_tail - abs(low_first - ct_tail)) / 2
+let low_first = (low_first + ct_inp - abs(low_first - ct_inp)) / 2
+let low_first = (low_first + ct_inn - abs(low_first - ct_inn)) / 2
+let low_first = (low_first + ct_loadx - abs(low_first - ct_loadx)) / 2
+let low_first = (low_first + ct_loady - abs(low_first - ct_loady)) / 2
+let low_first = (low_first + ct_outx - abs(low_first - ct_outx)) / 2
+let low_first = (low_first + ct_outy - abs(low_first - ct_outy)) / 2
+let low_first = (low_first + ct_bias - abs(low_first - ct_bias)) / 2
+print fe_mp1 fe_mp2 fe_mn3 fe_mpb fe_mpo1 fe_mpo2 fe_mc1a fe_mc1b fe_mc2a fe_mc2b
+print mir_pt_in_cas mir_pt_in mir_ct_in_cas mir_ct_in mir_pt_sink mir_ct_sink mir_pt_to_cap mir_ct_to_cap mir_bias_copy mir_bias_pmirror
+print pt_tail pt_inp pt_inn pt_loadx pt_loady pt_outx pt_outy pt_bias
+print ct_tail ct_inp ct_inn ct_loadx ct_loady ct_outx ct_outy ct_bias
+
+* sinks steered to the reference capacitor
+let vdd_now = v(vdda)
+alter Vref_ctl dc = $&vdd_now
+alter Vmeas_ctl dc = 0
+op
+let mir_pt_to_ref = @n.xmirror.xmpt_to_ref.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_to_ref.nsg13_hv_nmos[vdss]
+let mir_ct_to_ref = @n.xmirror.xmct_to_ref.nsg13_hv_nmos[vds] - @n.xmirror.xmct_to_ref.nsg13_hv_nmos[vdss]
+let mir_pt_sink_ref = @n.xmirror.xmpt_sink.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_sink.nsg13_hv_nmos[vdss]
+let mir_ct_sink_ref = @n.xmirror.xmct_sink.nsg13_hv_nmos[vds] - @n.xmirror.xmct_sink.nsg13_hv_nmos[vdss]
+
+* the smallest margin of both states
+let low = op1.low_first
+let low = (low + mir_pt_to_ref - abs(low - mir_pt_to_ref)) / 2
+let low = (low + mir_ct_to_ref - abs(low - mir_ct_to_ref)) / 2
+let low = (low + mir_pt_sink_ref - abs(low - mir_pt_sink_ref)) / 2
+let low = (low + mir_ct_sink_ref - abs(low - mir_ct_sink_ref)) / 2
+print mir_pt_to_ref mir_ct_to_ref mir_pt_sink_ref mir_ct_sink_ref
+let margin_min_mv = low * 1e3
+print margin_min_mv
+.endc
+.end
