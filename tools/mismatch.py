@@ -24,10 +24,11 @@ MASTER_CURVE = ROOT / "benches" / "mastercurve.inc"
 REFERENCE_CYCLES = 128
 C_UNIT_RAMP = 4e-12
 FCLK = 4e6
-# the comparators are swept where V_REF sits at 4 MHz
+# the comparators are swept where V_REF sits at 4 MHz, wide enough for a
+# 6-sigma input offset
 VREF_DROP = 0.4
-SWEEP_SPAN = 0.02
-SWEEP_STEP = 20e-6
+SWEEP_SPAN = 0.12
+SWEEP_STEP = 50e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(" + NUMBER + r")\s*$")

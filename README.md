@@ -1,0 +1,96 @@
+# tsense
+
+tsense is a clock-independent temperature sensor IP for IHP SG13G2, made for a
+body-temperature patch. It reads 0 to 70 C on about 1.2 uA from the analog
+rail, and its reading does not depend on the patch's ring-oscillator clock.
+
+The sensor is a ratiometric time-domain converter. A capacitor C_ref is
+discharged from the rail by I_ref = I_pt + I_ct for 128 clock cycles and then
+holds V_REF. Two equal capacitors are then discharged by the PTAT current I_pt
+and the CTAT current I_ct, and a comparator on each fires when its ramp
+crosses V_REF. The controller counts the clock cycles between the two edges.
+With C_ref = 2 C_pt = 2 C_ct the count is
+
+    D = 64 (1/x - x),   x = I_ct / I_pt
+
+so the clock frequency, the absolute capacitance and the gain of the current
+chain all cancel. D runs from about -31 cycles at 0 C to +26 at 70 C, and a
+master curve T = g(D) with a one-point trim at 37 C turns it into a
+temperature.
+
+## Block diagram
+
+```
+ VDDA 1.35..1.65 V                                              VDDD 1.08..1.32 V
+   |                                                                  |
+   |  +---------------+ ipt, ict +----------------+ snk_pt   +--------+---------+
+   +--| tsense_fe     |--------->| tsense_mirror  | snk_ct   | tsense_core      |
+   |  | npn 1:8 pair, |          | NMOS copies,   |--------->| cap_cmim 8:4:4,  |
+   |  | R_PT, R_B,    |          | cascode        | snk_ref  | reset switches,  |
+   |  | R_CT, base    |          | steering       |          | two comparators  |---> out_pt
+   |  | driver,       |          +----------------+          | (swap switches,  |---> out_ct
+   |  | start-up      |---- icmp1, icmp2 (I_pt + I_ct) ----->| inverter on VDDD)|      |
+   |  +---------------+                  ^ ref, meas         +------------------+      |
+   |                                     |                     ^ rstb, swap, swapb     |
+   |                          +----------+---------------------+---+                   |
+   +--------------------------| 4 x tsense_lvlup (VDDD to VDDA)    |                   |
+                              +----------------^-------------------+                   |
+                                               | rst, ref, meas, swap                  |
+                              +----------------+-------------------+  cmp_pt, cmp_ct   |
+                   clk, start | tsense_ctrl (SystemVerilog, VDDD)  |<------------------+
+                   rst_n ---->| reset 16, reference 128, measure   |
+                              | until both edges or 512 cycles     |---> busy, done, error, count
+                              +------------------------------------+
+```
+
+| block | file | content |
+|---|---|---|
+| front end | xschem/tsense_fe.sch | npn13G2 pair (1 and 8 separate devices), rppd R_PT and R_B (1.05 MOhm each), R_CT (10.5 MOhm), NMOS sense stage and PMOS base driver, Miller compensation, start-up leg that turns fully off, PMOS output bank |
+| mirror | xschem/tsense_mirror.sch | cascoded NMOS inputs with their own cascode bias, two strong-inversion sinks, each with three cascodes that steer it to C_ref, to its own capacitor or to VDDA |
+| integrators | xschem/tsense_integ.sch | 16 cap_cmim units of 1 pF (C_ref 8, C_pt 4, C_ct 4) to VDDA, PMOS reset switches 2:1:1 |
+| comparator | xschem/tsense_cmp.sch | PMOS swap switches, NMOS-input current-mirror amplifier with a cross-coupled load, output inverter on VDDD |
+| core | xschem/tsense_core.sch | the integrator array and two comparators |
+| level shifter | xschem/tsense_lvlup.sch | VDDD to VDDA, cross-coupled hv PMOS, no static current |
+| analog top | spice/tsense_analog.spice | the blocks above wired, with estimated wire loads |
+| top | spice/tsense.spice | analog top and the controller (d_cosim, Icarus) with kit buffers |
+| controller | rtl/tsense_ctrl.sv | sequencing, two-flop synchronisers, swap, signed count |
+
+## Results
+
+Every figure below is from the schematic netlists (no part of the IP is drawn
+yet) and names the `signoff sim` run that made it: bench, corner and
+temperatures. RESULTS_TABLE
+
+Figures that miss their limit, and every part not built yet, are listed in
+signoff/pending with the reason.
+
+## Use
+
+```
+make reading     # one fast-mode reading of the whole circuit at typical, 37 C: D and the temperature
+make test        # what CI runs: the tests, signoff run on each configuration, the open items
+make mastercurve # typical corner at 0, 35 and 70 C; rewrites benches/mastercurve.inc
+```
+
+`make reading` prints `d_counts` (D in cycles), `temp_c` (the master curve's
+temperature, untrimmed) and `idd_ua`.
+
+The trim: read D at a known temperature near 37 C, and report
+T = 37 + g(D) - g(D_37) from then on, where g is the master curve in
+benches/mastercurve.inc. The master curve comes from the typical corner and is
+never fitted again for another corner.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine, with
+ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT.
+Only a run whose last line is `SIGNOFF PASS` is signed off. While rows or
+parts are open the last line is `SIGNOFF OPEN`, and signoff/pending says what
+is open and why. The locked rows are in signoff/tsense.limits.toml, and
+signoff/tsense.toml adds the benches, the project's own rows from the design
+review (doc/design_review.rst) and the planted fault.
+
+CI (`.ci/run`) installs what it uses, builds the netlists and the controller
+from source and runs `make test`. CI_TIME
+
+Design notes on the failures met on the way are in doc/notes/.
