@@ -130,6 +130,11 @@ print i_ref_{label}
 .include {header}
 .include {netlist}
 
+* The trip-point sweeps cross the comparator's high-gain point with the
+* bipolar front end in the circuit, which needs more iterations than the
+* defaults at some samples.
+.option itl1=1000 itl2=1000
+
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdig}}
 Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -244,9 +245,11 @@ def simulate(folder, temp=None):
     """
     log = folder / "ngspice.log"
     errors_log = folder / "ngspice.err"
+    began = time.monotonic()
     with open(log, "w") as out, open(errors_log, "w") as err:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                                 stdout=out, stderr=err)
+    (folder / "elapsed_s.txt").write_text(f"{time.monotonic() - began:.1f}\n")
     text = log.read_text(errors="replace")
     errors = log_errors(errors_log.read_text(errors="replace")) + log_errors(text)
     if result.returncode != 0:
