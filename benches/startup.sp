@@ -1,9 +1,9 @@
 tsense front end: start-up from a 10 us supply ramp
 
 * rails ramp together through a source resistance
-Vdda vdda_src 0 dc {vdd} pwl(0 0 10u {vdd})
+Vdda vdda_src 0 dc 0 pwl(0 0 10u {vdd})
 Rdda vdda_src vdda 100
-Vddd vddd_src 0 dc {vdig} pwl(0 0 10u {vdig})
+Vddd vddd_src 0 dc 0 pwl(0 0 10u {vdig})
 Rddd vddd_src vddd 100
 
 * front end with ammeters on its outputs
@@ -19,7 +19,7 @@ Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save i(Vipt) i(Vict) v(xdut.start)
+save i(Vipt) i(Vict) v(xdut.start) v(vdda_src) v(vddd_src)
 tran 50n 150u
 
 * settled once I_pt stays within 1% of its value at the end
@@ -31,7 +31,11 @@ let settle_us = settle * 1e6
 let ipt_na = final * 1e9
 print settle_us ipt_na
 
-* the start-up leg's residual, from the operating point at full supply (the sources' dc values)
+* the start-up leg's residual, from the operating point at full supply
+let vdda_end = v(vdda_src)[length(ipt) - 1]
+let vddd_end = v(vddd_src)[length(ipt) - 1]
+alter Vdda dc = $&vdda_end
+alter Vddd dc = $&vddd_end
 op
 let residual_na = abs(@n.xdut.xms1.nsg13_hv_nmos[ids]) * 1e9
 let ipt_op_na = i(Vipt) * 1e9

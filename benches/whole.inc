@@ -6,9 +6,9 @@
 .param t_stop={t_start + 1450/fclk}
 
 * rails ramp up in 10 us through a source resistance
-Vdda vdda_src 0 dc {vdd} pwl(0 0 10u {vdd})
+Vdda vdda_src 0 pwl(0 0 10u {vdd})
 Rdda vdda_src vdda 10
-Vddd vddd_src 0 dc {vdig} pwl(0 0 10u {vdig})
+Vddd vddd_src 0 pwl(0 0 10u {vdig})
 Rddd vddd_src vddd 10
 
 * clock, reset and start from the bench, with real edges and a source resistance

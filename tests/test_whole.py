@@ -94,6 +94,13 @@ def test_log_errors():
                                       "doAnalyses: TRAN:  Timestep too small; time = 1e-05"]
 
 
+def test_gmin_warning_is_no_error():
+    text = ("Warning: singular matrix:  check node xdut.xanalog.xfe.zero\n"
+            "Warning: Dynamic gmin stepping failed\n"
+            "Error: Transient op failed, timestep too small\n")
+    assert whole.log_errors(text) == ["Error: Transient op failed, timestep too small"]
+
+
 def test_node_named_error_is_no_message():
     # the initial solution lists every node, and the top level has a net "error"
     text = ("busy                                         0\n"

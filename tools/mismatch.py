@@ -196,7 +196,9 @@ def main():
         (folder / "mismatch.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise meas.MeasurementError(f"ngspice exited with {result.returncode}")
-        if re.search(r"^\s*error\b|failed", result.stdout + result.stderr,
+        # gmin stepping reports "failed" on its way to a solution, so only
+        # errors and failed measures count
+        if re.search(r"^\s*error\b|^\s*meas\b.*\bfailed", result.stdout + result.stderr,
                      re.IGNORECASE | re.MULTILINE):
             raise meas.MeasurementError("ngspice reported an error or a failed measure")
         blocks = parse_values(result.stdout, ("row", "trim"))

@@ -32,10 +32,12 @@ SIM_ARGS = re.compile(r"(sim_args\s*=\s*\[)([^\]]*)(\])", re.IGNORECASE)
 QUOTED = re.compile(r"\"([^\"]*)\"")
 # ngspice lists node voltages by name at the start of a transient, and our
 # top level has a net called error, so a bare "error" at a line's start is no
-# message: messages go on with a colon or "on line".
+# message: messages go on with a colon or "on line". A singular matrix during
+# gmin stepping is only a warning; an operating point that finally fails says
+# "op failed".
 LOG_ERROR = re.compile(
     r"^\s*(error|fatal)\s*(:|on\b)|timestep too small|simulation\(s\) aborted|"
-    r"no simulations run|singular matrix",
+    r"no simulations run|op failed",
     re.IGNORECASE)
 
 
