@@ -27,7 +27,8 @@ First review
      - I_ref is I_pt + I_ct, drawn by both sinks during the reference phase
        (tsense_mirror steers both sinks onto C_ref). The NMOS half is in
        strong inversion.
-     - mismatch bench at ss_cold, 0 and 70 C (figures in the README). The
+     - mismatch bench at ss_cold, 0 and 70 C: sigma 0.47 C and 0.21 C over
+       30 samples, against 0.5 C. The
        block bench printing sigma of x alone is not built yet (pending).
    * - 2
      - tt, 70 C: the delay budget assumed 25 mV/us, but the ramps run at 11.1
@@ -38,7 +39,10 @@ First review
      - cmp_ramp bench, rows cmp_delay (at most 600 ns) and
        cmp_delay_difference (within 80 ns): 436 to 461 ns and -23 to +5 ns
        at all corners, 0 and 70 C. The clock bench runs the whole circuit
-       at 3, 4 and 5 MHz.
+       at 3, 4 and 5 MHz: 0.10 C at tt, 70 C and 0.08 C at 0 C. The
+       cmp_ramp deck's operating point converges only through ngspice's
+       transient fallback, which signoff notes; its delays were not checked
+       against a deck with a clean operating point.
    * - 3
      - ss_cold, 37 C: x moves onto the trim point and both synchronisers
        catch the edges on one clock edge, so a rule that the count's sign
@@ -57,7 +61,8 @@ First review
      - x may move at most 0.2% over 1.35 to 1.65 V. The I_ref gain term is
        gone with fix 1.
      - supply bench (whole circuit at 1.35, 1.5 and 1.65 V) at every corner,
-       0 and 70 C.
+       0 and 70 C: 0.25 to 0.29 C. The FE and mirror DC runs at both rails
+       are not run on their own.
    * - 5
      - ss, 1.35 V, 0 C: a series steering switch under a cascoded sink, or
        stacked diodes, or a follower onto R_CT, leave devices out of
@@ -96,8 +101,9 @@ First review
      - wrong budget, CI past 30 min
      - Time the whole-circuit deck, run at most 3 ngspice at once in the
        command benches, and aim circuit faults at short benches.
-     - One whole-circuit reading takes about 4 min on one thread (current
-       bench at tt). The CI wall time is in the README.
+     - One whole-circuit reading takes 240 to 350 s of ngspice on one thread
+       (accuracy bench, 3 at once). A whole ``signoff run`` took 30 min on
+       8 cores in the working tree. The CI wall time is in the README.
 
 Second review
 -------------

@@ -96,10 +96,53 @@ def parse_values(text, labels):
     return blocks
 
 
-def deck(header, netlist, temps):
+def blocks_deck(header, netlist, temps):
+    """Front end and mirror at each temperature, sinks steered to their own
+    capacitors. I_ref is taken as I_pt + I_ct: the mirror's DC bench puts the
+    steering error below 0.003%, and a second operating point in the reference
+    state can land the self-biased front end in its zero-current state."""
+    steps = "\n".join(f"""
+* blocks at {temp:g} C
+option temp={temp:g}
+op
+let i_pt_{label} = abs(i(Vsnk_pt))
+let i_ct_{label} = abs(i(Vsnk_ct))
+let i_ref_{label} = i_pt_{label} + i_ct_{label}
+print i_pt_{label} i_ct_{label} i_ref_{label}""" for label, temp in temps)
+    return f"""* tsense front end and mirror: one mismatch sample
+.include {header}
+.include {netlist}
+
+Vdda vdda 0 {{vdd}}
+Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref 0 vdda tsense_mirror
+
+* comparator bias loads
+Xbias1 icmp1 icmp1 0 0 sg13_hv_nmos w=2u l=4u
+Xbias2 icmp2 icmp2 0 0 sg13_hv_nmos w=2u l=4u
+
+* ramp nodes held where V_REF sits, through ammeters
+Vsnk_pt hold snk_pt 0
+Vsnk_ct hold snk_ct 0
+Vsnk_ref hold snk_ref 0
+Vhold hold 0 {{vdd - {VREF_DROP}}}
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+
+def comparators_deck(header, netlist, temps):
+    """Both comparators' trip points, each swap state, at each temperature,
+    biased by their nominal 100 nA from the bench."""
     steps = []
     for label, temp in temps:
-        sweeps = []
+        sweeps = [f"""
+* comparators at {temp:g} C
+option temp={temp:g}"""]
         for swap, (swap_level, swapb_level) in enumerate((("0", "$vdd_v"), ("$vdd_v", "0"))):
             sweeps.append(f"""alter Vswap dc = {swap_level}
 alter Vswapb dc = {swapb_level}""")
@@ -109,46 +152,21 @@ alter Vswapb dc = {swapb_level}""")
 meas dc v{name} when v(out_{channel})=$half_v cross=1
 let {name} = v{name} - $vref_v
 print {name}""")
-        body = "\n".join(sweeps)
-        steps.append(f"""
-* blocks at {temp:g} C
-option temp={temp:g}
-alter Vref_ctl dc = 0
-alter Vmeas_ctl dc = $vdd_v
-op
-let i_pt_{label} = abs(i(Vsnk_pt))
-let i_ct_{label} = abs(i(Vsnk_ct))
-print i_pt_{label} i_ct_{label}
-alter Vref_ctl dc = $vdd_v
-alter Vmeas_ctl dc = 0
-op
-let i_ref_{label} = abs(i(Vsnk_ref))
-print i_ref_{label}
-{body}""")
+        steps.append("\n".join(sweeps))
     body = "\n".join(steps)
-    return f"""* tsense front end, mirror and comparators: one mismatch sample
+    return f"""* tsense comparators: one mismatch sample
 .include {header}
 .include {netlist}
-
-* The trip-point sweeps cross the comparator's high-gain point with the
-* bipolar front end in the circuit, which needs more iterations than the
-* defaults at some samples.
 .option itl1=1000 itl2=1000
 
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdig}}
-Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
-Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_ctl meas_ctl tsense_mirror
-Vref_ctl ref_ctl 0 0
-Vmeas_ctl meas_ctl 0 {{vdd}}
+Ibias1 vdda icmp1 100n
+Ibias2 vdda icmp2 100n
+Cbias1 icmp1 0 0.2p
+Cbias2 icmp2 0 0.2p
 
-* ramp nodes held where V_REF sits, through ammeters
-Vsnk_pt hold snk_pt 0
-Vsnk_ct hold snk_ct 0
-Vsnk_ref hold snk_ref 0
-Vhold hold 0 {{vdd - {VREF_DROP}}}
-
-* comparators with their inputs driven, reset released
+* inputs driven, reset released
 Xcore vdda vddd 0 vpt vct vref vdda swap swapb icmp1 icmp2 out_pt out_ct tsense_core
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
@@ -177,6 +195,23 @@ set bottom_v = $&sweep_bottom
 """
 
 
+def simulate(folder, name, text):
+    """Run one deck in folder; its output, or an error for a failed run."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise meas.MeasurementError(f"{name}: ngspice exited with {result.returncode}")
+    # gmin stepping reports "failed" on its way to a solution, so only
+    # errors and failed measures count
+    if re.search(r"^\s*error\b|^\s*meas\b.*\bfailed", output, re.IGNORECASE | re.MULTILINE):
+        raise meas.MeasurementError(f"{name}: ngspice reported an error or a failed measure")
+    return result.stdout
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -189,19 +224,10 @@ def main():
     try:
         coefficients, _ = meas.read_master_curve(MASTER_CURVE)
         temps = [("row", temp), ("trim", meas.TRIM_TEMP)]
-        path = folder / "mismatch.sp"
-        path.write_text(deck(header.resolve(), netlist.resolve(), temps))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                capture_output=True, text=True)
-        (folder / "mismatch.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise meas.MeasurementError(f"ngspice exited with {result.returncode}")
-        # gmin stepping reports "failed" on its way to a solution, so only
-        # errors and failed measures count
-        if re.search(r"^\s*error\b|^\s*meas\b.*\bfailed", result.stdout + result.stderr,
-                     re.IGNORECASE | re.MULTILINE):
-            raise meas.MeasurementError("ngspice reported an error or a failed measure")
-        blocks = parse_values(result.stdout, ("row", "trim"))
+        header, netlist = header.resolve(), netlist.resolve()
+        text = simulate(folder, "blocks", blocks_deck(header, netlist, temps))
+        text += simulate(folder, "comparators", comparators_deck(header, netlist, temps))
+        blocks = parse_values(text, ("row", "trim"))
         error = sample_error(coefficients, blocks["row"], blocks["trim"], temp)
     except (meas.MeasurementError, OSError) as error:
         print(f"mismatch: {error}", file=sys.stderr)

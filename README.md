@@ -16,7 +16,10 @@ With C_ref = 2 C_pt = 2 C_ct the count is
 so the clock frequency, the absolute capacitance and the gain of the current
 chain all cancel. D runs from about -31 cycles at 0 C to +26 at 70 C, and a
 master curve T = g(D) with a one-point trim at 37 C turns it into a
-temperature.
+temperature. The readout and the bipolar front end follow B. Wang, M.-K. Law,
+A. Bermak and H. C. Luong, "A Passive RFID Tag Embedded Temperature Sensor
+With Improved Process Spreads Immunity for a -30°C to 60°C Sensing Range",
+IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 
 ## Block diagram
 
@@ -59,7 +62,39 @@ temperature.
 
 Every figure below is from the schematic netlists (no part of the IP is drawn
 yet) and names the `signoff sim` run that made it: bench, corner and
-temperatures. RESULTS_TABLE
+temperatures.
+
+The table gives the worst value over the corners and temperatures the row
+runs at.
+
+| figure | limit | result | run (`signoff sim signoff/tsense.toml ...`) |
+|---|---|---|---|
+| conversions valid of 4, whole circuit, 0 to 70 C | 4 | 4 at tt, ss_cold and ff_hot, every temperature | `accuracy --corner tt`, `ss_cold`, `ff_hot` |
+| reading error after the 37 C trim, tt | 1.0 C | 0.13 C (schematic core) | `accuracy --corner tt` |
+| reading error after the 37 C trim, every corner | 2.0 C | 0.54 C at ss_cold, 0.29 C at ff_hot (schematic core) | `accuracy --corner ss_cold`, `ff_hot` |
+| mismatch spread, sigma of the signed error, ss_cold | 0.5 C | 0.47 C at 0 C, 0.21 C at 70 C (30 samples) | `mismatch --corner ss_cold --samples 30 --at temp=0,70` |
+| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.10 C (0.08 C), schematic core | `clock --corner tt` |
+| reading shift, 1.35 to 1.65 V | 0.5 C | 0.29 C at 70 C, 0.25 to 0.26 C at 0 C, each corner | `supply --corner tt`, `ss_cold`, `ff_hot` |
+| start-up to 1% of I_pt after a 10 us ramp | 50 us | 45.6 to 49.7 us at tt and ss_cold, 60.5 us at ff_hot (open) | `startup --corner tt`, `ss_cold`, `ff_hot` |
+| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.23 uA (1.22 and 1.24 uA) | `current --corner tt` |
+| phase margin of the base-node loop | 45 deg | 63.6 deg (ff_hot, 70 C) | `loop --corner tt`, `ss_cold`, `ff_hot` |
+| comparator delay at 12.5 mV/us | 600 ns | 458 ns | `cmp_ramp` at each corner |
+| comparator delay difference, 13.9 less 11.1 mV/us | 80 ns | -22.8 ns | `cmp_ramp` at each corner |
+| start-up leg residual once running | 0.1 nA | 1.3e-5 nA | `startup` at each corner |
+| smallest V_DS - V_DSsat in the stacks, ss, 1.35 V, 0 C | 0 mV | 65 mV | `margins --corner ss_cold` |
+
+All whole-circuit figures come from one fast-mode reading (4 conversions) of
+the transistor circuit with the controller acting in d_cosim. The rows on
+reading error and clock shift name the extracted core, which is not drawn
+yet, so their figures here are from the schematic core. One whole-circuit
+reading takes 280 to 310 s of ngspice on one thread (accuracy runs at
+ff_hot, 3 at once on 8 cores).
+
+![D and the trimmed error against temperature](doc/plots/accuracy.png)
+
+The plot is made by `python3 tools/plot_accuracy.py doc/plots/accuracy.png LOG...`
+from the accuracy bench's command.log at each corner (needs matplotlib).
+
 
 Figures that miss their limit, and every part not built yet, are listed in
 signoff/pending with the reason.
