@@ -37,8 +37,8 @@ First review
      - breaks clock_shift
      - Comparator specified and sized at the real slopes.
      - cmp_ramp bench, rows cmp_delay (at most 600 ns) and
-       cmp_delay_difference (within 80 ns): 436 to 461 ns and -23 to +5 ns
-       at all corners, 0 and 70 C. The clock bench runs the whole circuit
+       cmp_delay_difference (within 80 ns): 383 to 458 ns and -22.8 to
+       +5.1 ns at all corners, 0 and 70 C (schematic core). The clock bench runs the whole circuit
        at 3, 4 and 5 MHz: 0.10 C at tt, 70 C and 0.08 C at 0 C. The
        cmp_ramp deck's operating point converges only through ngspice's
        transient fallback, which signoff notes; its delays were not checked
@@ -72,7 +72,8 @@ First review
        own bias, and a base node driven by a PMOS from an NMOS
        common-source stage.
      - margins bench, row stack_margin: the smallest V_DS - V_DSsat is
-       65 mV (comparator tail, inputs at VDDA - 0.55 V) at ss_cold, 0 C.
+       65 mV at 0 C and 108 mV at 70 C (comparator tail, inputs at
+       VDDA - 0.55 V), ss_cold.
    * - 6
      - ff, 1.65 V, 70 C: 10 nA of start-up leg once running unbalances the
        1:8 pair by 8.8% (14 C).
@@ -85,7 +86,8 @@ First review
        the comparator's input pair runs out of headroom at ss, 0 C.
      - wrong budget at a crossing
      - Comparator range budgeted to VDDA - 0.55 V at ss, 0 C.
-     - Comparator alone at ss, 0 C, 1.35 V: works to VDDA - 0.55 V
+     - Comparator alone at ss, 0 C, 1.35 V, in a scratch ramp deck that is
+       not a project bench: works to VDDA - 0.55 V
        (delay at most 0.53 us) and stops switching at VDDA - 0.66 V. The
        crossing ss, cold, bcs, 3 MHz is not run in the core bench yet
        (pending).

@@ -146,3 +146,14 @@ def test_unreadable_output_is_a_failure(tmp_path, monkeypatch):
                                       root / "benches" / "whole.inc", root, parallel=2)
     assert [outcome.temp for outcome in outcomes] == [0, 70]
     assert all("missing column" in outcome.failure for outcome in outcomes)
+
+
+def test_report_failures_lists_each_failed_run(tmp_path):
+    import io
+    good = whole.Outcome(0.0, tmp_path / "temp_0", None, "")
+    bad = whole.Outcome(70.0, tmp_path / "temp_70", None, "no reading.txt")
+    stream = io.StringIO()
+    assert whole.report_failures("accuracy", [good, bad], stream)
+    assert stream.getvalue().count("\n") == 1
+    assert "70 C" in stream.getvalue() and "no reading.txt" in stream.getvalue()
+    assert not whole.report_failures("accuracy", [good], io.StringIO())

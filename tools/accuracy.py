@@ -25,11 +25,7 @@ def main():
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
 
-    failures = [outcome for outcome in outcomes if outcome.failure]
-    for outcome in failures:
-        print(f"accuracy: {outcome.temp:g} C in {outcome.folder}: {outcome.failure}",
-              file=sys.stderr)
-    if failures:
+    if whole.report_failures("accuracy", outcomes, sys.stderr):
         return 1
 
     readings = {outcome.temp: outcome.reading.d for outcome in outcomes}

@@ -23,11 +23,7 @@ def main():
         print(f"mastercurve: {error}", file=sys.stderr)
         return 1
 
-    failures = [outcome for outcome in outcomes if outcome.failure]
-    for outcome in failures:
-        print(f"mastercurve: {outcome.temp:g} C in {outcome.folder}: {outcome.failure}",
-              file=sys.stderr)
-    if failures:
+    if whole.report_failures("mastercurve", outcomes, sys.stderr):
         return 1
 
     print("#   T (C)   D (cycles)   valid")

@@ -45,10 +45,7 @@ def main(argv):
         print(f"{kind}: {error}", file=sys.stderr)
         return 1
 
-    failures = [outcome for outcome in outcomes if outcome.failure]
-    for outcome in failures:
-        print(f"{kind}: {outcome.folder}: {outcome.failure}", file=sys.stderr)
-    if failures:
+    if whole.report_failures(kind, outcomes, sys.stderr):
         return 1
 
     print(f"# corner {env.corner or 'unknown'}, {temp:g} C")

@@ -329,3 +329,12 @@ def run_points(env, points, body=BODY, root=ROOT, parallel=PARALLEL):
                 failure = str(error)
         outcomes.append(Outcome(point.temp, folders[point.label], reading, failure))
     return outcomes
+
+
+def report_failures(bench, outcomes, stream):
+    """Print each failed run of a sweep to stream; true when any failed."""
+    failures = [outcome for outcome in outcomes if outcome.failure]
+    for outcome in failures:
+        print(f"{bench}: {outcome.temp:g} C in {outcome.folder}: {outcome.failure}",
+              file=stream)
+    return bool(failures)

@@ -78,6 +78,7 @@ C {lab_pin.sym} 120 -210 0 1 {name=l19 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 80 -180 0 0 {name=l20 sig_type=std_logic lab=base}
 C {lab_pin.sym} 120 -150 0 1 {name=l21 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 120 -180 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {unit of the 8x side, one instance each} 170 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 -60 0 0 {name=Q2c
 model=npn13G2
 spiceprefix=X
@@ -87,6 +88,7 @@ C {lab_pin.sym} 120 -90 0 1 {name=l23 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 80 -60 0 0 {name=l24 sig_type=std_logic lab=base}
 C {lab_pin.sym} 120 -30 0 1 {name=l25 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 120 -60 0 1 {name=l26 sig_type=std_logic lab=VSS}
+T {unit of the 8x side, one instance each} 170 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 60 0 0 {name=Q2d
 model=npn13G2
 spiceprefix=X
@@ -96,6 +98,7 @@ C {lab_pin.sym} 120 30 0 1 {name=l27 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 80 60 0 0 {name=l28 sig_type=std_logic lab=base}
 C {lab_pin.sym} 120 90 0 1 {name=l29 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 120 60 0 1 {name=l30 sig_type=std_logic lab=VSS}
+T {unit of the 8x side, one instance each} 170 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q2e
 model=npn13G2
 spiceprefix=X
@@ -105,6 +108,7 @@ C {lab_pin.sym} 320 -330 0 1 {name=l31 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 -300 0 0 {name=l32 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 -270 0 1 {name=l33 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 320 -300 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {unit of the 8x side, one instance each} 370 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -180 0 0 {name=Q2f
 model=npn13G2
 spiceprefix=X
@@ -114,6 +118,7 @@ C {lab_pin.sym} 320 -210 0 1 {name=l35 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 -180 0 0 {name=l36 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 -150 0 1 {name=l37 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 320 -180 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {unit of the 8x side, one instance each} 370 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -60 0 0 {name=Q2g
 model=npn13G2
 spiceprefix=X
@@ -123,6 +128,7 @@ C {lab_pin.sym} 320 -90 0 1 {name=l39 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 -60 0 0 {name=l40 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 -30 0 1 {name=l41 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 320 -60 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {unit of the 8x side, one instance each} 370 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 60 0 0 {name=Q2h
 model=npn13G2
 spiceprefix=X
@@ -132,6 +138,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l43 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 60 0 0 {name=l44 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 90 0 1 {name=l45 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 320 60 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {unit of the 8x side, one instance each} 370 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=RPT
 w=0.5u
 l=2.1m

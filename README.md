@@ -81,14 +81,14 @@ runs at.
 | comparator delay at 12.5 mV/us | 600 ns | 458 ns | `cmp_ramp` at each corner |
 | comparator delay difference, 13.9 less 11.1 mV/us | 80 ns | -22.8 ns | `cmp_ramp` at each corner |
 | start-up leg residual once running | 0.1 nA | 1.3e-5 nA | `startup` at each corner |
-| smallest V_DS - V_DSsat in the stacks, ss, 1.35 V, 0 C | 0 mV | 65 mV | `margins --corner ss_cold` |
+| smallest V_DS - V_DSsat in the stacks, ss, 1.35 V, 0 C (70 C) | 0 mV | 65 mV (108 mV) | `margins --corner ss_cold` |
 
 All whole-circuit figures come from one fast-mode reading (4 conversions) of
 the transistor circuit with the controller acting in d_cosim. The rows on
 reading error and clock shift name the extracted core, which is not drawn
 yet, so their figures here are from the schematic core. One whole-circuit
-reading takes 280 to 310 s of ngspice on one thread (accuracy runs at
-ff_hot, 3 at once on 8 cores).
+reading takes 280 to 310 s of ngspice on one thread (accuracy bench at
+ff_hot, 3 readings at once, inside a whole `signoff run` on 8 cores).
 
 ![D and the trimmed error against temperature](doc/plots/accuracy.png)
 

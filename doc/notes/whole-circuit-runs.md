@@ -14,12 +14,13 @@ the operating point did not converge (singular matrix at the front end's
 zero node) and the transient did not start. The decks ramp the rails from 0 V
 in 10 us and let the front end start on its own, as on the chip.
 
-**Clock edges set the run time.** A reading took about 290 s at a 20 ns step,
-almost all of it spent on the time steps around the clock source's corners.
-The bench clock now starts 2 us before start (the controller waits in reset or
-idle until then) and the print step is 100 ns, which changed D by 0.0005
-cycles at tt, 37 C. A sine clock squared by a kit buffer was tried and was
-slower still.
+**Run time.** A reading took 292 s on one thread at a 20 ns print step
+(112 000 time points for 376 us, most of them clustered at the clock source's
+corners). A 100 ns step took 226 s and changed D by 0.0005 cycles at tt,
+37 C. The bench clock now also starts 2 us before start, since the controller
+waits in reset or idle until then; that change was not timed on its own. A
+sine clock squared by a kit buffer was tried and was far slower (39 us
+simulated in 8 min), so it was stopped.
 
 **A net called error.** ngspice lists every node at the start of a transient,
 and the controller's error output is a net of that name, so a log check that

@@ -1,0 +1,26 @@
+# Mismatch bench: samples that gave no value
+
+**Symptom.** The first 30-sample run at ss_cold gave no value for 20 to 24 of
+the samples at each temperature.
+
+**Causes and fixes.**
+
+- The comparators' random offset is large (sigma 4.4 to 5.7 mV, up to 15 mV
+  in one sample), and the first trip-point sweep spanned only 20 mV, so some
+  trips fell outside it. The sweep now spans 120 mV at 50 uV steps.
+- In some samples the sweeps stopped on a DC convergence failure at the
+  comparator's high-gain point. The comparator deck raises the DC iteration
+  limits (itl1, itl2).
+- The check on the log took gmin stepping's own "failed" warnings for failed
+  measures. It now counts only error lines and failed measures.
+- In one sample a second operating point, taken with the mirror switched to
+  the reference state at 37 C, landed the self-biased front end in its
+  zero-current state (I_ref of 0.5 pA). The bench now takes I_ref as
+  I_pt + I_ct from the measure state, and runs the comparators in a deck of
+  their own with a 100 nA bench bias, so their sweeps no longer re-solve the
+  bipolar front end.
+
+With these changes all 60 runs gave a value (sigma 0.47 C at 0 C, 0.21 C at
+70 C). The zero-current state that a DC solve can find is a reminder that the
+front end relies on its start-up leg, which a DC operating point does not
+exercise.
