@@ -130,6 +130,9 @@ from source and runs `make test`. On a clean clone with an empty HOME it
 took 1647 s (27.5 min) of wall time on 8 cores and ended with `SIGNOFF OPEN`:
 15 of the 22 rows met, and the start-up row, the model row and the logic and
 flow rows open as listed in signoff/pending. The benches lvlup, mirror_dc and
-mirror_steer have no row and are run only by hand while designing.
+mirror_steer have no row and are run only by hand while designing. The
+mirror benches hold the ramp nodes at fixed voltages instead of loading the
+mirror with the core, and the mismatch bench biases the comparators from a
+100 nA bench source in a deck of their own.
 
 Design notes on the failures met on the way are in doc/notes/.
