@@ -127,7 +127,7 @@ review (doc/design_review.rst) and the planted fault.
 
 CI (`.ci/run`) installs what it uses, builds the netlists and the controller
 from source and runs `make test`. On a clean clone with an empty HOME it
-took 1647 s (27.5 min) of wall time on 8 cores and ended with `SIGNOFF OPEN`:
+took 1686 s (28 min) of wall time on 8 cores and ended with `SIGNOFF OPEN`:
 15 of the 22 rows met, and the start-up row, the model row and the logic and
 flow rows open as listed in signoff/pending. The benches lvlup, mirror_dc and
 mirror_steer have no row and are run only by hand while designing. The
