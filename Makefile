@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlup
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test reading mastercurve clean
+.PHONY: all netlists rtl test reading mastercurve crossings clean
 
 all: netlists rtl
 
@@ -30,6 +30,18 @@ build/rtl/tsense_cosim.vvp: rtl/tsense_cosim.sv rtl/tsense_ctrl.sv
 # master curve from typical-corner readings, written into the committed include
 mastercurve: netlists rtl
 	TSENSE_MASTERCURVE_OUT=$(CURDIR)/benches/mastercurve.inc signoff sim benches/mastercurve.toml mastercurve --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_typ ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := startup loop mirror_dc cmp_ramp margins lvlup
+crossings: netlists rtl
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  grep -E '^row |^$$bench ' build/crossings/$$bench.$$corner.log; \
+	done; done
 
 # one fast-mode reading of the whole circuit at typical, 37 C: D, temperature, rail current
 reading: netlists rtl
