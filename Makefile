@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlup
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test reading mastercurve crossings clean
+.PHONY: all netlists rtl test reading mastercurve crossings mismatch-pooled clean
 
 all: netlists rtl
 
@@ -42,6 +42,18 @@ crossings: netlists rtl
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
 	  grep -E '^row |^$$bench ' build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# mismatch row over five seed sets of 30 samples, outside CI
+SEEDS := 1 2 3 4 5
+mismatch-pooled: netlists rtl
+	@mkdir -p build/pooled
+	@for seed in $(SEEDS); do \
+	  echo "== seed set $$seed"; \
+	  signoff sim signoff/tsense.toml mismatch --corner ss_cold --samples 30 --seed $$seed \
+	    --out build/pooled/seed_$$seed > build/pooled/seed_$$seed.log 2>&1 || exit 1; \
+	  grep '^row ' build/pooled/seed_$$seed.log; \
+	done
+	$(PYTHON) tools/pooled_sigma.py $(SEEDS:%=build/pooled/seed_%/spec/values.csv)
 
 # one fast-mode reading of the whole circuit at typical, 37 C: D, temperature, rail current
 reading: netlists rtl

@@ -2,11 +2,12 @@ tsense whole circuit: one fast-mode reading and the analog rail current
 
 .param fclk=4e6
 .include $ROOT/benches/whole.inc
-.save i(Vdda) v(busy) v(done) v(clk) v(xdut.rst_d) v(xdut.ref_d) v(xdut.meas_d) v(xdut.swap_d) v(xdut.cmp_pt) v(xdut.cmp_ct)
+.save i(Vdda) v(busy) v(done) v(done_late) v(clk) v(xdut.rst_d) v(xdut.ref_d) v(xdut.meas_d) v(xdut.swap_d) v(xdut.cmp_pt) v(xdut.cmp_ct)
 
 .control
 set num_threads=1
 echo fclk_run = 4e6
+stop when v(done_late) > 0.5
 run
 
 * mean rail current from start to done

@@ -25,4 +25,9 @@ Vfine fine 0 0
 
 Xdut vdda vddd 0 clk rst_n start fine busy done error tsense
 
+* done drives an RC load whose node ends the run (stop when) about three
+* cycles after done, once the controller has printed its last conversion
+Rdone done done_late 100k
+Cdone done_late 0 10p
+
 .tran 100n {t_stop}

@@ -10,69 +10,41 @@ import tsense_meas as meas  # noqa: E402
 CURVE = (35.0, 1.25, 0.0)
 
 
-def blocks(i_pt, i_ct, i_ref=None, trip_pt=(0.0, 0.0), trip_ct=(0.0, 0.0)):
-    if i_ref is None:
-        i_ref = i_pt + i_ct
-    return mismatch.Blocks(i_pt, i_ct, i_ref, trip_pt, trip_ct)
-
-
-def test_equal_currents_read_zero():
-    assert mismatch.reading_d(blocks(50e-9, 50e-9)) == pytest.approx(0, abs=1e-12)
-
-
-def test_reading_equation_known_ratio():
-    # x = 0.8: 64 (1/x - x) = 28.8 cycles, positive when I_ct is the smaller
-    assert mismatch.reading_d(blocks(50e-9, 40e-9)) == pytest.approx(28.8, rel=1e-9)
-    assert mismatch.reading_d(blocks(40e-9, 50e-9)) == pytest.approx(-28.8, rel=1e-9)
-
-
-def test_reference_gain_scales_d():
-    # a 1% high I_ref stretches both ramps by 1%
-    base = mismatch.reading_d(blocks(50e-9, 40e-9))
-    high = mismatch.reading_d(blocks(50e-9, 40e-9, i_ref=90e-9 * 1.01))
-    assert high == pytest.approx(base * 1.01, rel=1e-9)
-
-
-def test_trip_point_moves_its_edge_only_in_one_swap_state():
-    # 1 mV above V_REF on the PTAT comparator: 1 mV x 4 pF x 4 MHz / 50 nA = 0.32 cycle earlier
-    sample = blocks(50e-9, 50e-9, trip_pt=(1e-3, -1e-3))
-    assert mismatch.conversion_d(sample, 0) == pytest.approx(0.32, rel=1e-9)
-    assert mismatch.conversion_d(sample, 1) == pytest.approx(-0.32, rel=1e-9)
-    assert mismatch.reading_d(sample) == pytest.approx(0, abs=1e-12)
-    late = blocks(50e-9, 50e-9, trip_ct=(1e-3, 1e-3))
-    assert mismatch.reading_d(late) == pytest.approx(-0.32, rel=1e-9)
+def test_reading_is_the_mean_of_both_swap_states():
+    # a comparator offset splits the swap states and cancels in the mean
+    assert mismatch.reading_d(-20.0, -30.0) == pytest.approx(-25.0)
+    assert mismatch.reading_d(-30.0, -20.0) == pytest.approx(-25.0)
+    assert mismatch.reading_d(4.0, 0.0) == pytest.approx(2.0)
 
 
 def test_sample_error_is_signed():
-    trim = blocks(50e-9, 50e-9)
+    trim = (0.0, 0.0)
     # D = 0.4 reads 0.5 C above the trim point, D = -0.4 reads 0.5 C below
-    high = blocks(50e-9, 50e-9, trip_pt=(1.25e-3, 1.25e-3))
-    low = blocks(50e-9, 50e-9, trip_ct=(1.25e-3, 1.25e-3))
-    assert mismatch.reading_d(high) == pytest.approx(0.4, rel=1e-9)
-    assert mismatch.sample_error(CURVE, high, trim, 37.0) == pytest.approx(0.5, rel=1e-9)
-    assert mismatch.sample_error(CURVE, low, trim, 37.0) == pytest.approx(-0.5, rel=1e-9)
+    assert mismatch.sample_error(CURVE, (0.6, 0.2), trim, 37.0) == pytest.approx(0.5, rel=1e-9)
+    assert mismatch.sample_error(CURVE, (-0.2, -0.6), trim, 37.0) == pytest.approx(-0.5, rel=1e-9)
     # the same D read against another trim point
-    assert mismatch.sample_error(CURVE, trim, high, 37.0) == pytest.approx(-0.5, rel=1e-9)
+    assert mismatch.sample_error(CURVE, trim, (0.6, 0.2), 37.0) == pytest.approx(-0.5, rel=1e-9)
 
 
-def test_nonpositive_current_fails():
-    with pytest.raises(meas.MeasurementError):
-        mismatch.reading_d(blocks(0.0, 50e-9))
+def test_sample_error_at_another_temperature():
+    # 0 C with D 28 cycles below the trim reading: T_read = 37 - 35 = 2 C
+    at_zero = (-28.0, -28.0)
+    assert mismatch.sample_error(CURVE, at_zero, (0.0, 0.0), 0.0) == pytest.approx(2.0, rel=1e-9)
 
 
 def printed(label, **overrides):
-    values = {"i_pt": 5e-8, "i_ct": 4e-8, "i_ref": 9e-8, "trip_pt_swap0": 1e-4,
-              "trip_ct_swap0": 2e-4, "trip_pt_swap1": -1e-4, "trip_ct_swap1": -3e-4}
+    values = {"d_swap0": -23.5, "d_swap1": -32.75, "i_pt": 4.4e-8, "i_ct": 5.5e-8}
     values.update(overrides)
     return "\n".join(f"{name}_{label} = {value:e}" for name, value in values.items())
 
 
 def test_parse_values_reads_each_label():
-    text = "Circuit: x\n" + printed("row") + "\n" + printed("trim", i_pt=6e-8)
+    text = "Circuit: x\n" + printed("row") + "\n" + printed("trim", d_swap1=4.0)
     parsed = mismatch.parse_values(text, ("row", "trim"))
-    assert parsed["row"].i_pt == pytest.approx(5e-8)
-    assert parsed["trim"].i_pt == pytest.approx(6e-8)
-    assert parsed["row"].trip_ct == (pytest.approx(2e-4), pytest.approx(-3e-4))
+    assert parsed["row"]["d_swap0"] == pytest.approx(-23.5)
+    assert parsed["row"]["d_swap1"] == pytest.approx(-32.75)
+    assert parsed["trim"]["d_swap1"] == pytest.approx(4.0)
+    assert parsed["trim"]["i_ct"] == pytest.approx(5.5e-8)
 
 
 def test_parse_values_missing_fails():
@@ -81,12 +53,29 @@ def test_parse_values_missing_fails():
 
 
 def test_parse_values_garbled_fails():
-    text = printed("row").replace("i_ref_row = 9.000000e-08", "i_ref_row = 9.0e-08x")
+    text = printed("row").replace("d_swap1_row = -3.275000e+01", "d_swap1_row = -3.27e+01x")
     with pytest.raises(meas.MeasurementError):
         mismatch.parse_values(text + "\n" + printed("trim"), ("row", "trim"))
 
 
 def test_parse_values_repeated_fails():
-    text = printed("row") + "\n" + printed("trim") + "\ni_pt_row = 1e-8"
+    text = printed("row") + "\n" + printed("trim") + "\nd_swap0_row = 1"
     with pytest.raises(meas.MeasurementError, match="twice"):
         mismatch.parse_values(text, ("row", "trim"))
+
+
+def test_nonpositive_current_fails():
+    text = printed("row", i_pt=0.0) + "\n" + printed("trim")
+    with pytest.raises(meas.MeasurementError, match="not positive"):
+        mismatch.parse_values(text, ("row", "trim"))
+
+
+def test_chain_deck_converts_in_both_swap_states_at_each_temperature(tmp_path):
+    deck = mismatch.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice",
+                               [("row", 0.0), ("trim", 37.0)])
+    assert deck.count("tran 10n") == 4
+    assert deck.index("option temp=0") < deck.index("option temp=37")
+    # measure phase from 144 cycles of 4 MHz on, the PTAT edge rising with swap low
+    assert "edge_pt_row_0 when v(out_pt)=$half_v td=3.6e-05 rise=1" in deck
+    assert "edge_pt_trim_1 when v(out_pt)=$half_v td=3.6e-05 fall=1" in deck
+    assert "let d_swap1_trim = (edge_ct_trim_1 - edge_pt_trim_1) * 4e+06" in deck

@@ -157,3 +157,43 @@ def test_report_failures_lists_each_failed_run(tmp_path):
     assert stream.getvalue().count("\n") == 1
     assert "70 C" in stream.getvalue() and "no reading.txt" in stream.getvalue()
     assert not whole.report_failures("accuracy", [good], io.StringIO())
+
+
+def test_deck_stops_after_done(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    root = project(tmp_path, kit)
+    folder = whole.prepare(environment(tmp_path), 45, root / "benches" / "whole.inc", root)
+    deck = (folder / "deck.sp").read_text().splitlines()
+    assert deck.index("stop when v(done_late) > 0.5") < deck.index("run")
+    save = next(line for line in deck if line.startswith(".save"))
+    assert "v(done_late)" in save.split()
+
+
+def test_core_slots_are_exclusive(tmp_path):
+    with whole.core_slot(tmp_path, count=2) as first:
+        with whole.core_slot(tmp_path, count=2) as second:
+            assert {first, second} == {0, 1}
+
+
+def test_core_slot_waits_for_a_free_one(tmp_path):
+    import threading
+    order = []
+    release = threading.Event()
+
+    def holder():
+        with whole.core_slot(tmp_path, count=1):
+            order.append("held")
+            release.wait(5)
+        order.append("released")
+
+    thread = threading.Thread(target=holder)
+    thread.start()
+    while not order:
+        pass
+    timer = threading.Timer(0.3, release.set)
+    timer.start()
+    with whole.core_slot(tmp_path, count=1, wait_s=0.05):
+        order.append("second")
+    thread.join()
+    assert order == ["held", "released", "second"]

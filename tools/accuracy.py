@@ -46,7 +46,7 @@ def main():
 
     times = [float((outcome.folder / "elapsed_s.txt").read_text()) for outcome in outcomes]
     print(f"# ngspice wall time a reading: {min(times):.0f} to {max(times):.0f} s, "
-          f"{len(times)} readings, {whole.PARALLEL} at once")
+          f"{len(times)} readings, at most {whole.core_count()} ngspice at once")
     print(f"valid = {min(outcome.reading.valid for outcome in outcomes)}")
     print(f"error_c = {text(meas.worst_error(errors), 4)}")
     return 0

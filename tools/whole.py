@@ -1,9 +1,11 @@
 """Whole-circuit readings for the command benches: decks, ngspice runs and their checks."""
 
+import fcntl
 import os
 import re
 import subprocess
 import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +15,7 @@ import tsense_meas as meas
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "whole.inc"
 FCLK = 4e6
-PARALLEL = 3
+SLOTS = ROOT / "build" / "ngspice_slots"
 
 PROBES = (
     ("clk", "v(clk)"),
@@ -25,6 +27,9 @@ PROBES = (
     ("out_ct", "v(xdut.cmp_ct)"),
     ("done", "v(done)"),
 )
+# whole.inc's RC load on done reaches this about three cycles after done
+STOP_NODE = "v(done_late)"
+STOP_LEVEL = 0.5
 
 INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]*\"|'[^']*'|\S+)(.*)$",
                      re.IGNORECASE)
@@ -179,7 +184,7 @@ def copy_includes(source, run_folder, root, links, copies):
 
 def deck_text(title, env, temp, body, fclk=FCLK, vdd=None):
     lets = "\n".join(f"let {name} = {probe}" for name, probe in PROBES)
-    saves = " ".join(probe for _, probe in PROBES)
+    saves = " ".join([probe for _, probe in PROBES] + [STOP_NODE])
     names = " ".join(name for name, _ in PROBES)
     rail = "" if vdd is None else f".param vdd={vdd:g}\n"
     return f"""{title}
@@ -195,6 +200,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo fclk_run = {fclk:g}
+stop when {STOP_NODE} > {STOP_LEVEL:g}
 run
 {lets}
 wrdata reading.txt {names}
@@ -225,6 +231,39 @@ def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK, vdd=None, label=None):
     return folder
 
 
+# core slots
+
+def core_count():
+    return len(os.sched_getaffinity(0))
+
+
+@contextmanager
+def core_slot(folder=SLOTS, count=None, wait_s=1.0):
+    """Hold one of count lock files in folder while a run goes on.
+
+    Every command bench of a sign-off run takes its slot from the same folder,
+    so together they start no more ngspice runs than there are cores, however
+    many benches signoff starts at once.
+    """
+    count = count or core_count()
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot_{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(wait_s)
+
+
 # runs
 
 @dataclass(frozen=True)
@@ -247,11 +286,12 @@ def simulate(folder, temp=None):
     """
     log = folder / "ngspice.log"
     errors_log = folder / "ngspice.err"
-    began = time.monotonic()
-    with open(log, "w") as out, open(errors_log, "w") as err:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                stdout=out, stderr=err)
-    (folder / "elapsed_s.txt").write_text(f"{time.monotonic() - began:.1f}\n")
+    with core_slot():
+        began = time.monotonic()
+        with open(log, "w") as out, open(errors_log, "w") as err:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                    stdout=out, stderr=err)
+        (folder / "elapsed_s.txt").write_text(f"{time.monotonic() - began:.1f}\n")
     text = log.read_text(errors="replace")
     errors = log_errors(errors_log.read_text(errors="replace")) + log_errors(text)
     if result.returncode != 0:
@@ -278,11 +318,11 @@ def read_run(temp, folder, text, vdig, fclk):
     return meas.evaluate_reading(waves, runs[0] if runs else [], fclk, vdig)
 
 
-def run_temperatures(env, temps, body=BODY, root=ROOT, fclk=FCLK, parallel=PARALLEL):
+def run_temperatures(env, temps, body=BODY, root=ROOT, fclk=FCLK, parallel=None):
     """One reading at each temperature. A failed simulation or an unreadable
     output is reported in the outcome's failure, a conversion that fails is not."""
     folders = {temp: prepare(env, temp, body, root, fclk) for temp in temps}
-    with ThreadPoolExecutor(max_workers=parallel) as pool:
+    with ThreadPoolExecutor(max_workers=parallel or len(temps)) as pool:
         logs = dict(zip(temps, pool.map(simulate, [folders[t] for t in temps], temps)))
 
     outcomes = []
@@ -306,7 +346,7 @@ class Point:
     vdd: float | None = None
 
 
-def run_points(env, points, body=BODY, root=ROOT, parallel=PARALLEL):
+def run_points(env, points, body=BODY, root=ROOT, parallel=None):
     """One reading at each point of a sweep (temperature, clock, analog rail);
     failures are reported as in run_temperatures."""
     labels = [point.label for point in points]
@@ -314,7 +354,7 @@ def run_points(env, points, body=BODY, root=ROOT, parallel=PARALLEL):
         raise SimulationError("two sweep points share a label")
     folders = {point.label: prepare(env, point.temp, body, root, point.fclk, point.vdd,
                                     point.label) for point in points}
-    with ThreadPoolExecutor(max_workers=parallel) as pool:
+    with ThreadPoolExecutor(max_workers=parallel or len(points)) as pool:
         logs = list(pool.map(simulate, [folders[label] for label in labels],
                              [point.temp for point in points]))
 
