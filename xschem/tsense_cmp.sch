@@ -14,11 +14,61 @@ C {ipin.sym} -300 -660 0 0 {name=p7 lab=swapb}
 C {ipin.sym} -300 -620 0 0 {name=p8 lab=ibias}
 C {opin.sym} -300 -580 0 0 {name=p9 lab=out}
 T {Continuous-time comparator, NMOS pair with cross-coupled PMOS load and VDDD output inverter} -300 -1000 0 0 0.3 0.3 {}
+T {dummy well on vref} 0 -850 0 0 0.25 0.25 {}
+T {The dummy well copies the switch well and is tied to vref. Every comparator carries one, so vref has two wells to substrate for each well on a ramp and C_ref = 2 C_pt holds for the well capacitance as well.} 0 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=Mdummy1
+l=0.45u
+w=12u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -670 0 1 {name=l100 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -20 -700 0 0 {name=l101 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 20 -730 0 1 {name=l102 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 20 -700 0 1 {name=l103 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -700 0 0 {name=Mdummy2
+l=0.45u
+w=12u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -670 0 1 {name=l104 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 680 -700 0 0 {name=l105 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 720 -730 0 1 {name=l106 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 720 -700 0 1 {name=l107 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -700 0 0 {name=Mdummy3
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -670 0 1 {name=l108 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1380 -700 0 0 {name=l109 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1420 -730 0 1 {name=l110 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1420 -700 0 1 {name=l111 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -700 0 0 {name=Mdummy4
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -670 0 1 {name=l112 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2080 -700 0 0 {name=l113 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2120 -730 0 1 {name=l114 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2120 -700 0 1 {name=l115 sig_type=std_logic lab=vref}
 T {swap switches, swap low gives inp = vin and inn = vref} 0 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -550 0 0 {name=Mswp
 l=0.45u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -26,11 +76,11 @@ spiceprefix=X
 C {lab_pin.sym} 20 -520 0 1 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -20 -550 0 0 {name=l2 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 20 -580 0 1 {name=l3 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 -550 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {W=12u keeps the switch conducting at VDDA - 0.55 V, ss, 0 C, where the n-well on VDDA raises its threshold} 60 -510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -550 0 1 {name=l4 sig_type=std_logic lab=vin}
+T {The four switches share one n-well tied to vin, so V_SB is zero at the crossing and at most about 0.15 V forward after it. 12u in two fingers, with the small middle drain on the pair side.} 60 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -550 0 0 {name=Mswn
 l=0.45u
-w=12u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -39,11 +89,11 @@ spiceprefix=X
 C {lab_pin.sym} 720 -520 0 1 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 680 -550 0 0 {name=l6 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 720 -580 0 1 {name=l7 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 720 -550 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {as Mswp} 760 -510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -550 0 1 {name=l8 sig_type=std_logic lab=vin}
+T {4u is enough for a static input. The vref junctions sit in the vin well and couple vref to the ramp, so they are kept small.} 760 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -550 0 0 {name=Mswxp
 l=0.45u
-w=12u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -52,12 +102,12 @@ spiceprefix=X
 C {lab_pin.sym} 1420 -520 0 1 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1380 -550 0 0 {name=l10 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 1420 -580 0 1 {name=l11 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1420 -550 0 1 {name=l12 sig_type=std_logic lab=VDDA}
-T {as Mswp} 1460 -510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -550 0 1 {name=l12 sig_type=std_logic lab=vin}
+T {as Mswn} 1460 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -550 0 0 {name=Mswxn
 l=0.45u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -65,7 +115,7 @@ spiceprefix=X
 C {lab_pin.sym} 2120 -520 0 1 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2080 -550 0 0 {name=l14 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 2120 -580 0 1 {name=l15 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2120 -550 0 1 {name=l16 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2120 -550 0 1 {name=l16 sig_type=std_logic lab=vin}
 T {as Mswp} 2160 -510 0 0 0.2 0.2 {}
 T {load} 0 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=Mloadx
@@ -133,7 +183,7 @@ C {lab_pin.sym} 20 20 0 1 {name=l33 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 50 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 80 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 50 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {wide pair in weak inversion, low V_GS for an 0.8 V input at ss, 0 C} 60 90 0 0 0.2 0.2 {}
+T {weak inversion, about 0.57 V of V_GS at ss, 0 C} 60 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 50 0 0 {name=Minn
 l=1u
 w=10u
@@ -148,8 +198,8 @@ C {lab_pin.sym} 720 80 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 720 50 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {as Minp} 760 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 50 0 0 {name=Mbleedx
-l=4u
-w=0.3u
+l=2u
+w=2.4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -161,8 +211,8 @@ C {lab_pin.sym} 1420 80 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 50 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {about 15 nA keeps the off load conducting, so x and y swing less and recover sooner} 1460 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 50 0 0 {name=Mbleedy
-l=4u
-w=0.3u
+l=2u
+w=2.4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -175,8 +225,8 @@ C {lab_pin.sym} 2120 50 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {as Mbleedx} 2160 90 0 0 0.2 0.2 {}
 T {bias} 0 250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 350 0 0 {name=Mbias
-l=4u
-w=2u
+l=2u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -186,10 +236,10 @@ C {lab_pin.sym} 20 320 0 1 {name=l49 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 350 0 0 {name=l50 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 380 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {diode for the 100 nA input, long so that it sits at 0.5 to 0.8 V over the corners} 60 390 0 0 0.2 0.2 {}
+T {diode for the 100 nA input, wide so that the tail saturates at about 95 mV} 60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 350 0 0 {name=Mtail
-l=4u
-w=2u
+l=2u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
