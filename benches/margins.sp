@@ -12,11 +12,11 @@ Vsnk_pt snk_pt 0 0.74
 Vsnk_ct snk_ct 0 0.74
 Vsnk_ref snk_ref 0 0.74
 
-* comparators at the low end of their input range, V_REF = VDDA - 0.55 V
+* comparators at the low end of their input range, V_REF = VDDA - 0.75 V
 Xcore vdda vddd 0 vin vin vin vdda 0 vdda icmp1 icmp2 out_pt out_ct tsense_core
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
-Vin vin 0 {vdd - 0.55}
+Vin vin 0 {vdd - 0.75}
 
 .control
 set num_threads=1

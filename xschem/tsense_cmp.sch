@@ -119,8 +119,8 @@ C {lab_pin.sym} 2120 -550 0 1 {name=l16 sig_type=std_logic lab=vin}
 T {as Mswp} 2160 -510 0 0 0.2 0.2 {}
 T {load} 0 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=Mloadx
-l=1u
-w=1u
+l=0.5u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -130,10 +130,10 @@ C {lab_pin.sym} 20 -220 0 1 {name=l17 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 -250 0 0 {name=l18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 -280 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -250 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {diode load, about 35 nA at balance} 60 -210 0 0 0.2 0.2 {}
+T {diode load, about 65 nA at balance, short for a light node} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -250 0 0 {name=Mcrossx
-l=1u
-w=0.75u
+l=0.5u
+w=0.375u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -145,8 +145,8 @@ C {lab_pin.sym} 720 -280 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 -250 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {cross-coupled at 0.75 of the diode, gain x7 and well below the latch point} 760 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=Mcrossy
-l=1u
-w=0.75u
+l=0.5u
+w=0.375u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -158,8 +158,8 @@ C {lab_pin.sym} 1420 -280 0 1 {name=l27 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 -250 0 1 {name=l28 sig_type=std_logic lab=VDDA}
 T {as Mcrossx} 1460 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -250 0 0 {name=Mloady
-l=1u
-w=1u
+l=0.5u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -239,8 +239,8 @@ C {lab_pin.sym} 20 350 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {diode for the 100 nA input, wide so that the tail saturates at about 95 mV} 60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 350 0 0 {name=Mtail
 l=2u
-w=16u
-ng=1
+w=32u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -249,11 +249,11 @@ C {lab_pin.sym} 720 320 0 1 {name=l53 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 680 350 0 0 {name=l54 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 720 380 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 350 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {1:1 with Mbias, 100 nA tail} 760 390 0 0 0.2 0.2 {}
+T {two fingers of Mbias, 200 nA tail for the delay at the slow corner} 760 390 0 0 0.2 0.2 {}
 T {output stage} 0 550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 650 0 0 {name=Moutx
-l=1u
-w=1.5u
+l=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -265,8 +265,8 @@ C {lab_pin.sym} 20 620 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 650 0 1 {name=l60 sig_type=std_logic lab=VDDA}
 T {1.5x mirror of side x onto amp} 60 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 650 0 0 {name=Mouty
-l=1u
-w=1.5u
+l=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_hv_pmos
