@@ -1,0 +1,35 @@
+# Comparator delay under mismatch
+
+The mismatch bench treats the comparators as DC trip points, so we ran the
+core's own ramp bench with mismatch to see the dynamic part. The run is
+`signoff sim signoff/tsense.toml cmp_ramp --corner ss_cold --samples 30
+--at vref_drop=0.4,0.75 --at temp=0` on the schematic (30 fixed-seed
+samples, 0 C, bias currents ideal). Delays are delay_125 at 12.5 mV/us on
+both ramps. "pt - ct" is the PTAT channel's delay less the CTAT channel's,
+and the swap mean is the average of that difference over the two swap
+states, which is what the reading sees.
+
+| figure | drop 0.4 V, sigma | drop 0.4 V, range | drop 0.75 V, sigma | drop 0.75 V, range |
+|---|---|---|---|---|
+| delay_125, every channel and state | 563 ns | -1303 to 1729 ns | 700 ns | -1447 to 2363 ns |
+| pt - ct, swap low | 938 ns | -2679 to 1426 ns | 1119 ns | -3400 to 1836 ns |
+| pt - ct, swap high | 953 ns | -1482 to 2737 ns | 1209 ns | -1903 to 3403 ns |
+| pt - ct, swap mean | 86 ns | -221 to 180 ns | 245 ns | -511 to 475 ns |
+| swap low less swap high, PTAT channel | 1058 ns | -2384 to 2512 ns | 1255 ns | -2993 to 2975 ns |
+| swap low less swap high, CTAT channel | 1202 ns | -2047 to 3032 ns | 1505 ns | -2411 to 3810 ns |
+
+A single delay is dominated by the comparator's offset. Several mV of
+offset (about 7 mV sigma) moves the edge by offset/slope, so some samples
+fire up to 1.4 us before the crossing. That part flips sign with the swap
+and drops out of the swap mean. What is left in the swap mean is the
+mismatch of the dynamic delay, which the swap does not cancel. We expect
+most of it to come from the load and output-mirror devices, which are small
+and in weak inversion, so that their V_T mismatch moves the slewing currents
+by tens of percent. No run with single devices' mismatch removed (mm_ok=0)
+has been made to confirm this.
+
+At 4 MHz the swap-mean sigma of 86 ns is 0.34 cycles, about 0.4 C, and
+at 3 MHz the 245 ns at the largest drop is 0.74 cycles. The first
+committed comparator gave 109 ns in 10 samples of the same run at a 0.4 V
+drop, so this is not new, but it belongs in the reading spread once the
+mismatch bench runs the comparators as transients.
