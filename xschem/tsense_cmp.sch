@@ -15,7 +15,7 @@ C {ipin.sym} -300 -620 0 0 {name=p8 lab=ibias}
 C {opin.sym} -300 -580 0 0 {name=p9 lab=out}
 T {Continuous-time comparator, NMOS pair with cross-coupled PMOS load and VDDD output inverter} -300 -1000 0 0 0.3 0.3 {}
 T {dummy well on vref} 0 -850 0 0 0.25 0.25 {}
-T {The dummy well copies the switch well and is tied to vref. Every comparator carries one, so vref has two wells to substrate for each well on a ramp and C_ref = 2 C_pt holds for the well capacitance as well.} 0 -820 0 0 0.2 0.2 {}
+T {The dummy well copies the switch well and is tied to vref, one in every comparator, so vref has two wells to substrate for each well on a ramp. Mdummy1 and Mdummy2 have their gates on VDDA and put 24 um of gate on vref. That makes up for the off switches, whose gates the vin well puts on the ramp (16 um), and for the vref switches being 8 um narrower than the ramp switches, so C_ref = 2 C_pt holds.} 0 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=Mdummy1
 l=0.45u
 w=12u
@@ -25,7 +25,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -670 0 1 {name=l100 sig_type=std_logic lab=vref}
-C {lab_pin.sym} -20 -700 0 0 {name=l101 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -20 -700 0 0 {name=l101 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -730 0 1 {name=l102 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 20 -700 0 1 {name=l103 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -700 0 0 {name=Mdummy2
@@ -37,7 +37,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 720 -670 0 1 {name=l104 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 680 -700 0 0 {name=l105 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 680 -700 0 0 {name=l105 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 -730 0 1 {name=l106 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 720 -700 0 1 {name=l107 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -700 0 0 {name=Mdummy3
