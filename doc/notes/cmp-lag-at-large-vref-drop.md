@@ -4,7 +4,7 @@
 (`signoff sim signoff/tsense.toml cmp_ramp --corner ss_cold --at vref_drop=0.75`),
 the comparator as first committed gave no edge at all within 85 us at 0 C
 and a delay of 4.7 us at 70 C, against 600 ns. At a 0.4 V drop the same
-schematic switched in 383 to 448 ns at tt.
+schematic switched in 384 to 448 ns at tt.
 
 **Cause.** The swap switches sat in an n-well on VDDA. With the inputs at
 VDDA - 0.75 V their V_SB was 0.75 V, which lifts abs(V_T) above the gate drive
@@ -22,15 +22,15 @@ and C_ref = 2 C_pt holds. Neither the models nor the extraction carry a
 well's capacitance to substrate, so cmp_ramp adds 40 fF for each well as a
 bench estimate.
 
-With the well moved, the same run gave 668 ns at 0 C. Two more things were
-needed on the way.
+With the well moved, the same run gave 668 ns at 0 C. Three more things
+were needed on the way.
 
 The vref-side switches now sit in a well that moves with the ramp, so their
 junctions couple vref to the ramp. With all four switches at 12 um the held
 V_REF fell by 3.1 to 3.5 mV during the measure phase at tt with a 0.4 V drop,
 against 0.8 mV before. The switches that pass vref are now 4 um, and the ramp
-switches are two fingers of 6 um with the shared drain on the pair side. The
-droop at tt with a 0.4 V drop came down to 1.7 to 1.9 mV.
+switches are two fingers of 6 um with the shared drain on the pair side,
+which halves the droop.
 
 The remaining delay was in the first stage and the output mirror, which
 slew their nodes with tens of nA. The loads and output mirror are now at
@@ -38,15 +38,24 @@ L = 0.5 um with the same ratios, and the tail is two fingers of the bias
 device (200 nA). A wider pair was tried first and made things worse (40 um by
 1 um gave 1.1 us at 0 C), because its drain capacitance loads the same nodes.
 
+The vin well also puts the gates of the two off switches on the ramp, and
+the narrower vref switches take gate capacitance off vref. The current
+bench at tt (`signoff sim signoff/tsense.toml current --corner tt`, whole
+circuit) showed it as a gain error of D: after the 37 C trim its readings
+were off by -0.41 C at 0 C and +0.30 C at 70 C. Two of the four dummy
+devices now have their gates on VDDA, which gives vref 24 um of gate in
+every comparator, and the same readings are off by -0.18 C and +0.08 C.
+
 | run (cmp_ramp, schematic) | before | after |
 |---|---|---|
-| ss_cold, 0 C, drop 0.75 V, worst delay_125 | no edge | 416 ns |
-| ss_cold, 70 C, drop 0.75 V, worst delay_125 | 4.7 us | 292 ns |
-| tt, 0 and 70 C, drop 0.4 V, delay_125 | 384 to 448 ns | 206 to 258 ns |
-| tt, 0 and 70 C, drop 0.4 V, delay_diff | -21.3 to +4.7 ns | -15.6 to -8.5 ns |
-| tt, 0 and 70 C, drop 0.4 V, vref_droop_mv | 0.77 to 0.82 mV | 1.66 to 1.92 mV |
+| ss_cold, 0 C, drop 0.75 V, worst delay_125 | no edge | 395 ns |
+| ss_cold, 70 C, drop 0.75 V, worst delay_125 | 4.7 us | 291 ns |
+| tt, 0 and 70 C, drop 0.4 V, delay_125 | 384 to 448 ns | 205 to 258 ns |
+| tt, 0 and 70 C, drop 0.4 V, delay_diff | -21.3 to +4.7 ns | -15.5 to -8.9 ns |
+| tt, 0 and 70 C, drop 0.4 V, vref_droop_mv | 0.77 to 0.82 mV | 1.64 to 1.90 mV |
 
 The 200 nA tail costs supply current. At tt each comparator now draws
 0.23 uA from VDDA while its output mirror is idle and 0.53 uA while the
 mirror carries the current of side y, so about 0.38 uA on average over the
-two swap states.
+two swap states. The current bench reads 1.57 uA for the whole circuit at
+tt, 37 C (1.23 uA before).

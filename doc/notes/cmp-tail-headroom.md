@@ -5,7 +5,7 @@ bench (`signoff sim signoff/tsense.toml margins --corner ss_cold`) gives
 a tail V_DS - V_DSsat of -72 mV at 0 C and -42 mV at 70 C, so stack_margin
 is missed. Every other device in the comparators keeps at least 0.36 V. The
 comparator still works there: cmp_ramp at ss_cold, 0 C, with a 0.75 V drop
-gives 416 ns at 12.5 mV/us.
+gives 395 ns at 12.5 mV/us.
 
 **Cause.** At ss, 0 C and 1.35 V the inputs sit at 0.6 V. An sg13_hv_nmos
 needs at least 0.535 V of V_GS to carry 50 nA, whatever its size (80 um by
@@ -24,7 +24,7 @@ last row from the margins bench).
 | 1 | first committed sizes: pair 10u/1u, tail 2u/4u at 100 nA | -79 mV | no edge (wells on VDDA) |
 | 2 | pair 40u/0.5u, tail and bias 16u/2u | -43 mV | not run |
 | 3 | pair 40u/1u, 80u/1u, 80u/2u and 160u/2u, tail 16u/2u | -37, -25, -16 and -1.5 mV | 1.1 us with 40u/1u, worse for the larger pairs |
-| design | pair 10u/1u, tail two fingers of 16u/2u at 200 nA, short loads | -72 mV (-42 mV at 70 C) | 416 ns |
+| design | pair 10u/1u, tail two fingers of 16u/2u at 200 nA, short loads | -72 mV (-42 mV at 70 C) | 395 ns |
 
 A wider pair buys V_GS slowly (27 mV for eight times the W/L) and slows
 the comparator through its drain capacitance. Less tail current would buy
