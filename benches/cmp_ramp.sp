@@ -35,8 +35,8 @@ Ibias2 vbias_src ibias2 100n
 Cbias2 vbias_src ibias2 0.2p
 
 * controls at VDDA levels through 1 kohm with 2 ns edges
-* The reset is asserted from the start, so the operating point has every
-* node at VDDA and the comparators balanced. It lasts 16 cycles of 4 MHz.
+* The reset is asserted from the start and released at 4.5 us, so the
+* operating point has every node at VDDA and the comparators balanced.
 Vrstb rstb_src 0 pwl(0 0 4.5u 0 4.502u {vdd})
 Rrstb rstb_src rstb 1k
 Vswap swap_src 0 {vdd*swapped}
