@@ -11,12 +11,12 @@ states, which is what the reading sees.
 
 | figure | drop 0.4 V, sigma | drop 0.4 V, range | drop 0.75 V, sigma | drop 0.75 V, range |
 |---|---|---|---|---|
-| delay_125, every channel and state | 563 ns | -1303 to 1729 ns | 700 ns | -1447 to 2363 ns |
-| pt - ct, swap low | 938 ns | -2679 to 1426 ns | 1119 ns | -3400 to 1836 ns |
-| pt - ct, swap high | 953 ns | -1482 to 2737 ns | 1209 ns | -1903 to 3403 ns |
-| pt - ct, swap mean | 86 ns | -221 to 180 ns | 245 ns | -511 to 475 ns |
-| swap low less swap high, PTAT channel | 1058 ns | -2384 to 2512 ns | 1255 ns | -2993 to 2975 ns |
-| swap low less swap high, CTAT channel | 1202 ns | -2047 to 3032 ns | 1505 ns | -2411 to 3810 ns |
+| delay_125, every channel and state | 563 ns | -1303 to 1729 ns | 685 ns | -1436 to 2289 ns |
+| pt - ct, swap low | 938 ns | -2679 to 1426 ns | 1098 ns | -3318 to 1791 ns |
+| pt - ct, swap high | 953 ns | -1482 to 2737 ns | 1179 ns | -1857 to 3331 ns |
+| pt - ct, swap mean | 86 ns | -221 to 180 ns | 228 ns | -481 to 441 ns |
+| swap low less swap high, PTAT channel | 1058 ns | -2384 to 2512 ns | 1232 ns | -2925 to 2926 ns |
+| swap low less swap high, CTAT channel | 1202 ns | -2047 to 3032 ns | 1471 ns | -2369 to 3724 ns |
 
 A single delay is dominated by the comparator's offset. Several mV of
 offset (about 7 mV sigma) moves the edge by offset/slope, so some samples
@@ -29,7 +29,7 @@ by tens of percent. No run with single devices' mismatch removed (mm_ok=0)
 has been made to confirm this.
 
 At 4 MHz the swap-mean sigma of 86 ns is 0.34 cycles, about 0.4 C, and
-at 3 MHz the 245 ns at the largest drop is 0.74 cycles. The first
+at 3 MHz the 228 ns at the largest drop is 0.68 cycles. The first
 committed comparator gave 109 ns in 10 samples of the same run at a 0.4 V
 drop, so this is not new, but it belongs in the reading spread once the
 mismatch bench runs the comparators as transients.
