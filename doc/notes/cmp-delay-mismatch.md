@@ -22,11 +22,14 @@ A single delay is dominated by the comparator's offset. Several mV of
 offset (about 7 mV sigma) moves the edge by offset/slope, so some samples
 fire up to 1.4 us before the crossing. That part flips sign with the swap
 and drops out of the swap mean. What is left in the swap mean is the
-mismatch of the dynamic delay, which the swap does not cancel. We expect
-most of it to come from the load and output-mirror devices, which are small
-and in weak inversion, so that their V_T mismatch moves the slewing currents
-by tens of percent. No run with single devices' mismatch removed (mm_ok=0)
-has been made to confirm this.
+mismatch of the dynamic delay, which the swap does not cancel. Most of it
+comes from the six PMOS devices of the load and output mirror, which are
+small and in weak inversion. In 10 samples of the same run at a 0.4 V drop,
+the swap-mean sigma is 58 ns, and 22 ns with mm_ok=0 on those six devices.
+Loads at half the W/L and the same area (0.35u/0.7u) gave 104 ns in those
+10 samples and a slower comparator (545 ns at ss_cold, 0 C, 0.75 V drop),
+so they were not kept. Larger loads trade delay for matching, and the
+delay at the slow corner leaves little room for that.
 
 At 4 MHz the swap-mean sigma of 86 ns is 0.34 cycles, about 0.4 C, and
 at 3 MHz the 228 ns at the largest drop is 0.68 cycles. The first
