@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlup
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test reading mastercurve crossings clean
+.PHONY: all netlists layout rtl test reading mastercurve crossings clean
 
 all: netlists rtl
 
@@ -19,6 +19,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@test -s $@
 
 build/xschem/tsense_core.spice: xschem/tsense_integ.sch xschem/tsense_cmp.sch
+
+# the drawn core, from one Magic script with the kit's generators
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/tsense_core.gds
+
+build/layout/tsense_core.gds: layout/tsense_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@
 
 # the controller as d_cosim loads it in the whole-circuit decks
 rtl: build/rtl/tsense_cosim.vvp

@@ -47,15 +47,3 @@ C {lab_pin.sym} 800 300 0 0 {name=l22 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 800 340 0 0 {name=l23 sig_type=std_logic lab=ibias2}
 C {lab_pin.sym} 1000 200 0 1 {name=l24 sig_type=std_logic lab=out_ct}
 T {PTAT and CTAT comparators are mirrored copies and see vref alike} 200 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 -300 0 0 {name=Cwref model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1300 -330 0 1 {name=l25 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1300 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {estimated wire load, vref run to both comparators} 1330 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 -300 0 0 {name=Cwpt model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 -330 0 1 {name=l27 sig_type=std_logic lab=vpt}
-C {lab_pin.sym} 1600 -270 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {estimated wire load, array to comparator} 1630 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 -300 0 0 {name=Cwct model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 -330 0 1 {name=l29 sig_type=std_logic lab=vct}
-C {lab_pin.sym} 1900 -270 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {as Cwpt} 1930 -260 0 0 0.2 0.2 {}
