@@ -1,51 +1,62 @@
 # tsense_core: integrator array and both comparators, drawn with the kit's generators
 
-# comparator devices: name, kind, total w and l (um), drain, gate, source, well
+# comparator devices: name, kind, total w and l (um), fingers, drain, gate, source, well
 set devices {
-    Mrref   pmos 1    1    vref   rstb  VDDA VDDA
-    Mrin    pmos 1    1    vin    rstb  VDDA VDDA
-    Mswp    pmos 12   0.45 inp    swap  vin  VDDA
-    Mswn    pmos 12   0.45 inn    swap  vref VDDA
-    Mswxp   pmos 12   0.45 inp    swapb vref VDDA
-    Mswxn   pmos 12   0.45 inn    swapb vin  VDDA
-    Mloadx  pmos 1    1    x      x     VDDA VDDA
-    Mcrossx pmos 0.75 1    x      y     VDDA VDDA
-    Mcrossy pmos 0.75 1    y      x     VDDA VDDA
-    Mloady  pmos 1    1    y      y     VDDA VDDA
-    Minp    nmos 10   1    x      inp   tail VSS
-    Minn    nmos 10   1    y      inn   tail VSS
-    Mbleedx nmos 0.3  4    x      ibias VSS  VSS
-    Mbleedy nmos 0.3  4    y      ibias VSS  VSS
-    Mbias   nmos 2    4    ibias  ibias VSS  VSS
-    Mtail   nmos 2    4    tail   ibias VSS  VSS
-    Moutx   pmos 1.5  1    amp    x     VDDA VDDA
-    Mouty   pmos 1.5  1    mirror y     VDDA VDDA
-    Mmirror nmos 0.5  2    mirror mirror VSS VSS
-    Mampn   nmos 0.5  2    amp    mirror VSS VSS
-    Minvp   pmos 1    0.45 out    amp   VDDD VDDD
-    Minvn   nmos 0.5  0.45 out    amp   VSS  VSS
+    Mrref   pmos 1    1    1 vref   rstb   VDDA VDDA
+    Mrin    pmos 1    1    1 vin    rstb   VDDA VDDA
+    Mswp    pmos 12   0.45 2 inp    swap   vin  vin
+    Mswn    pmos 4    0.45 1 inn    swap   vref vin
+    Mswxp   pmos 4    0.45 1 inp    swapb  vref vin
+    Mswxn   pmos 12   0.45 2 inn    swapb  vin  vin
+    Mdummy1 pmos 12   0.45 2 vref   vref   vref vref
+    Mdummy2 pmos 12   0.45 2 vref   vref   vref vref
+    Mdummy3 pmos 4    0.45 1 vref   vref   vref vref
+    Mdummy4 pmos 4    0.45 1 vref   vref   vref vref
+    Mloadx  pmos 1    1    1 x      x      VDDA VDDA
+    Mcrossx pmos 0.75 1    1 x      y      VDDA VDDA
+    Mcrossy pmos 0.75 1    1 y      x      VDDA VDDA
+    Mloady  pmos 1    1    1 y      y      VDDA VDDA
+    Minp    nmos 10   1    1 x      inp    tail VSS
+    Minn    nmos 10   1    1 y      inn    tail VSS
+    Mbleedx nmos 2.4  2    1 x      ibias  VSS  VSS
+    Mbleedy nmos 2.4  2    1 y      ibias  VSS  VSS
+    Mbias   nmos 16   2    1 ibias  ibias  VSS  VSS
+    Mtail   nmos 16   2    1 tail   ibias  VSS  VSS
+    Moutx   pmos 1.5  1    1 amp    x      VDDA VDDA
+    Mouty   pmos 1.5  1    1 mirror y      VDDA VDDA
+    Mmirror nmos 0.5  2    1 mirror mirror VSS  VSS
+    Mampn   nmos 0.5  2    1 amp    mirror VSS  VSS
+    Minvp   pmos 1    0.45 1 out    amp    VDDD VDDD
+    Minvn   nmos 0.5  0.45 1 out    amp    VSS  VSS
 }
 
-# placement along the row; a name that appears twice is drawn as two halves
+# placement along the row; a name that appears twice is drawn as two halves.
+# The dummy wells on vref repeat the outline of the switch wells on vin.
 set order {
     Mrref Mrin
-    Mswp Mswn Mswxn Mswxp
-    Mloadx Mcrossx Mloady Mloady Mcrossy Mloadx
+    Mdummy1 Mdummy3 Mdummy4 Mdummy2
+    Mbias Mtail Mtail Mbias
+    Mswp Mswn Mswxp Mswxn
     Minp Minn Minn Minp
-    Mbleedx Mbias Mtail Mbleedy
+    Mloadx Mcrossx Mloady Mloady Mcrossy Mloadx
+    Mbleedx Mbleedy
     Moutx Mouty Mmirror Mampn
     Minvp Minvn
 }
 
-# channel tracks, nearest the devices first; the last two face the array
-set tracks {VDDA VSS VDDD rstb swap swapb ibias out amp mirror tail x y inp inn vref vin}
+# channel tracks, nearest the devices first. The amplifier's own nodes come
+# first to keep their legs short, quiet nets sit between nodes that swing
+# against each other, and vref and vin face the array.
+set tracks {inp x tail y inn VDDD amp mirror out swap swapb rstb ibias VSS vref VDDA vin}
 set shared {VDDA VSS VDDD rstb swap swapb}
 set outward {ibias out}
 
-set pitch 28.0
+set pitch 32.0
+set row_pitch 34.0
 set unit_side 25.8
 set device_gap 2.5
-set track_pitch 0.9
+set close_gap 1.0
+set track_pitch 1.2
 set track_top -2.0
 set plan {
     {R P C R}
@@ -80,19 +91,6 @@ proc via23 {x y} {
     square via2 $x $y 0.1
 }
 
-# stack from metal3 up to TopMetal2
-proc stack37 {x y} {
-    square metal3 $x $y 0.25
-    square via3 $x $y 0.1
-    square metal4 $x $y 0.25
-    square via4 $x $y 0.1
-    square metal5 $x $y 0.45
-    square via5 $x $y 0.31
-    square metal6 $x $y 1.0
-    square via6 $x $y 0.95
-    square metal7 $x $y 1.2
-}
-
 proc place_gencell {kind params x y} {
     box values 0 0 0 0
     set instance [magic::gencell_create $kind sg13g2 $params]
@@ -109,35 +107,64 @@ load tsense_cmp_half
 set legs {}
 array set spec {}
 array set parts {}
-foreach {name kind w l drain gate source well} $devices {
-    set spec($name) [list $kind $w $l $drain $gate $source $well]
+foreach {name kind w l fingers drain gate source well} $devices {
+    set spec($name) [list $kind $w $l $fingers $drain $gate $source $well]
     set parts($name) 0
 }
 foreach name $order { incr parts($name) }
 
+# neighbours of one kind on one well net can sit closer
 set x 0.0
+set previous {}
 foreach name $order {
-    lassign $spec($name) kind w l drain gate source well
-    set w [expr {double($w) / $parts($name)}]
-    set size [place_gencell sg13_hv_$kind [list w $w l $l nf 1 guard 1] $x 0]
+    lassign $spec($name) kind w l fingers drain gate source well
+    if {$previous ne ""} {
+        set x [expr {$x + ($previous eq "$kind $well" ? $close_gap : $device_gap)}]
+    }
+    set previous "$kind $well"
+    set w [expr {double($w) / $parts($name) / $fingers}]
+    set size [place_gencell sg13_hv_$kind [list w $w l $l nf $fingers guard 1] $x 0]
     lassign $size width height
     set cx [expr {$x + $width/2}]
     set cy [expr {$height/2}]
     set a [expr {$l/2.0}]
+    set step [expr {$l + 0.38}]
+    set outer_strip [expr {$fingers*$step/2}]
+    set ring [expr {($fingers-1)*$step/2 + $a + 0.78}]
     set hs [expr {max($w/2 - 0.03, 0.145)}]
     set strip_low [expr {$cy - $hs}]
     set pad_low [expr {$cy - $w/2 - 0.365}]
     set ring_low [expr {$cy - $w/2 - 0.67}]
 
-    # drain and source strips jog outward, clear of the gate contacts
-    foreach side {-1 1} net [list $drain $source] {
-        set inner [expr {$cx + $side*($a + 0.09)}]
-        set outer [expr {$cx + $side*($a + 0.49)}]
-        set leg [expr {$cx + $side*($a + 0.39)}]
+    # outer strips jog outward, clear of the gate contacts
+    set outer_nets [expr {$fingers == 1 ? [list $drain $source] : [list $source $source]}]
+    foreach side {-1 1} net $outer_nets {
+        set inner [expr {$cx + $side*($outer_strip - 0.1)}]
+        set outer [expr {$cx + $side*($outer_strip + 0.3)}]
+        set leg [expr {$cx + $side*($outer_strip + 0.2)}]
         rect metal2 $inner $strip_low $outer [expr {$strip_low + 0.2}]
         lappend legs [list $net $leg [expr {$strip_low + 0.2}]]
     }
-    lappend legs [list $gate $cx [expr {$pad_low + 0.05}]]
+
+    # a middle drain is boxed in by the gate contacts, so it leaves on metal3
+    if {$fingers == 2} {
+        set leg [expr {$cx - $ring - 0.45}]
+        via23 $cx $cy
+        rect metal3 $cx [expr {$cy-0.15}] $leg [expr {$cy+0.15}]
+        via23 $leg $cy
+        lappend legs [list $drain $leg $cy]
+    }
+
+    for {set f 0} {$f < $fingers} {incr f} {
+        set gx [expr {$cx + ($f - ($fingers-1)/2.0)*$step}]
+        lappend legs [list $gate $gx [expr {$pad_low + 0.05}]]
+
+        # the upper gate contact needs metal2 area
+        if {$a < 0.3} {
+            set pad_high [expr {$cy + $w/2 + 0.075}]
+            rect metal2 [expr {$gx-0.115}] $pad_high [expr {$gx+0.115}] [expr {$pad_high+0.7}]
+        }
+    }
 
     # narrow devices need more metal1 on their diffusion contacts
     if {$w < 0.45} {
@@ -147,20 +174,15 @@ foreach name $order {
         }
     }
 
-    # the upper gate contact needs metal2 area
-    if {$a < 0.3} {
-        set pad_high [expr {$cy + $w/2 + 0.075}]
-        rect metal2 [expr {$cx-0.115}] $pad_high [expr {$cx+0.115}] [expr {$pad_high+0.7}]
-    }
-
     # well or substrate tie from the ring's lower right corner
-    rect metal1 [expr {$cx+$a+0.62}] $ring_low [expr {$cx+$a+1.5}] [expr {$ring_low+0.4}]
-    rect via1 [expr {$cx+$a+1.15}] [expr {$ring_low+0.1}] [expr {$cx+$a+1.35}] [expr {$ring_low+0.3}]
-    lappend legs [list $well [expr {$cx+$a+1.25}] [expr {$ring_low+0.35}]]
+    set edge [expr {$cx + $ring}]
+    rect metal1 [expr {$edge-0.16}] $ring_low [expr {$edge+0.72}] [expr {$ring_low+0.4}]
+    rect via1 [expr {$edge+0.37}] [expr {$ring_low+0.1}] [expr {$edge+0.57}] [expr {$ring_low+0.3}]
+    lappend legs [list $well [expr {$edge+0.47}] [expr {$ring_low+0.35}]]
 
-    set x [expr {$x + $width + $device_gap}]
+    set x [expr {$x + $width}]
 }
-set row_length [expr {$x - $device_gap}]
+set row_length $x
 
 # track spans: legs, the array's rows, and the ends that leave the cell
 array set track_y {}
@@ -183,15 +205,16 @@ foreach leg $legs {
 }
 
 # the array's rows span this much of the row, centred on it
-set array_span [expr {6*$pitch}]
-set array_low [expr {($row_length - $array_span)/2}]
+set array_width [expr {6*$pitch}]
+set array_height [expr {6*$row_pitch}]
+set array_low [expr {($row_length - $array_height)/2}]
 foreach net {vref vin} {
     set low($net) [expr {min($low($net), $array_low)}]
-    set high($net) [expr {max($high($net), $array_low + $array_span)}]
+    set high($net) [expr {max($high($net), $array_low + $array_height)}]
 }
 set k 0
 foreach net $shared {
-    set bus_x($net) [expr {-3.0 - 2.0*$k}]
+    set bus_x($net) [expr {min(0.0, $array_low) - 3.0 - 2.0*$k}]
     set low($net) [expr {$bus_x($net) - 0.6}]
     incr k
 }
@@ -200,7 +223,7 @@ foreach net $outward {
 }
 foreach net $tracks {
     set ty $track_y($net)
-    rect metal3 [expr {$low($net)-0.2}] [expr {$ty-0.2}] [expr {$high($net)+0.2}] [expr {$ty+0.2}]
+    rect metal3 [expr {$low($net)-0.2}] [expr {$ty-0.125}] [expr {$high($net)+0.2}] [expr {$ty+0.125}]
 }
 save tsense_cmp_half
 
@@ -214,39 +237,36 @@ save tsense_unit
 
 # top cell: array in the middle, comparator halves mirrored on either side
 load tsense_core
-set cell_depth [expr {-($track_top - ([llength $tracks]-1)*$track_pitch) + 0.5}]
 set vref_reach [expr {-$track_y(vref)}]
 set vin_reach [expr {-$track_y(vin)}]
-set ax0 [expr {$vin_reach + 4.0 + 2.0}]
+set ax0 [expr {$vin_reach + 6.0}]
 set ay0 0.0
 set y0 [expr {$ay0 - $array_low}]
 set xl 0.0
-set xr [expr {2*$ax0 + $array_span}]
+set xr [expr {2*$ax0 + $array_width}]
 
 box values 0 0 0 0
 getcell tsense_cmp_half 270 child 0 0 parent $xl $y0
 box values 0 0 0 0
 getcell tsense_cmp_half 90v child 0 0 parent $xr $y0
 
+proc unit_centre {i j} {
+    global ax0 ay0 pitch row_pitch
+    return [list [expr {$ax0 + $pitch*($i + 0.5)}] [expr {$ay0 + $row_pitch*($j + 0.5)}]]
+}
+
 # units: active 4 x 4 in the middle, dummies around
 for {set j 0} {$j < 6} {incr j} {
     for {set i 0} {$i < 6} {incr i} {
-        set ux [expr {$ax0 + $pitch*$i + ($pitch - 27.0)/2}]
-        set uy [expr {$ay0 + $pitch*$j + ($pitch - 27.0)/2}]
-        box values $ux $uy $ux $uy
-        getcell tsense_unit child ll parent $ux $uy
+        lassign [unit_centre $i $j] ux uy
+        getcell tsense_unit child ll parent [expr {$ux - 13.5}] [expr {$uy - 13.5}]
     }
 }
 
 # bottom plates are one metal5 plane on VDDA
-rect metal5 $ax0 $ay0 [expr {$ax0+$array_span}] [expr {$ay0+$array_span}]
+rect metal5 $ax0 $ay0 [expr {$ax0+$array_width}] [expr {$ay0+$array_height}]
 
 # dummy top plates joined in a ring and tied to the plane at the corners
-set plate [expr {$unit_side/2 - 0.2}]
-proc unit_centre {i j} {
-    global ax0 ay0 pitch
-    return [list [expr {$ax0 + $pitch*$i + $pitch/2}] [expr {$ay0 + $pitch*$j + $pitch/2}]]
-}
 for {set k 0} {$k < 5} {incr k} {
     foreach {i1 j1 i2 j2} [list $k 0 [expr {$k+1}] 0  $k 5 [expr {$k+1}] 5 \
                                0 $k 0 [expr {$k+1}]  5 $k 5 [expr {$k+1}]] {
@@ -257,37 +277,86 @@ for {set k 0} {$k < 5} {incr k} {
 }
 foreach {i j} {0 0 5 0 0 5 5 5} {
     lassign [unit_centre $i $j] ux uy
-    set gx [expr {$ux + ($i == 0 ? 1 : -1) * $pitch/2}]
-    square via5 $gx $uy 0.31
+    square via5 [expr {$ux + ($i == 0 ? 1 : -1) * $pitch/2}] $uy 0.31
 }
 
-# TopMetal2 tracks over each active row, vref twice; every track spans
-# the same length so that the wire loads keep C_ref = 2 C_pt
-set track_left [expr {$vref_reach - 1.2}]
-set track_right [expr {$xr - $vref_reach + 1.2}]
-set row_nets {{vref vpt vct vref} {vref vct vpt vref}}
+# TopMetal1 shields on VDDA between the columns keep the side walls of
+# neighbouring top plates from coupling vref, vpt and vct
+for {set i 1} {$i < 6} {incr i} {
+    set sx [expr {$ax0 + $pitch*$i}]
+    lassign [unit_centre 0 0] ux bottom
+    lassign [unit_centre 0 5] ux top
+    rect metal6 [expr {$sx-1}] $bottom [expr {$sx+1}] $top
+    for {set j 0} {$j < 6} {incr j} {
+        lassign [unit_centre 0 $j] ux uy
+        square via5 $sx $uy 0.31
+    }
+}
+
+# Each active row reaches its nets on metal4 lines that run under the row
+# below it, where the VDDA plane shields them from every top plate. VDDA
+# lines between them keep vref, vpt and vct from coupling to each other,
+# and vref has two lines to each ramp's one.
+set line_nets {VDDA vref VDDA vpt VDDA vct VDDA vref VDDA}
+set line_left [expr {$xl + $vref_reach - 0.8}]
+set line_right [expr {$xr - $vref_reach + 0.8}]
+set labelled {}
 for {set r 0} {$r < 4} {incr r} {
     set j [expr {4 - $r}]
-    set nets [lindex $row_nets [expr {$r % 2}]]
-    foreach offset {-9 -3 3 9} net $nets {
-        lassign [unit_centre 0 $j] ux uy
-        set ty [expr {$uy + $offset}]
-        rect metal7 $track_left [expr {$ty-1.2}] $track_right [expr {$ty+1.2}]
-        for {set i 1} {$i <= 4} {incr i} {
-            set unit_net $plan_net([lindex $plan $r [expr {$i-1}]])
-            if {$unit_net eq $net} {
-                lassign [unit_centre $i $j] ux uy
-                square via6 $ux $ty 0.95
+    lassign [unit_centre 0 $j] ux uy
+    set k 0
+    foreach net $line_nets {
+        set ly [expr {$uy - 22.0 - 2.0*$k}]
+        set line_y($net,$k) $ly
+        rect metal4 $line_left [expr {$ly-0.5}] $line_right [expr {$ly+0.5}]
+        if {$net eq "VDDA"} {
+            foreach lx [list [expr {$ax0 + 2}] [expr {$ax0 + $array_width - 2}]] {
+                square via4 $lx $ly 0.2
+            }
+        } else {
+            if {$net ne "vct"} {
+                set tx [expr {$xl + ($net eq "vref" ? $vref_reach : $vin_reach)}]
+                square metal3 $tx $ly 0.3
+                square via3 $tx $ly 0.2
+            }
+            if {$net ne "vpt"} {
+                set tx [expr {$xr - ($net eq "vref" ? $vref_reach : $vin_reach)}]
+                square metal3 $tx $ly 0.3
+                square via3 $tx $ly 0.2
+            }
+            if {$r == 0 && [lsearch $labelled $net] < 0} {
+                set label_y($net) $ly
+                lappend labelled $net
             }
         }
-        if {$net eq "vref" || $net eq "vpt"} {
-            set reach [expr {$net eq "vref" ? $vref_reach : $vin_reach}]
-            stack37 [expr {$xl + $reach}] $ty
+        incr k
+    }
+
+    # each unit: a TopMetal1 tab into the gap below, an island cut out of the
+    # plane, and a metal3 drop onto the lines of its net
+    for {set i 1} {$i <= 4} {incr i} {
+        set net $plan_net([lindex $plan $r [expr {$i-1}]])
+        lassign [unit_centre $i $j] ux uy
+        set iy [expr {$uy - 15.7}]
+        rect metal6 [expr {$ux-1}] [expr {$uy-12.5}] [expr {$ux+1}] [expr {$iy-1}]
+        box values [expr {$ux-2.2}] [expr {$iy-2.2}] [expr {$ux+2.2}] [expr {$iy+2.2}]
+        erase metal5
+        square metal5 $ux $iy 1.0
+        square via5 $ux $iy 0.31
+        square via4 $ux $iy 0.2
+        square metal4 $ux $iy 0.3
+        square via3 $ux $iy 0.2
+        set bottom $iy
+        set k 0
+        foreach line $line_nets {
+            if {$line eq $net} {
+                set ly [expr {$uy - 22.0 - 2.0*$k}]
+                square via3 $ux $ly 0.2
+                set bottom $ly
+            }
+            incr k
         }
-        if {$net eq "vref" || $net eq "vct"} {
-            set reach [expr {$net eq "vref" ? $vref_reach : $vin_reach}]
-            stack37 [expr {$xr - $reach}] $ty
-        }
+        rect metal3 [expr {$ux-0.3}] [expr {$bottom-0.3}] [expr {$ux+0.3}] [expr {$iy+0.3}]
     }
 }
 
@@ -320,10 +389,9 @@ foreach net {VDDA VDDD VSS} {
     set by [expr {$y0 + $bus_x($net)}]
     port_label $net metal4 [expr {$centre-0.4}] [expr {$by-0.4}] [expr {$centre+0.4}] [expr {$by+0.4}]
 }
-lassign [unit_centre 2 4] ux uy
-foreach net {vpt vct vref} offset {-3 3 -9} {
-    set ty [expr {$uy + $offset}]
-    port_label $net metal7 [expr {$ux-1}] [expr {$ty-1}] [expr {$ux+1}] [expr {$ty+1}]
+foreach net {vpt vct vref} {
+    set ly $label_y($net)
+    port_label $net metal4 [expr {$centre-0.5}] [expr {$ly-0.5}] [expr {$centre+0.5}] [expr {$ly+0.5}]
 }
 foreach net {rstb swap swapb} {
     set by [expr {$y0 + $bus_x($net)}]
