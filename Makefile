@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlup
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl test reading mastercurve crossings clean
+.PHONY: all netlists layout layout-png rtl test reading mastercurve crossings clean
 
 all: netlists rtl
 
@@ -29,6 +29,10 @@ build/layout/tsense_core.gds: layout/tsense_core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@
+
+# doc/plots/tsense_core.png, drawn by KLayout from the built GDS
+layout-png: build/layout/tsense_core.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/plots/tsense_core.png
 
 # the controller as d_cosim loads it in the whole-circuit decks
 rtl: build/rtl/tsense_cosim.vvp
