@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout layout-png rtl test reading mastercurve crossings clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # xschem needs a home folder of its own, and runs one at a time
 netlists: $(NETLISTS)
@@ -62,7 +62,7 @@ reading: netlists rtl
 	signoff sim signoff/tsense.toml current --corner tt
 
 # what CI runs: the measurement tests, every sign-off configuration, the open items
-test: netlists rtl
+test: netlists layout rtl
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

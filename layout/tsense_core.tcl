@@ -40,14 +40,15 @@ set order {
     Minp Minn Minn Minp
     Mloadx Mcrossx Mloady Mloady Mcrossy Mloadx
     Mbleedx Mbleedy
-    Moutx Mouty Mmirror Mampn
-    Minvp Minvn
+    Mouty Mmirror Mampn Moutx
+    Minvn Minvp
 }
 
-# channel tracks, nearest the devices first. The amplifier's own nodes come
-# first to keep their legs short, quiet nets sit between nodes that swing
-# against each other, and vref and vin face the array.
-set tracks {inp x tail y inn VDDD amp mirror out swap swapb rstb ibias VSS vref VDDA vin}
+# channel tracks, nearest the devices first, with "-" for an empty slot.
+# The second stage's nodes come first and stand apart because their wiring
+# sets most of the delay, quiet nets sit between nodes that swing against
+# each other, and vref and vin face the array.
+set tracks {amp - mirror - x tail y inp VDDD inn VSS out swap swapb ibias rstb vref VDDA vin}
 set shared {VDDA VSS VDDD rstb swap swapb}
 set outward {ibias out}
 
@@ -204,7 +205,7 @@ foreach leg $legs {
     set high($net) [expr {max($high($net), $lx)}]
 }
 
-# the array's rows span this much of the row, centred on it
+# the array sits level with the middle of the row
 set array_width [expr {6*$pitch}]
 set array_height [expr {6*$row_pitch}]
 set array_low [expr {($row_length - $array_height)/2}]
@@ -221,18 +222,16 @@ foreach net $shared {
 foreach net $outward {
     set high($net) [expr {$row_length + 2.0}]
 }
-foreach net $tracks {
+foreach net [lsearch -all -inline -not $tracks -] {
     set ty $track_y($net)
-    rect metal3 [expr {$low($net)-0.2}] [expr {$ty-0.125}] [expr {$high($net)+0.2}] [expr {$ty+0.125}]
+    rect metal3 [expr {$low($net)-0.2}] [expr {$ty-0.15}] [expr {$high($net)+0.2}] [expr {$ty+0.15}]
 }
 save tsense_cmp_half
 
 # capacitor unit, instanced 36 times
 load tsense_unit
 box values 0 0 0 0
-set unit [magic::gencell_create cap_cmim sg13g2 [list w $unit_side l $unit_side]]
-select cell $unit
-set unit_cell [lindex [cellname list children tsense_unit] 0]
+magic::gencell_create cap_cmim sg13g2 [list w $unit_side l $unit_side]
 save tsense_unit
 
 # top cell: array in the middle, comparator halves mirrored on either side
@@ -307,7 +306,6 @@ for {set r 0} {$r < 4} {incr r} {
     set k 0
     foreach net $line_nets {
         set ly [expr {$uy - 22.0 - 2.0*$k}]
-        set line_y($net,$k) $ly
         rect metal4 $line_left [expr {$ly-0.5}] $line_right [expr {$ly+0.5}]
         if {$net eq "VDDA"} {
             foreach lx [list [expr {$ax0 + 2}] [expr {$ax0 + $array_width - 2}]] {
@@ -316,13 +314,13 @@ for {set r 0} {$r < 4} {incr r} {
         } else {
             if {$net ne "vct"} {
                 set tx [expr {$xl + ($net eq "vref" ? $vref_reach : $vin_reach)}]
-                square metal3 $tx $ly 0.3
-                square via3 $tx $ly 0.2
+                square metal3 $tx $ly 0.15
+                square via3 $tx $ly 0.1
             }
             if {$net ne "vpt"} {
                 set tx [expr {$xr - ($net eq "vref" ? $vref_reach : $vin_reach)}]
-                square metal3 $tx $ly 0.3
-                square via3 $tx $ly 0.2
+                square metal3 $tx $ly 0.15
+                square via3 $tx $ly 0.1
             }
             if {$r == 0 && [lsearch $labelled $net] < 0} {
                 set label_y($net) $ly
@@ -333,7 +331,8 @@ for {set r 0} {$r < 4} {incr r} {
     }
 
     # each unit: a TopMetal1 tab into the gap below, an island cut out of the
-    # plane, and a metal3 drop onto the lines of its net
+    # plane, and a metal3 drop onto the lines of its net. The island sits
+    # 3 um below the plate so that its hole clears the unit's bottom plate.
     for {set i 1} {$i <= 4} {incr i} {
         set net $plan_net([lindex $plan $r [expr {$i-1}]])
         lassign [unit_centre $i $j] ux uy
