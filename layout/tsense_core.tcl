@@ -1,6 +1,8 @@
 # tsense_core: integrator array and both comparators, drawn with the kit's generators
 
-# comparator devices: name, kind, total w and l (um), fingers, drain, gate, source, well
+# comparator devices: name, kind, total w and l (um), fingers, drain, gate,
+# source, well. The generator centres every device on a 5 nm grid, so a
+# width that is an odd multiple of 5 nm is drawn 5 nm wider.
 set devices {
     Mrref   pmos 1    1    1 vref   rstb   VDDA VDDA
     Mrin    pmos 1    1    1 vin    rstb   VDDA VDDA
@@ -12,18 +14,18 @@ set devices {
     Mdummy2 pmos 12   0.45 2 vref   vref   vref vref
     Mdummy3 pmos 4    0.45 1 vref   vref   vref vref
     Mdummy4 pmos 4    0.45 1 vref   vref   vref vref
-    Mloadx  pmos 1    1    1 x      x      VDDA VDDA
-    Mcrossx pmos 0.75 1    1 x      y      VDDA VDDA
-    Mcrossy pmos 0.75 1    1 y      x      VDDA VDDA
-    Mloady  pmos 1    1    1 y      y      VDDA VDDA
+    Mloadx  pmos 0.5  0.5  1 x      x      VDDA VDDA
+    Mcrossx pmos 0.375 0.5 1 x      y      VDDA VDDA
+    Mcrossy pmos 0.375 0.5 1 y      x      VDDA VDDA
+    Mloady  pmos 0.5  0.5  1 y      y      VDDA VDDA
     Minp    nmos 10   1    1 x      inp    tail VSS
     Minn    nmos 10   1    1 y      inn    tail VSS
     Mbleedx nmos 2.4  2    1 x      ibias  VSS  VSS
     Mbleedy nmos 2.4  2    1 y      ibias  VSS  VSS
     Mbias   nmos 16   2    1 ibias  ibias  VSS  VSS
-    Mtail   nmos 16   2    1 tail   ibias  VSS  VSS
-    Moutx   pmos 1.5  1    1 amp    x      VDDA VDDA
-    Mouty   pmos 1.5  1    1 mirror y      VDDA VDDA
+    Mtail   nmos 32   2    1 tail   ibias  VSS  VSS
+    Moutx   pmos 0.75 0.5  1 amp    x      VDDA VDDA
+    Mouty   pmos 0.75 0.5  1 mirror y      VDDA VDDA
     Mmirror nmos 0.5  2    1 mirror mirror VSS  VSS
     Mampn   nmos 0.5  2    1 amp    mirror VSS  VSS
     Minvp   pmos 1    0.45 1 out    amp    VDDD VDDD
@@ -31,14 +33,16 @@ set devices {
 }
 
 # placement along the row; a name that appears twice is drawn as two halves.
-# The dummy wells on vref repeat the outline of the switch wells on vin.
+# The dummy wells on vref repeat the outline of the switch wells on vin. The
+# loads stay whole, because the generator's 0.25 um halves at l = 0.5 um
+# break the Metal1 spacing between their contacts and gates.
 set order {
     Mrref Mrin
     Mdummy1 Mdummy3 Mdummy4 Mdummy2
     Mbias Mtail Mtail Mbias
     Mswp Mswn Mswxp Mswxn
     Minp Minn Minn Minp
-    Mloadx Mcrossx Mloady Mloady Mcrossy Mloadx
+    Mloadx Mcrossy Mcrossx Mloady
     Mbleedx Mbleedy
     Mouty Mmirror Mampn Moutx
     Minvn Minvp
@@ -92,14 +96,32 @@ proc via23 {x y} {
     square via2 $x $y 0.1
 }
 
+# pitch of the diffusion strips, from the port labels of the generated cell
+proc strip_step {def} {
+    writeall force $def
+    set file [open $def.mag]
+    set text [read $file]
+    close $file
+    set scale 0.01
+    if {[regexp {magscale 1 2} $text]} { set scale 0.005 }
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel \S+ (-?\d+) \S+ (-?\d+) \S+ \S+ (\S+)$} $line -> x1 x2 name]} {
+            set at($name) [expr {($x1 + $x2) / 2.0 * $scale}]
+        }
+    }
+    if {[info exists at(S)]} { return [expr {$at(S) - $at(D)}] }
+    return [expr {$at(S1) - $at(D0)}]
+}
+
 proc place_gencell {kind params x y} {
     box values 0 0 0 0
     set instance [magic::gencell_create $kind sg13g2 $params]
+    set def [regsub {_\d+$} $instance {}]
     select cell $instance
     set bounds [box values]
     move to $x $y
     return [list [expr {[lindex $bounds 2]-[lindex $bounds 0]}] \
-                 [expr {[lindex $bounds 3]-[lindex $bounds 1]}]]
+                 [expr {[lindex $bounds 3]-[lindex $bounds 1]}] [strip_step $def]]
 }
 
 # comparator half in its own frame: devices in a row above y = 0, legs
@@ -125,13 +147,14 @@ foreach name $order {
     set previous "$kind $well"
     set w [expr {double($w) / $parts($name) / $fingers}]
     set size [place_gencell sg13_hv_$kind [list w $w l $l nf $fingers guard 1] $x 0]
-    lassign $size width height
+    lassign $size width height step
     set cx [expr {$x + $width/2}]
     set cy [expr {$height/2}]
     set a [expr {$l/2.0}]
-    set step [expr {$l + 0.38}]
     set outer_strip [expr {$fingers*$step/2}]
-    set ring [expr {($fingers-1)*$step/2 + $a + 0.78}]
+
+    # the n-well reaches 0.69 um past the tap ring, the p-tap's implant 0.38 um
+    set ring [expr {$width/2 - ($kind eq "pmos" ? 0.69 : 0.38)}]
     set hs [expr {max($w/2 - 0.03, 0.145)}]
     set strip_low [expr {$cy - $hs}]
     set pad_low [expr {$cy - $w/2 - 0.365}]
@@ -170,8 +193,8 @@ foreach name $order {
     # narrow devices need more metal1 on their diffusion contacts
     if {$w < 0.45} {
         foreach side {-1 1} {
-            rect metal1 [expr {$cx + $side*($a + 0.12)}] [expr {$cy - 0.25}] \
-                [expr {$cx + $side*($a + 0.44)}] [expr {$cy + 0.25}]
+            rect metal1 [expr {$cx + $side*($outer_strip - 0.02)}] [expr {$cy - 0.25}] \
+                [expr {$cx + $side*($outer_strip + 0.25)}] [expr {$cy + 0.25}]
         }
     }
 
