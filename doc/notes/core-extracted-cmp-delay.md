@@ -38,8 +38,15 @@ x and y, 828 ns without it on inp and inn, 830 ns without it on tail, and
 | 3 | devices of one kind and well at 1 um spacing, thinner tracks | core configuration copy, all corners, 0 and 70 C, extracted | 674 to 877 ns |
 | 4 | amp and mirror on the tracks nearest the devices, each with an empty slot beside it, output devices regrouped | core configuration copy, all corners, 0 and 70 C, extracted | 538 to 688 ns |
 
-The best figure is 688 ns (ss_cold, 70 C), and the row stays open. With
-amp and mirror now at 5.5 and 6.5 fF, most of what is left is inside the
-generated devices, so the next step is in the comparator's sizing (more
-current in the second stage, or a smaller mirror device) rather than in the
-wiring. The extracted loads are the figures to size against.
+After attempt 4, with amp and mirror at 5.5 and 6.5 fF, most of what was
+left sat inside the generated devices, so the wiring was not changed again.
+
+## Fix
+
+The comparator's later sizing (shorter loads and output devices, a 200 nA
+tail) was merged into the core and drawn with the same script. On the
+extracted core the row is now met: 365 to 525 ns over tt, ss_cold and
+ff_hot at 0 and 70 C, worst at ff_hot, 0 C (`signoff run` on the
+configuration copy). The same deck on the schematic gives 206 to 258 ns at
+tt, so the extraction still adds about 200 ns at this current, and the
+margin to 600 ns is 75 ns.

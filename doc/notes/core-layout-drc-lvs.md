@@ -17,6 +17,24 @@ Splitting the 0.75 um cross-coupled loads into halves gave 0.375 um fingers,
 which the generator draws as 0.38 um, so LVS saw W = 0.76 um. The cross pair
 is now drawn whole, between the split diode loads.
 
+## Generated devices at l = 0.5 um
+
+With the comparator's 0.5 um loads split into 0.25 um halves, the generator's
+own diffusion contacts came 0.17 um from its gate contacts (M1.b, 64 places).
+The loads are now drawn whole. The generator also placed the diffusion
+strips of these devices 0.03 um further out than at other lengths, which
+brought the script's jogs within 0.2 um of the gate contacts (M2.b). The
+script now reads the strip pitch from the port labels of every generated
+device instead of computing it from l.
+
+## Widths off the 10 nm grid (LVS width)
+
+The generator centres each device, so a width that is an odd multiple of
+5 nm is drawn 5 nm wider. The cross-coupled loads at w = 0.375 um come out
+at 0.38 um and LVS fails by 1.3%. tsense_cmp.sch must give them a width on
+the 10 nm grid (0.37 or 0.38 um); the configuration copy with 0.38 um
+matches.
+
 ## Metal5 notch at the plate islands (M5.b)
 
 The hole cut in the VDDA plane around each island stopped 0.2 um above the
