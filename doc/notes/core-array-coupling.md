@@ -37,8 +37,8 @@ core configuration, capacitance only):
 
 | pair | first layout | now |
 |---|---|---|
-| vref to vpt | 92.5 fF | 8.8 fF |
-| vref to vct | 92.5 fF | 8.8 fF |
+| vref to vpt | 92.5 fF | 9.0 fF |
+| vref to vct | 92.5 fF | 9.0 fF |
 | vpt to vct | 52 fF | 1.6 fF |
 | vref wiring over vpt wiring | 1.60 | 1.94 |
 
