@@ -6,9 +6,9 @@ PYTHON ?= python3
 CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlup
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test reading mastercurve crossings mismatch-pooled clean
+.PHONY: all netlists layout layout-png rtl test reading mastercurve crossings mismatch-pooled clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # xschem needs a home folder of its own, and runs one at a time
 netlists: $(NETLISTS)
@@ -20,6 +20,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 build/xschem/tsense_core.spice: xschem/tsense_integ.sch xschem/tsense_cmp.sch
 
+# the drawn core, from one Magic script with the kit's generators
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/tsense_core.gds
+
+build/layout/tsense_core.gds: layout/tsense_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@
+
+# doc/plots/tsense_core.png, drawn by KLayout from the built GDS
+layout-png: build/layout/tsense_core.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/plots/tsense_core.png
+
 # the controller as d_cosim loads it in the whole-circuit decks
 rtl: build/rtl/tsense_cosim.vvp
 
@@ -28,13 +42,13 @@ build/rtl/tsense_cosim.vvp: rtl/tsense_cosim.sv rtl/tsense_ctrl.sv
 	iverilog -g2012 -s tsense_cosim -o $@ $^
 
 # master curve from typical-corner readings, written into the committed include
-mastercurve: netlists rtl
+mastercurve: netlists layout rtl
 	TSENSE_MASTERCURVE_OUT=$(CURDIR)/benches/mastercurve.inc signoff sim benches/mastercurve.toml mastercurve --corner tt
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_typ ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := startup loop mirror_dc cmp_ramp margins lvlup
-crossings: netlists rtl
+crossings: netlists layout rtl
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
@@ -45,7 +59,7 @@ crossings: netlists rtl
 
 # mismatch row over five seed sets of 30 samples, outside CI
 SEEDS := 1 2 3 4 5
-mismatch-pooled: netlists rtl
+mismatch-pooled: netlists layout rtl
 	@mkdir -p build/pooled
 	@for seed in $(SEEDS); do \
 	  echo "== seed set $$seed"; \
@@ -56,11 +70,11 @@ mismatch-pooled: netlists rtl
 	$(PYTHON) tools/pooled_sigma.py $(SEEDS:%=build/pooled/seed_%/spec/values.csv)
 
 # one fast-mode reading of the whole circuit at typical, 37 C: D, temperature, rail current
-reading: netlists rtl
+reading: netlists layout rtl
 	signoff sim signoff/tsense.toml current --corner tt
 
 # what CI runs: the measurement tests, every sign-off configuration, the open items
-test: netlists rtl
+test: netlists layout rtl
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
