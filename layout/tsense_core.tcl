@@ -10,13 +10,13 @@ set devices {
     Mswn    pmos 4    0.45 1 inn    swap   vref vin
     Mswxp   pmos 4    0.45 1 inp    swapb  vref vin
     Mswxn   pmos 12   0.45 2 inn    swapb  vin  vin
-    Mdummy1 pmos 12   0.45 2 vref   vref   vref vref
-    Mdummy2 pmos 12   0.45 2 vref   vref   vref vref
+    Mdummy1 pmos 12   0.45 2 vref   VDDA   vref vref
+    Mdummy2 pmos 12   0.45 2 vref   VDDA   vref vref
     Mdummy3 pmos 4    0.45 1 vref   vref   vref vref
     Mdummy4 pmos 4    0.45 1 vref   vref   vref vref
     Mloadx  pmos 0.5  0.5  1 x      x      VDDA VDDA
-    Mcrossx pmos 0.375 0.5 1 x      y      VDDA VDDA
-    Mcrossy pmos 0.375 0.5 1 y      x      VDDA VDDA
+    Mcrossx pmos 0.38  0.5 1 x      y      VDDA VDDA
+    Mcrossy pmos 0.38  0.5 1 y      x      VDDA VDDA
     Mloady  pmos 0.5  0.5  1 y      y      VDDA VDDA
     Minp    nmos 10   1    1 x      inp    tail VSS
     Minn    nmos 10   1    1 y      inn    tail VSS

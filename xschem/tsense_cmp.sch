@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 -250 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {diode load, about 65 nA at balance, short for a light node} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -250 0 0 {name=Mcrossx
 l=0.5u
-w=0.375u
+w=0.38u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -143,10 +143,10 @@ C {lab_pin.sym} 720 -220 0 1 {name=l21 sig_type=std_logic lab=x}
 C {lab_pin.sym} 680 -250 0 0 {name=l22 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 -280 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 -250 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-T {cross-coupled at 0.75 of the diode, gain x7 and well below the latch point} 760 -210 0 0 0.2 0.2 {}
+T {cross-coupled at 0.76 of the diode, gain x7 and well below the latch point, on the 5 nm grid the generator draws} 760 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=Mcrossy
 l=0.5u
-w=0.375u
+w=0.38u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -330,24 +330,3 @@ C {lab_pin.sym} 1380 900 0 0 {name=l78 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 1420 930 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 900 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {2:1 for mobility} 1460 940 0 0 0.2 0.2 {}
-T {estimated wire loads} 2100 550 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 650 0 0 {name=Cwinp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 620 0 1 {name=l81 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 2100 680 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {switch to pair gate} 2130 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 650 0 0 {name=Cwinn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 620 0 1 {name=l83 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 2400 680 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {as Cwinp} 2430 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 900 0 0 {name=Cwx model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 870 0 1 {name=l85 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2100 930 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {load node} 2130 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 900 0 0 {name=Cwy model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 870 0 1 {name=l87 sig_type=std_logic lab=y}
-C {lab_pin.sym} 2400 930 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {as Cwx} 2430 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 900 0 0 {name=Cwamp model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 870 0 1 {name=l89 sig_type=std_logic lab=amp}
-C {lab_pin.sym} 2700 930 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {amp to inverter} 2730 940 0 0 0.2 0.2 {}
