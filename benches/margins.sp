@@ -18,11 +18,13 @@ Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 Vin vin 0 {vdd - 0.55}
 
+.option itl1=1000 itl2=1000
+
 .control
 set num_threads=1
 op
 
-* front end: pair, base driver and output bank
+* front end: pair, base driver, output bank and its cascodes
 let fe_mp1 = abs(@n.xfe.xmp1.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmp1.nsg13_hv_pmos[vdss])
 let fe_mp2 = abs(@n.xfe.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmp2.nsg13_hv_pmos[vdss])
 let fe_mn3 = abs(@n.xfe.xmn3.nsg13_hv_nmos[vds]) - abs(@n.xfe.xmn3.nsg13_hv_nmos[vdss])
@@ -33,6 +35,11 @@ let fe_mc1a = abs(@n.xfe.xmc1a.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc1a.nsg13_hv_p
 let fe_mc1b = abs(@n.xfe.xmc1b.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc1b.nsg13_hv_pmos[vdss])
 let fe_mc2a = abs(@n.xfe.xmc2a.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc2a.nsg13_hv_pmos[vdss])
 let fe_mc2b = abs(@n.xfe.xmc2b.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc2b.nsg13_hv_pmos[vdss])
+let fe_mpo1_cas = abs(@n.xfe.xmpo1_cas.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmpo1_cas.nsg13_hv_pmos[vdss])
+let fe_mpo2_cas = abs(@n.xfe.xmpo2_cas.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmpo2_cas.nsg13_hv_pmos[vdss])
+let fe_mc1_cas = abs(@n.xfe.xmc1_cas.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc1_cas.nsg13_hv_pmos[vdss])
+let fe_mc2_cas = abs(@n.xfe.xmc2_cas.nsg13_hv_pmos[vds]) - abs(@n.xfe.xmc2_cas.nsg13_hv_pmos[vdss])
+let fe_mcas_sink = @n.xfe.xmcas_sink.nsg13_hv_nmos[vds] - @n.xfe.xmcas_sink.nsg13_hv_nmos[vdss]
 
 * mirror inputs, bias and sinks steered to their own capacitors
 let mir_pt_in_cas = @n.xmirror.xmpt_in_cas.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_in_cas.nsg13_hv_nmos[vdss]
@@ -75,6 +82,11 @@ let low_first = (low_first + fe_mc1a - abs(low_first - fe_mc1a)) / 2
 let low_first = (low_first + fe_mc1b - abs(low_first - fe_mc1b)) / 2
 let low_first = (low_first + fe_mc2a - abs(low_first - fe_mc2a)) / 2
 let low_first = (low_first + fe_mc2b - abs(low_first - fe_mc2b)) / 2
+let low_first = (low_first + fe_mpo1_cas - abs(low_first - fe_mpo1_cas)) / 2
+let low_first = (low_first + fe_mpo2_cas - abs(low_first - fe_mpo2_cas)) / 2
+let low_first = (low_first + fe_mc1_cas - abs(low_first - fe_mc1_cas)) / 2
+let low_first = (low_first + fe_mc2_cas - abs(low_first - fe_mc2_cas)) / 2
+let low_first = (low_first + fe_mcas_sink - abs(low_first - fe_mcas_sink)) / 2
 let low_first = (low_first + mir_pt_in_cas - abs(low_first - mir_pt_in_cas)) / 2
 let low_first = (low_first + mir_pt_in - abs(low_first - mir_pt_in)) / 2
 let low_first = (low_first + mir_ct_in_cas - abs(low_first - mir_ct_in_cas)) / 2
@@ -102,6 +114,7 @@ let low_first = (low_first + ct_outx - abs(low_first - ct_outx)) / 2
 let low_first = (low_first + ct_outy - abs(low_first - ct_outy)) / 2
 let low_first = (low_first + ct_bias - abs(low_first - ct_bias)) / 2
 print fe_mp1 fe_mp2 fe_mn3 fe_mpb fe_mpo1 fe_mpo2 fe_mc1a fe_mc1b fe_mc2a fe_mc2b
+print fe_mpo1_cas fe_mpo2_cas fe_mc1_cas fe_mc2_cas fe_mcas_sink
 print mir_pt_in_cas mir_pt_in mir_ct_in_cas mir_ct_in mir_pt_sink mir_ct_sink mir_pt_to_cap mir_ct_to_cap mir_bias_copy mir_bias_pmirror
 print pt_tail pt_inp pt_inn pt_loadx pt_loady pt_outx pt_outy pt_bias
 print ct_tail ct_inp ct_inn ct_loadx ct_loady ct_outx ct_outy ct_bias

@@ -17,6 +17,8 @@ Xcore vdda vddd 0 vpt vct vref 0 0 vdda icmp1 icmp2 out_pt out_ct tsense_core
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 
+.option itl1=1000 itl2=1000
+
 .control
 set num_threads=1
 save i(Vipt) i(Vict) v(xdut.start) v(vdda_src) v(vddd_src)
@@ -37,7 +39,8 @@ let vddd_end = v(vddd_src)[length(ipt) - 1]
 alter Vdda dc = $&vdda_end
 alter Vddd dc = $&vddd_end
 op
-let residual_na = abs(@n.xdut.xms1.nsg13_hv_nmos[ids]) * 1e9
+* both kick devices, on the pair's and on the driver's side
+let residual_na = (abs(@n.xdut.xms1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xms3.nsg13_hv_nmos[ids])) * 1e9
 let ipt_op_na = i(Vipt) * 1e9
 print residual_na ipt_op_na
 .endc

@@ -28,8 +28,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=pt_in_foot}
 C {lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {cascode in weak inversion, same size as every sink cascode so that the bottoms see equal V_DS} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=Mpt_in
-l=40u
-w=1u
+l=80u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -39,7 +39,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=pt_in_foot}
 C {lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=ipt}
 C {lab_pin.sym} 620 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {40 um2 in strong inversion (overdrive 0.23 V or more) so that matching does not track temperature, ipt 0.86 V at ss_cold in mirror_dc} 660 40 0 0 0.2 0.2 {}
+T {160 um2 in strong inversion (overdrive 0.23 V or more) so that matching does not track temperature, ipt 0.86 V at ss_cold in mirror_dc} 660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Mct_in_cas
 l=4u
 w=2u
@@ -54,8 +54,8 @@ C {lab_pin.sym} 1220 30 0 1 {name=l25 sig_type=std_logic lab=ct_in_foot}
 C {lab_pin.sym} 1220 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {as Mpt_in_cas} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=Mct_in
-l=40u
-w=1u
+l=80u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -68,8 +68,8 @@ C {lab_pin.sym} 1820 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {as Mpt_in} 1860 40 0 0 0.2 0.2 {}
 T {pt sink, steered by its cascodes} -20 190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=Mpt_sink
-l=40u
-w=1u
+l=80u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -121,8 +121,8 @@ C {lab_pin.sym} 1820 300 0 1 {name=l57 sig_type=std_logic lab=VSS}
 T {as Mpt_in_cas, on between phases} 1860 340 0 0 0.2 0.2 {}
 T {ct sink, steered by its cascodes} -20 490 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=Mct_sink
-l=40u
-w=1u
+l=80u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -174,8 +174,8 @@ C {lab_pin.sym} 1820 600 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {as Mpt_to_idle} 1860 640 0 0 0.2 0.2 {}
 T {cascode bias from a copy of ipt} -20 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=Mbias_copy
-l=40u
-w=0.5u
+l=80u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
