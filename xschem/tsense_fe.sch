@@ -529,7 +529,7 @@ C {lab_pin.sym} 5220 -470 0 1 {name=l191 sig_type=std_logic lab=icmp1_top}
 C {lab_pin.sym} 5180 -500 0 0 {name=l192 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 5220 -530 0 1 {name=l193 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 5220 -500 0 1 {name=l194 sig_type=std_logic lab=VDDA}
-T {comparator bias is I_pt + I_ct, about 105 nA and nearly flat} 5270 -490 0 0 0.2 0.2 {}
+T {comparator bias is I_pt + I_ct, about 105 nA and nearly flat; kept at the first size because its mismatch only moves that bias and a larger gate slows pg} 5270 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -500 0 0 {name=MC1b
 l=20u
 w=4u
@@ -608,7 +608,7 @@ C {lab_pin.sym} 4420 30 0 1 {name=l215 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 4380 0 0 0 {name=l216 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 4420 -30 0 1 {name=l217 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4420 0 0 1 {name=l218 sig_type=std_logic lab=VDDA}
-T {narrow and long, so V_SG is about 0.2 V above the bank's} 4470 10 0 0 0.2 0.2 {}
+T {narrow and long, so vcasp sits about 0.3 V below the bank's gates} 4470 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4400 200 0 0 {name=Mcas_sink
 l=4u
 w=1u
@@ -621,7 +621,7 @@ C {lab_pin.sym} 4420 170 0 1 {name=l219 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 4380 200 0 0 {name=l220 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 4420 230 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420 200 0 1 {name=l222 sig_type=std_logic lab=VSS}
-T {half of MN4's current} 4470 210 0 0 0.2 0.2 {}
+T {copies MN4, about 13 nA} 4470 210 0 0 0.2 0.2 {}
 T {start-up} 7200 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7200 -500 0 0 {name=MU1
 l=100u
@@ -671,7 +671,7 @@ C {lab_pin.sym} 7220 -180 0 1 {name=l233 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 7180 -150 0 0 {name=l234 sig_type=std_logic lab=start}
 C {lab_pin.sym} 7220 -120 0 1 {name=l235 sig_type=std_logic lab=kick_tail}
 C {lab_pin.sym} 7220 -150 0 1 {name=l236 sig_type=std_logic lab=VSS}
-T {kicks the pair through MP2} 7270 -140 0 0 0.2 0.2 {}
+T {kicks pg through MP2, twice MS3 because pg carries about four times the gate area} 7270 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7600 -150 0 0 {name=MS3
 l=10u
 w=1u
@@ -696,7 +696,7 @@ m=1
 }
 C {lab_pin.sym} 7400 20 0 1 {name=l241 sig_type=std_logic lab=kick_tail}
 C {lab_pin.sym} 7400 80 0 1 {name=l242 sig_type=std_logic lab=VSS}
-T {2.1 MOhm shared source, bounds the kick at every corner} 7440 60 0 0 0.2 0.2 {}
+T {1.05 MOhm shared source, bounds both kicks together at every corner} 7440 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 8000 -300 0 0 {name=Qs
 model=npn13G2
 spiceprefix=X
@@ -706,7 +706,7 @@ C {lab_pin.sym} 8020 -330 0 1 {name=l243 sig_type=std_logic lab=qsense}
 C {lab_pin.sym} 7980 -300 0 0 {name=l244 sig_type=std_logic lab=base}
 C {lab_pin.sym} 8020 -270 0 1 {name=l245 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 8020 -300 0 1 {name=l246 sig_type=std_logic lab=VSS}
-T {one more unit on the base node, conducts only once the base is near V_BE} 8070 -290 0 0 0.2 0.2 {}
+T {one more unit on the base node; it conducts only once the base is near V_BE, so the release follows the pair and not the kick} 8070 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8000 -500 0 0 {name=MPq
 l=4u
 w=1u
@@ -719,7 +719,7 @@ C {lab_pin.sym} 8020 -470 0 1 {name=l247 sig_type=std_logic lab=qsense}
 C {lab_pin.sym} 7980 -500 0 0 {name=l248 sig_type=std_logic lab=qsense}
 C {lab_pin.sym} 8020 -530 0 1 {name=l249 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 8020 -500 0 1 {name=l250 sig_type=std_logic lab=VDDA}
-T {diode for Qs} 8070 -490 0 0 0.2 0.2 {}
+T {diode for Qs, small so that it follows within about 1 us} 8070 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8400 -500 0 0 {name=MP4
 l=4u
 w=1u
@@ -732,7 +732,7 @@ C {lab_pin.sym} 8420 -470 0 1 {name=l251 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 8380 -500 0 0 {name=l252 sig_type=std_logic lab=qsense}
 C {lab_pin.sym} 8420 -530 0 1 {name=l253 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 8420 -500 0 1 {name=l254 sig_type=std_logic lab=VDDA}
-T {copies Qs} 8470 -490 0 0 0.2 0.2 {}
+T {copies Qs 1:1} 8470 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8400 -300 0 0 {name=MN4
 l=4u
 w=1u
@@ -758,4 +758,4 @@ C {lab_pin.sym} 8420 -130 0 1 {name=l259 sig_type=std_logic lab=start}
 C {lab_pin.sym} 8380 -100 0 0 {name=l260 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 8420 -70 0 1 {name=l261 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 8420 -100 0 1 {name=l262 sig_type=std_logic lab=VSS}
-T {holds start at VSS once the pair conducts, so the kick leaks below 0.1 nA} 8470 -90 0 0 0.2 0.2 {}
+T {16 times MN4, holds start at VSS once Qs conducts, so the kick leaks below 0.1 nA} 8470 -90 0 0 0.2 0.2 {}
