@@ -21,7 +21,7 @@ Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save i(Vipt) i(Vict) v(xdut.start) v(vdda_src) v(vddd_src)
+save i(Vipt) i(Vict) v(xdut.start) @n.xdut.xms1.nsg13_hv_nmos[ids] @n.xdut.xms3.nsg13_hv_nmos[ids]
 tran 50n 150u
 
 * settled once I_pt stays within 1% of its value at the end
@@ -33,15 +33,11 @@ let settle_us = settle * 1e6
 let ipt_na = final * 1e9
 print settle_us ipt_na
 
-* the start-up leg's residual, from the operating point at full supply
-let vdda_end = v(vdda_src)[length(ipt) - 1]
-let vddd_end = v(vddd_src)[length(ipt) - 1]
-alter Vdda dc = $&vdda_end
-alter Vddd dc = $&vddd_end
-op
-* both kick devices, on the pair's and on the driver's side
-let residual_na = (abs(@n.xdut.xms1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xms3.nsg13_hv_nmos[ids])) * 1e9
-let ipt_op_na = i(Vipt) * 1e9
-print residual_na ipt_op_na
+* the start-up leg's residual once running, at the end of the run; a fresh
+* operating point can fall back to a transient one and land short of the
+* running state, so the transient's own end is read instead
+let kick = abs(@n.xdut.xms1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xms3.nsg13_hv_nmos[ids])
+let residual_na = kick[length(kick) - 1] * 1e9
+print residual_na
 .endc
 .end

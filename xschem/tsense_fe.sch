@@ -709,7 +709,7 @@ C {lab_pin.sym} 8020 -300 0 1 {name=l246 sig_type=std_logic lab=VSS}
 T {one more unit on the base node; it conducts only once the base is near V_BE, so the release follows the pair and not the kick} 8070 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8000 -500 0 0 {name=MPq
 l=4u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -722,7 +722,7 @@ C {lab_pin.sym} 8020 -500 0 1 {name=l250 sig_type=std_logic lab=VDDA}
 T {diode for Qs, small so that it follows within about 1 us} 8070 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8400 -500 0 0 {name=MP4
 l=4u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
