@@ -15,3 +15,8 @@ for each one tried).
 `.option itl1=1000 itl2=1000`, which the mismatch bench's comparator deck
 already sets. With it the scratch copy of the blocks deck converged in all 30
 samples. The blocks deck of the mismatch bench needs the same line.
+
+With that line added in a scratch copy of the mismatch bench, five seed sets of
+30 samples at ss_cold, 0 C gave sigmas of 0.27, 0.37, 0.30, 0.39 and 0.30 C,
+0.330 C pooled over the 150 samples (schematic, the refitted master curve).
+The first circuit gave about 0.55 C pooled.
