@@ -12,11 +12,20 @@ Vsnk_pt snk_pt 0 0.74
 Vsnk_ct snk_ct 0 0.74
 Vsnk_ref snk_ref 0 0.74
 
-* comparators at the low end of their input range, V_REF = VDDA - 0.75 V
-Xcore vdda vddd 0 vin vin vin vdda 0 vdda icmp1 icmp2 out_pt out_ct tsense_core
+* Both comparators from the schematic's view of tsense_cmp, because the
+* extracted core is flat and renumbered, so its devices have no names to
+* probe. Extraction adds capacitance only and leaves these DC margins alone.
+.include $ROOT/build/xschem/tsense_cmp_dc.spice
+
+* comparators with every input at V_REF, cmp_drop below VDDA
+.param cmp_drop=0.55
+Xpt vdda vddd 0 vin vin swap swapb icmp1 out_pt tsense_cmp_dc
+Xct vdda vddd 0 vin vin swap swapb icmp2 out_ct tsense_cmp_dc
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
-Vin vin 0 {vdd - 0.75}
+Vin vin 0 {vdd - cmp_drop}
+Vswap swap 0 0
+Vswapb swapb 0 {vdd}
 
 .option itl1=1000 itl2=1000
 
@@ -54,22 +63,22 @@ let mir_bias_copy = @n.xmirror.xmbias_copy.nsg13_hv_nmos[vds] - @n.xmirror.xmbia
 let mir_bias_pmirror = abs(@n.xmirror.xmbias_pmirror.nsg13_hv_pmos[vds]) - abs(@n.xmirror.xmbias_pmirror.nsg13_hv_pmos[vdss])
 
 * comparator stacks, both channels
-let pt_tail = @n.xcore.xpt.xmtail.nsg13_hv_nmos[vds] - @n.xcore.xpt.xmtail.nsg13_hv_nmos[vdss]
-let pt_inp = @n.xcore.xpt.xminp.nsg13_hv_nmos[vds] - @n.xcore.xpt.xminp.nsg13_hv_nmos[vdss]
-let pt_inn = @n.xcore.xpt.xminn.nsg13_hv_nmos[vds] - @n.xcore.xpt.xminn.nsg13_hv_nmos[vdss]
-let pt_loadx = abs(@n.xcore.xpt.xmloadx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmloadx.nsg13_hv_pmos[vdss])
-let pt_loady = abs(@n.xcore.xpt.xmloady.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmloady.nsg13_hv_pmos[vdss])
-let pt_outx = abs(@n.xcore.xpt.xmoutx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmoutx.nsg13_hv_pmos[vdss])
-let pt_outy = abs(@n.xcore.xpt.xmouty.nsg13_hv_pmos[vds]) - abs(@n.xcore.xpt.xmouty.nsg13_hv_pmos[vdss])
-let pt_bias = @n.xcore.xpt.xmbias.nsg13_hv_nmos[vds] - @n.xcore.xpt.xmbias.nsg13_hv_nmos[vdss]
-let ct_tail = @n.xcore.xct.xmtail.nsg13_hv_nmos[vds] - @n.xcore.xct.xmtail.nsg13_hv_nmos[vdss]
-let ct_inp = @n.xcore.xct.xminp.nsg13_hv_nmos[vds] - @n.xcore.xct.xminp.nsg13_hv_nmos[vdss]
-let ct_inn = @n.xcore.xct.xminn.nsg13_hv_nmos[vds] - @n.xcore.xct.xminn.nsg13_hv_nmos[vdss]
-let ct_loadx = abs(@n.xcore.xct.xmloadx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmloadx.nsg13_hv_pmos[vdss])
-let ct_loady = abs(@n.xcore.xct.xmloady.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmloady.nsg13_hv_pmos[vdss])
-let ct_outx = abs(@n.xcore.xct.xmoutx.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmoutx.nsg13_hv_pmos[vdss])
-let ct_outy = abs(@n.xcore.xct.xmouty.nsg13_hv_pmos[vds]) - abs(@n.xcore.xct.xmouty.nsg13_hv_pmos[vdss])
-let ct_bias = @n.xcore.xct.xmbias.nsg13_hv_nmos[vds] - @n.xcore.xct.xmbias.nsg13_hv_nmos[vdss]
+let pt_tail = @n.xpt.xmtail.nsg13_hv_nmos[vds] - @n.xpt.xmtail.nsg13_hv_nmos[vdss]
+let pt_inp = @n.xpt.xminp.nsg13_hv_nmos[vds] - @n.xpt.xminp.nsg13_hv_nmos[vdss]
+let pt_inn = @n.xpt.xminn.nsg13_hv_nmos[vds] - @n.xpt.xminn.nsg13_hv_nmos[vdss]
+let pt_loadx = abs(@n.xpt.xmloadx.nsg13_hv_pmos[vds]) - abs(@n.xpt.xmloadx.nsg13_hv_pmos[vdss])
+let pt_loady = abs(@n.xpt.xmloady.nsg13_hv_pmos[vds]) - abs(@n.xpt.xmloady.nsg13_hv_pmos[vdss])
+let pt_outx = abs(@n.xpt.xmoutx.nsg13_hv_pmos[vds]) - abs(@n.xpt.xmoutx.nsg13_hv_pmos[vdss])
+let pt_outy = abs(@n.xpt.xmouty.nsg13_hv_pmos[vds]) - abs(@n.xpt.xmouty.nsg13_hv_pmos[vdss])
+let pt_bias = @n.xpt.xmbias.nsg13_hv_nmos[vds] - @n.xpt.xmbias.nsg13_hv_nmos[vdss]
+let ct_tail = @n.xct.xmtail.nsg13_hv_nmos[vds] - @n.xct.xmtail.nsg13_hv_nmos[vdss]
+let ct_inp = @n.xct.xminp.nsg13_hv_nmos[vds] - @n.xct.xminp.nsg13_hv_nmos[vdss]
+let ct_inn = @n.xct.xminn.nsg13_hv_nmos[vds] - @n.xct.xminn.nsg13_hv_nmos[vdss]
+let ct_loadx = abs(@n.xct.xmloadx.nsg13_hv_pmos[vds]) - abs(@n.xct.xmloadx.nsg13_hv_pmos[vdss])
+let ct_loady = abs(@n.xct.xmloady.nsg13_hv_pmos[vds]) - abs(@n.xct.xmloady.nsg13_hv_pmos[vdss])
+let ct_outx = abs(@n.xct.xmoutx.nsg13_hv_pmos[vds]) - abs(@n.xct.xmoutx.nsg13_hv_pmos[vdss])
+let ct_outy = abs(@n.xct.xmouty.nsg13_hv_pmos[vds]) - abs(@n.xct.xmouty.nsg13_hv_pmos[vdss])
+let ct_bias = @n.xct.xmbias.nsg13_hv_nmos[vds] - @n.xct.xmbias.nsg13_hv_nmos[vdss]
 
 * smallest margin so far
 let low_first = fe_mp1
