@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by hand calculation from
 the kit's model cards, and a second reading of the plan and the specification
 added two cases. Each finding below carries its failing case, how serious it
 was, what we changed, and the run that covers it now. Figures come from the
-schematic netlists (no layout is drawn yet) and name the bench and corner that
-made them.
+netlists that signoff simulates (the core extracted from its layout, the
+rest schematic) and name the bench and corner that made them.
 
 First review
 ------------
@@ -72,25 +72,25 @@ First review
        own bias, and a base node driven by a PMOS from an NMOS
        common-source stage.
      - margins bench, row stack_margin: the smallest V_DS - V_DSsat is
-       65 mV at 0 C and 108 mV at 70 C (comparator tail, inputs at
-       VDDA - 0.55 V), ss_cold.
+       67 mV at 0 C and 86 mV at 70 C with the comparator inputs at
+       VDDA - 0.55 V, ss_cold. With the inputs at VDDA - 0.75 V (row
+       stack_margin_range) the comparator tail leaves saturation, -73 mV
+       (finding 12, pending).
    * - 6
      - ff, 1.65 V, 70 C: 10 nA of start-up leg once running unbalances the
        1:8 pair by 8.8% (14 C).
      - breaks reading_error
      - The start-up leg is held fully off once the loop runs.
-     - startup bench, row startup_residual: at most 1.3e-5 nA at every
-       corner, 0 and 70 C.
+     - startup bench, row startup_residual: at most 0.00075 nA at every
+       corner, 0 and 70 C, and 0.0008 nA at the crossings.
    * - 7
      - V_REF is largest with bcs R and C (0.66 V below VDDA at 3 MHz), where
        the comparator's input pair runs out of headroom at ss, 0 C.
      - wrong budget at a crossing
-     - Comparator range budgeted to VDDA - 0.55 V at ss, 0 C.
-     - Comparator alone at ss, 0 C, 1.35 V, in a scratch ramp deck that is
-       not a project bench: works to VDDA - 0.55 V
-       (delay at most 0.53 us) and stops switching at VDDA - 0.66 V. The
-       crossing ss, cold, bcs, 3 MHz is not run in the core bench yet
-       (pending).
+     - Comparator range budgeted to VDDA - 0.75 V at ss, 0 C (finding 12).
+     - cmp_ramp rows cmp_delay_range and cmp_delay_difference_range with
+       V_REF 0.25 and 0.75 V below VDDA, every corner, 0 and 70 C, and the
+       crossing ss_bcs (doc/crossings.md).
    * - 8
      - typical, 37 C: the sinks draw continuously, so their current counts
        in full.
@@ -140,3 +140,105 @@ Second review
        temperature, trimmed at 37 C with the same sample.
      - tools/mismatch.py, tests/test_mismatch.py (errors of both signs, and
        the same D against another trim point).
+
+Review of the first whole circuit
+---------------------------------
+
+A reading of the landed netlists with short block decks of its own found
+findings 12 to 20. The figures below come from the core extracted from its
+layout unless they say schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - ss, 0 C, 1.35 V, bcs R and C, 3 MHz: V_REF is 0.683 V below VDDA,
+       the swap switches' wells on VDDA lift their V_T to the gate drive and
+       the comparator lags by 16.7 us; with mismatch one conversion timed
+       out.
+     - breaks function and reading_error at a crossing
+     - Each comparator's swap switches sit in an n-well on its own ramp
+       input, and a dummy well of the same outline, with dummy gates on
+       VDDA, is tied to vref, so that C_ref = 2 C_pt holds for wells and
+       gates too. Tail at 200 nA, short loads.
+     - cmp_ramp rows cmp_delay_range and cmp_delay_difference_range at
+       VDDA - 0.25 V and VDDA - 0.75 V, every corner, 0 and 70 C: at most
+       544 ns and -11.3 to +14.0 ns; met at the four crossings
+       (doc/crossings.md). The tail leaves saturation below about
+       VDDA - 0.64 V at 0 C (stack_margin_range, pending).
+   * - 13
+     - ff_hot, 0 C: the start-up kick (6 I_pt, spread 5 times over corners)
+       overshoots, Cm's displacement current starves MN3 and the loop slides
+       to zero until a second kick; 60.5 us.
+     - breaks startup at ff_hot
+     - Both pg and gdrv are kicked through one degenerated 1.05 MOhm leg,
+       and the release waits for a bipolar detector unit on the base node.
+       Cm and Rz are kept.
+     - startup row: 32.9 to 49.7 us at tt and ff_hot and at ss_cold, 0 C,
+       62.96 us at ss_cold, 70 C (open, two redesigns recorded in
+       doc/notes/fe-startup-redesign.md). The crossings ss_cold_typ and
+       ff_wcs miss too. Loop 74.0 to 84.9 deg.
+   * - 14
+     - ss_cold, 0 C: the mismatch row passed only by its seed, about 0.55 C
+       pooled over five seed sets; Q1 alone was 51% of the variance because
+       the kit draws 10% of Is mismatch for every npn13G2 instance.
+     - breaks mismatch_spread in the product
+     - Q1 is 4 separate units and Q2 32. MP1, MP2 and MPO1 are at
+       w=8u l=40u, the mirror inputs and sinks at w=2u l=80u, and the output
+       bank is cascoded. R_CT is 9.8 MOhm to keep x = 1 near 37 C, and the
+       master curve was refitted.
+     - mismatch row (30 fixed-seed samples) and ``make mismatch-pooled``
+       (five seed sets at ss_cold, 0 and 70 C); figures in the README.
+   * - 15
+     - The mismatch bench took the comparators as DC trip points with an
+       ideal bias, so the dynamic delay mismatch between the two channels,
+       which the swap does not cancel, was never sampled.
+     - hides a failing mismatch_spread
+     - The mismatch bench converts the analog chain of each sample (front
+       end, mirror and core, the comparators biased by the front end) in
+       both swap states at the row's temperature and at 37 C, and takes D
+       from the comparator edges.
+     - mismatch bench (tools/mismatch.py). Alone, cmp_ramp with 30 samples
+       at ss_cold, 0 C gives a PTAT less CTAT delay after the swap of sigma
+       86 ns at a 0.4 V drop (schematic, doc/notes/cmp-delay-mismatch.md).
+   * - 16
+     - CI: about 54 whole-circuit readings of 1450 cycles at a fixed 3
+       ngspice a bench took 26.7 min before the core was extracted.
+     - CI past 30 min with the extracted core
+     - Each reading stops three cycles after done (ngspice stop when), and
+       every command bench takes its ngspice runs from one pool of core
+       slots, one per core.
+     - CI wall time in the README.
+   * - 17
+     - ss_cold with bcs R and C, 4 MHz: the held V_REF drifts 1.6 mV during
+       the measure phase, in no budget.
+     - smaller
+     - Measured in the core's own bench.
+     - cmp_ramp prints vref_droop_mv: 2.6 to 3.1 mV at tt on the extracted
+       core (1.7 to 1.9 mV on the schematic), about 0.3 cycles, inside the
+       whole-circuit readings.
+   * - 18
+     - tsense_fe held the loop probe (Vloop, Iloop), ideal elements in a
+       product cell.
+     - smaller
+     - The probe lives in build/xschem/tsense_fe_loop.spice, which make
+       writes from the front end's netlist for the loop bench only.
+     - loop bench; the planted fault (zero resistor drawn 0.2 mm) is still
+       caught, 22 to 38 deg in a scratch copy.
+   * - 19
+     - cmp_ramp converged only through ngspice's transient fallback.
+     - smaller
+     - The reset is asserted from time zero, so every node starts at VDDA.
+     - cmp_ramp at tt on the first comparator: 383.2 to 448.2 ns with the
+       old start, 383.7 to 448.3 ns with the new one (schematic).
+   * - 20
+     - The top cell tsense has no count or data pins.
+     - smaller, ecosystem
+     - Not built yet (pending, data_pins).
+     - Not yet run.

@@ -32,4 +32,10 @@ Cw_swapb swap_b VSS 20f
 Cw_out_pt out_pt VSS 10f
 Cw_out_ct out_ct VSS 10f
 
+* n-well to substrate of each comparator's swap-switch well (on its ramp) and
+* dummy well (on vref), which neither the models nor the extraction carry
+Cnw_vpt vpt VSS 40f
+Cnw_vct vct VSS 40f
+Cnw_vref vref VSS 80f
+
 .ends tsense_analog

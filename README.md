@@ -48,13 +48,13 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 
 | block | file | content |
 |---|---|---|
-| front end | xschem/tsense_fe.sch | npn13G2 pair (1 and 8 separate devices), rppd R_PT and R_B (1.05 MOhm each), R_CT (10.5 MOhm), NMOS sense stage and PMOS base driver, Miller compensation, start-up leg that turns fully off, PMOS output bank |
+| front end | xschem/tsense_fe.sch | npn13G2 pair (4 and 32 separate devices), rppd R_PT and R_B (1.05 MOhm each), R_CT (9.8 MOhm), NMOS sense stage and PMOS base driver, Miller compensation, start-up that kicks pg and gdrv through one degenerated leg and lets go once a detector unit on the base node conducts, cascoded PMOS output bank |
 | mirror | xschem/tsense_mirror.sch | cascoded NMOS inputs with their own cascode bias, two strong-inversion sinks, each with three cascodes that steer it to C_ref, to its own capacitor or to VDDA |
 | integrators | xschem/tsense_integ.sch | 16 cap_cmim units of 1 pF (C_ref 8, C_pt 4, C_ct 4) to VDDA, PMOS reset switches 2:1:1 |
-| comparator | xschem/tsense_cmp.sch | PMOS swap switches, NMOS-input current-mirror amplifier with a cross-coupled load, output inverter on VDDD |
-| core | xschem/tsense_core.sch | the integrator array and two comparators |
+| comparator | xschem/tsense_cmp.sch | PMOS swap switches in an n-well on the comparator's own ramp input, a dummy well on vref, NMOS-input current-mirror amplifier with a cross-coupled load, output inverter on VDDD |
+| core | xschem/tsense_core.sch, layout/tsense_core.tcl | the integrator array and two comparators, drawn in Magic (layout/README.md) |
 | level shifter | xschem/tsense_lvlup.sch | VDDD to VDDA, cross-coupled hv PMOS, no static current |
-| analog top | spice/tsense_analog.spice | the blocks above wired, with estimated wire loads |
+| analog top | spice/tsense_analog.spice | the blocks above wired, with estimated loads of the wires between blocks and of the comparators' n-wells |
 | top | spice/tsense.spice | analog top and the controller (d_cosim, Icarus) with kit buffers |
 | controller | rtl/tsense_ctrl.sv | sequencing, two-flop synchronisers, swap, signed count |
 
@@ -105,6 +105,9 @@ signoff/pending with the reason.
 make reading     # one fast-mode reading of the whole circuit at typical, 37 C: D and the temperature
 make test        # what CI runs: the tests, signoff run on each configuration, the open items
 make mastercurve # typical corner at 0, 35 and 70 C; rewrites benches/mastercurve.inc
+make layout      # the drawn core, build/layout/tsense_core.gds
+make crossings   # each block's shortest bench at the crossings (doc/crossings.md)
+make mismatch-pooled  # the mismatch row over five seed sets of 30 samples
 ```
 
 `make reading` prints `d_counts` (D in cycles), `temp_c` (the master curve's
@@ -118,12 +121,19 @@ never fitted again for another corner.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine, with
-ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT.
+ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2
+kit under $PDK_ROOT.
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows or
 parts are open the last line is `SIGNOFF OPEN`, and signoff/pending says what
 is open and why. The locked rows are in signoff/tsense.limits.toml, and
 signoff/tsense.toml adds the benches, the project's own rows from the design
-review (doc/design_review.rst) and the planted fault.
+review (doc/design_review.rst) and the planted circuit fault. The drawn core
+has its own configuration, signoff/tsense_core.toml (kind analog: DRC, LVS,
+extraction, the comparator delay on the extracted core at the three corners,
+and a planted layout fault, a C_ct unit wired to vref, which LVS catches).
+Every bench of signoff/tsense.toml that uses tsense_core simulates the
+netlist that signoff extracts from build/layout/tsense_core.gds, capacitance
+only.
 
 CI (`.ci/run`) installs what it uses, builds the netlists and the controller
 from source and runs `make test`. On a clean clone with an empty HOME it

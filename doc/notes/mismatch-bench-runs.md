@@ -24,3 +24,21 @@ With these changes all 60 runs gave a value (sigma 0.47 C at 0 C, 0.21 C at
 70 C). The zero-current state that a DC solve can find is a reminder that the
 front end relies on its start-up leg, which a DC operating point does not
 exercise.
+
+## The comparators' dynamic delays were not sampled
+
+**Symptom.** The DC bench above took each comparator as a trip point with
+an ideal 100 nA bias and an ideal V_REF. cmp_ramp with 30 mismatch samples
+(ss_cold, 0 C, schematic) showed that the PTAT less CTAT delay left after the
+swap has a sigma of 86 ns, about 0.34 cycles, which that bench never saw.
+
+**Fix.** The bench now converts the analog chain of each sample in one
+ngspice run: front end, mirror and core, with the comparators biased by the
+front end and the steering and reset driven at VDDA levels from the bench
+(tools/mismatch.py). Each temperature gets one conversion in each swap
+state, and D is the comparator edge-time difference. A first try lost every
+measure after the first transient, because `save` listed no rail for the
+later `let` lines and each new transient opens a new plot, so the currents
+are now copied right after their measures. On the circuit before the matching
+resize, 30 samples at ss_cold, 0 C gave sigma 0.43 C with this bench
+(0.47 C with the DC bench).
