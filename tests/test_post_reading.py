@@ -52,7 +52,8 @@ def test_shift(tmp_path, leading):
     code, figures, _ = post(tmp_path, "shift")
     assert code == 0
     temps = [meas.master_temp(CURVE, d) for d in d_values]
-    assert figures["shift_c"] == pytest.approx(max(temps) - min(temps), abs=1e-6)
+    # printed to six significant digits
+    assert figures["shift_c"] == pytest.approx(max(temps) - min(temps), abs=1e-4)
     assert figures["valid"] == 4
     for number, d in enumerate(d_values, start=1):
         assert figures[f"d_run{number}"] == pytest.approx(d, abs=1e-6)
