@@ -193,8 +193,10 @@ layout unless they say schematic.
        w=8u l=40u, the mirror inputs and sinks at w=2u l=80u, and the output
        bank is cascoded. R_CT is 9.8 MOhm to keep x = 1 near 37 C, and the
        master curve was refitted.
-     - mismatch row (30 fixed-seed samples) and ``make mismatch-pooled``
-       (five seed sets at ss_cold, 0 and 70 C); figures in the README.
+     - mismatch row (30 fixed-seed samples) and ``make mismatch-pooled``:
+       pooled sigma 0.369 C at 0 C and 0.255 C at 70 C over five seed sets
+       of 30 at ss_cold, with the comparators' dynamic delays sampled
+       (finding 15), against the plan's 0.35 C (pending, mismatch_budget).
    * - 15
      - The mismatch bench took the comparators as DC trip points with an
        ideal bias, so the dynamic delay mismatch between the two channels,

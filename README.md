@@ -58,37 +58,58 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 | top | spice/tsense.spice | analog top and the controller (d_cosim, Icarus) with kit buffers |
 | controller | rtl/tsense_ctrl.sv | sequencing, two-flop synchronisers, swap, signed count |
 
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | analog, 1.35 to 1.65 V | front end, mirror, integrators, comparators and level shifters |
+| VDDD | supply | logic, 1.08 to 1.32 V | controller, comparator output inverters, buffers |
+| VSS | supply | both | shared ground |
+| clk | input | VDDD | conversion clock, nominally 4 MHz (3 to 5 MHz) |
+| rst_n | input | VDDD | asynchronous reset of the controller, active low |
+| start | input | VDDD | a high level starts one reading |
+| fine | input | VDDD | mode select; fine mode is not built yet, so the reading is fast mode |
+| busy | output | VDDD | high while a reading runs |
+| done | output | VDDD | high once the reading has ended |
+| error | output | VDDD | a conversion of the reading timed out |
+
+The controller's count and data are not brought out of the top cell yet
+(signoff/pending).
+
 ## Results
 
-Every figure below is from the schematic netlists (no part of the IP is drawn
-yet) and names the `signoff sim` run that made it: bench, corner and
-temperatures.
+Every figure below comes from one `signoff run signoff/tsense.toml` in CI
+(`.ci/run` on a clean clone), with the core (integrator array and both
+comparators) extracted from its layout and the front end, mirror and level
+shifters schematic. The table gives the worst value over the corners and
+temperatures that the row runs at.
 
-The table gives the worst value over the corners and temperatures the row
-runs at.
-
-| figure | limit | result | run (`signoff sim signoff/tsense.toml ...`) |
+| figure | limit | result | bench |
 |---|---|---|---|
-| conversions valid of 4, whole circuit, 0 to 70 C | 4 | 4 at tt, ss_cold and ff_hot, every temperature | `accuracy --corner tt`, `ss_cold`, `ff_hot` |
-| reading error after the 37 C trim, tt | 1.0 C | 0.13 C (schematic core) | `accuracy --corner tt` |
-| reading error after the 37 C trim, every corner | 2.0 C | 0.54 C at ss_cold, 0.29 C at ff_hot (schematic core) | `accuracy --corner ss_cold`, `ff_hot` |
-| mismatch spread, sigma of the signed error, ss_cold | 0.5 C | 0.47 C at 0 C, 0.21 C at 70 C (30 samples) | `mismatch --corner ss_cold --samples 30 --at temp=0,70` |
-| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.10 C (0.08 C), schematic core | `clock --corner tt` |
-| reading shift, 1.35 to 1.65 V | 0.5 C | 0.29 C at 70 C, 0.25 to 0.26 C at 0 C, each corner | `supply --corner tt`, `ss_cold`, `ff_hot` |
-| start-up to 1% of I_pt after a 10 us ramp | 50 us | 45.6 to 49.7 us at tt and ss_cold, 60.5 us at ff_hot (open) | `startup --corner tt`, `ss_cold`, `ff_hot` |
-| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.23 uA (1.22 and 1.24 uA) | `current --corner tt` |
-| phase margin of the base-node loop | 45 deg | 63.6 deg (ff_hot, 70 C) | `loop --corner tt`, `ss_cold`, `ff_hot` |
-| comparator delay at 12.5 mV/us | 600 ns | 458 ns | `cmp_ramp` at each corner |
-| comparator delay difference, 13.9 less 11.1 mV/us | 80 ns | -22.8 ns | `cmp_ramp` at each corner |
-| start-up leg residual once running | 0.1 nA | 1.3e-5 nA | `startup` at each corner |
-| smallest V_DS - V_DSsat in the stacks, ss, 1.35 V, 0 C (70 C) | 0 mV | 65 mV (108 mV) | `margins --corner ss_cold` |
+| conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | accuracy |
+| reading error after the 37 C trim, tt | 1.0 C | 0.167 C | accuracy |
+| reading error after the 37 C trim, every corner | 2.0 C | 0.562 C (ss_cold) | accuracy |
+| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.326 C | mismatch |
+| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.043 C (0.034 C) | clock |
+| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.405 C | supply |
+| start-up to 1% of I_pt after a 10 us ramp | 50 us | 62.95 us at ss_cold, 70 C (open); 32.9 us at best | startup |
+| start-up leg residual once running | 0.1 nA | 0.00075 nA | startup |
+| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.567 uA (at most 1.571 uA) | current |
+| phase margin of the base-node loop | 45 deg | 74.0 deg | loop |
+| comparator delay at 12.5 mV/us, V_REF 0.4 V below VDDA | 600 ns | 524.5 ns | cmp_ramp |
+| the same, V_REF 0.25 and 0.75 V below VDDA | 600 ns | 543.9 ns | cmp_ramp |
+| comparator delay difference, 13.9 less 11.1 mV/us (range ends) | 80 ns | -9.9 ns (14.0 ns) | cmp_ramp |
+| smallest V_DS - V_DSsat, ss_cold, comparators at VDDA - 0.55 V | 0 mV | 67.4 mV | margins |
+| the same, comparators at VDDA - 0.75 V | 0 mV | -72.6 mV (open, comparator tail) | margins |
+| core area, drawn | | 62636 um2 (287.4 x 218.0 um) | `signoff run signoff/tsense_core.toml` |
+| comparator delay, extracted core alone | 600 ns | 524.5 ns | tsense_core.toml, cmp_ramp |
 
-All whole-circuit figures come from one fast-mode reading (4 conversions) of
-the transistor circuit with the controller acting in d_cosim. The rows on
-reading error and clock shift name the extracted core, which is not drawn
-yet, so their figures here are from the schematic core. One whole-circuit
-reading takes 280 to 310 s of ngspice on one thread (accuracy bench at
-ff_hot, 3 readings at once, inside a whole `signoff run` on 8 cores).
+The pooled mismatch sigma over five seed sets of 30 samples at ss_cold
+(`make mismatch-pooled`, run once outside CI on this circuit) is 0.369 C at
+0 C and 0.255 C at 70 C, above the plan's 0.35 C at 0 C (signoff/pending).
+The crossings are in doc/crossings.md. All whole-circuit figures come from
+one fast-mode reading (4 conversions) with the controller acting in d_cosim,
+and each reading stops three cycles after done.
 
 ![D and the trimmed error against temperature](doc/plots/accuracy.png)
 
@@ -135,14 +156,13 @@ Every bench of signoff/tsense.toml that uses tsense_core simulates the
 netlist that signoff extracts from build/layout/tsense_core.gds, capacitance
 only.
 
-CI (`.ci/run`) installs what it uses, builds the netlists and the controller
-from source and runs `make test`. On a clean clone with an empty HOME it
-took 1686 s (28 min) of wall time on 8 cores and ended with `SIGNOFF OPEN`:
-15 of the 22 rows met, and the start-up row, the model row and the logic and
-flow rows open as listed in signoff/pending. The benches lvlup, mirror_dc and
-mirror_steer have no row and are run only by hand while designing. The
-mirror benches hold the ramp nodes at fixed voltages instead of loading the
-mirror with the core, and the mismatch bench biases the comparators from a
-100 nA bench source in a deck of their own.
+CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
+the controller from source and runs `make test`. On a clean clone with an
+empty HOME it exited 0 with `SIGNOFF OPEN` for tsense (17 of 25 rows met,
+the rest listed in signoff/pending) and `SIGNOFF PASS` for tsense_core, in
+2509 s of wall time on 8 cores. That run shared the machine with the pooled
+mismatch run (8 more ngspice) for its first 34 minutes, so its time alone
+was not measured (signoff/pending). The benches lvlup, mirror_dc and
+mirror_steer have no row and are run only by hand while designing.
 
 Design notes on the failures met on the way are in doc/notes/.
