@@ -27,8 +27,9 @@ First review
      - I_ref is I_pt + I_ct, drawn by both sinks during the reference phase
        (tsense_mirror steers both sinks onto C_ref). The NMOS half is in
        strong inversion.
-     - mismatch bench at ss_cold, 0 and 70 C: sigma 0.47 C and 0.21 C over
-       30 samples, against 0.5 C. The
+     - mismatch bench at ss_cold, 0 and 70 C, 30 samples, in the
+       clean-clone CI run: sigma 0.326 C against 0.5 C (extracted core);
+       pooled over five seed sets 0.369 C at 0 C (finding 14). The
        block bench printing sigma of x alone is not built yet (pending).
    * - 2
      - tt, 70 C: the delay budget assumed 25 mV/us, but the ramps run at 11.1
@@ -37,12 +38,11 @@ First review
      - breaks clock_shift
      - Comparator specified and sized at the real slopes.
      - cmp_ramp bench, rows cmp_delay (at most 600 ns) and
-       cmp_delay_difference (within 80 ns): 383 to 458 ns and -22.8 to
-       +5.1 ns at all corners, 0 and 70 C (schematic core). The clock bench runs the whole circuit
-       at 3, 4 and 5 MHz: 0.10 C at tt, 70 C and 0.08 C at 0 C. The
-       cmp_ramp deck's operating point converges only through ngspice's
-       transient fallback, which signoff notes; its delays were not checked
-       against a deck with a clean operating point.
+       cmp_delay_difference (within 80 ns), extracted core, clean-clone CI
+       run: at most 524.5 ns and -9.9 ns at all corners, 0 and 70 C. The
+       clock bench runs the whole circuit at 3, 4 and 5 MHz: 0.043 C at tt,
+       70 C and 0.034 C at 0 C (same run). The deck now starts from reset
+       (finding 19).
    * - 3
      - ss_cold, 37 C: x moves onto the trim point and both synchronisers
        catch the edges on one clock edge, so a rule that the count's sign
@@ -61,7 +61,8 @@ First review
      - x may move at most 0.2% over 1.35 to 1.65 V. The I_ref gain term is
        gone with fix 1.
      - supply bench (whole circuit at 1.35, 1.5 and 1.65 V) at every corner,
-       0 and 70 C: 0.25 to 0.29 C. The FE and mirror DC runs at both rails
+       0 and 70 C: at most 0.405 C (clean-clone CI run, extracted core).
+       The FE and mirror DC runs at both rails
        are not run on their own.
    * - 5
      - ss, 1.35 V, 0 C: a series steering switch under a cascoded sink, or
@@ -96,16 +97,17 @@ First review
        in full.
      - wrong budget
      - Rail budget of 1.35 uA with two sinks.
-     - current bench, row rail_current: 1.23 uA at tt, 37 C.
+     - current bench, row rail_current: 1.567 uA at tt, 37 C
+       (clean-clone CI run, extracted core).
    * - 9
      - CI: nine whole-circuit transients in series at an unmeasured length
        each.
      - wrong budget, CI past 30 min
      - Time the whole-circuit deck, run at most 3 ngspice at once in the
        command benches, and aim circuit faults at short benches.
-     - One whole-circuit reading takes 240 to 350 s of ngspice on one thread
-       (accuracy bench, 3 at once). A whole ``signoff run`` took 30 min on
-       8 cores in the working tree. The CI wall time is in the README.
+     - One whole-circuit reading with the extracted core takes 165 to 284 s
+       of ngspice on one thread (accuracy bench alone, 8 at once). The CI
+       wall time is in the README (finding 16).
 
 Second review
 -------------
