@@ -23,7 +23,7 @@ Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdig})
 Rstart start_src start 1k
 Vfine fine 0 0
 
-Xdut vdda vddd 0 clk rst_n start fine busy done error tsense
+Xdut vdda vddd 0 clk rst_n start fine busy done err tsense
 
 * done drives an RC load whose node ends the run (stop when) about three
 * cycles after done, once the controller has printed its last conversion

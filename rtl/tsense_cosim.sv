@@ -9,14 +9,15 @@ module tsense_cosim (
     input  logic cmp_pt,
     input  logic cmp_ct,
     output logic rst,
-    output logic reference,
+    output logic ref_phase,
     output logic meas,
     output logic swap,
     output logic busy,
     output logic done,
-    output logic error
+    output logic err
 );
 
+  logic valid;
   logic [9:0] count;
   logic [15:0] data;
 
@@ -28,12 +29,13 @@ module tsense_cosim (
       .cmp_pt,
       .cmp_ct,
       .rst,
-      .\ref (reference),
+      .ref_phase,
       .meas,
       .swap,
       .busy,
       .done,
-      .error,
+      .valid,
+      .err,
       .count,
       .data
   );

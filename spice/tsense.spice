@@ -1,6 +1,6 @@
 * tsense: analog blocks with the conversion controller in d_cosim (Icarus)
 
-.subckt tsense VDDA VDDD VSS clk rst_n start fine busy done error
+.subckt tsense VDDA VDDD VSS clk rst_n start fine busy done err
 
 * logic inputs
 Aclk [%vd(clk VSS)] [clk_dig] tsense_in
@@ -10,7 +10,7 @@ Afine [%vd(fine VSS)] [fine_dig] tsense_in
 
 * controller
 Actrl [clk_dig rst_n_dig start_dig fine_dig cmp_pt_dig cmp_ct_dig]
-+ [rst_dig ref_dig meas_dig swap_dig busy_dig done_dig error_dig] tsense_ctrl_cosim
++ [rst_dig ref_dig meas_dig swap_dig busy_dig done_dig err_dig] tsense_ctrl_cosim
 
 * controls to the analog blocks, each through a kit buffer on VDDD
 Arst [rst_dig] [rst_drv] tsense_out
@@ -33,7 +33,7 @@ Acmp_ct [%vd(cmp_ct VSS)] [cmp_ct_dig] tsense_in
 * status outputs
 Abusy [busy_dig] [busy] tsense_out
 Adone [done_dig] [done] tsense_out
-Aerror [error_dig] [error] tsense_out
+Aerr [err_dig] [err] tsense_out
 
 * Threshold at half the logic supply with no band between, so an input
 * never reaches the controller as unknown.
