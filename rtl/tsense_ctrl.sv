@@ -2,7 +2,7 @@
 
 // Conversion controller of the tsense temperature sensor. A reading runs 4
 // conversions (fast) or 64 (fine, sampled at start), each a 16-cycle reset,
-// a 128-cycle ref_phase phase that sets V_REF and a measure phase that ends
+// a 128-cycle reference phase that sets V_REF and a measure phase that ends
 // once both synchronised comparator edges have been seen or after 512 cycles.
 // count is the signed number of cycles between the two edges of the last
 // conversion (positive when the PTAT ramp crosses first, 0 on a tie), and
@@ -137,7 +137,7 @@ module tsense_ctrl (
           end
 
         // Swap moves halfway through the reset, so it is settled well
-        // before the ref_phase phase and never changes outside rst.
+        // before the reference phase and never changes outside rst.
         RESET: begin
           if (phase == ResetCycles / 10'd2 - 10'd1) swap <= conversion[0];
           if (phase == ResetCycles - 10'd1) begin
