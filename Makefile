@@ -7,7 +7,7 @@ CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlu
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/tsense_fe_loop.spice \
   build/xschem/tsense_cmp_dc.spice
 
-.PHONY: all netlists layout layout-png rtl test reading mastercurve crossings mismatch-pooled clean
+.PHONY: all netlists layout layout-png rtl flow test reading mastercurve crossings mismatch-pooled clean
 
 all: netlists layout rtl
 
@@ -58,6 +58,11 @@ rtl: build/rtl/tsense_cosim.vvp
 build/rtl/tsense_cosim.vvp: rtl/tsense_cosim.sv rtl/tsense_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s tsense_cosim -o $@ $^
+
+# the controller through the stock OpenROAD flow into build/flow, on
+# FLOW_THREADS threads (2 unless set)
+flow:
+	flow/run.sh
 
 # master curve from typical-corner readings, written into the committed include
 mastercurve: netlists layout rtl
