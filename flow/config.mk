@@ -26,7 +26,7 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 # clock tree; Liberty's fanout limit of 8 holds on the clock too
 export CTS_CLUSTER_SIZE = 8
 export CTS_CLUSTER_DIAMETER = 50
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # The port delays count from the built tree, so timing is repaired after the
 # SDC has been read again in POST_CTS_TCL.

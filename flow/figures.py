@@ -10,6 +10,7 @@ PLACE = Path("ihp-sg13g2") / "tsense_ctrl" / "base"
 
 SECTION = re.compile(r"finish report_checks -path_delay (max|min) -scenes (\S+)")
 GROUP_ROW = re.compile(r"(\S+)\s+(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)")
+LIMITS = ("slew", "fanout", "cap")
 
 
 class ReportError(Exception):
@@ -58,6 +59,17 @@ def worst_slack(found, side):
     return min((found[(side, corner)], corner) for corner in CORNERS)
 
 
+def electrical_violations(text):
+    """Pins over Liberty's slew, fanout or capacitance limit, as the final report counts them."""
+    total = 0
+    for limit in LIMITS:
+        counts = re.findall(rf"^max {limit} violation count (\S+)\s*$", text, re.MULTILINE)
+        if len(counts) != 1 or not counts[0].isdigit():
+            raise ReportError(f"no single max {limit} violation count in the final report")
+        total += int(counts[0])
+    return total
+
+
 def drc_count(text):
     """Number of violations in the detailed router's DRC report; an empty report has none."""
     count = sum(1 for line in text.splitlines() if line.strip().startswith("violation type:"))
@@ -97,7 +109,8 @@ def read(path):
 def figures(work):
     reports = work / "reports" / PLACE
     logs = work / "logs" / PLACE
-    found = corner_slacks(read(reports / "6_finish.rpt"))
+    finish = read(reports / "6_finish.rpt")
+    found = corner_slacks(finish)
     setup, setup_corner = worst_slack(found, "max")
     hold, hold_corner = worst_slack(found, "min")
 
@@ -106,11 +119,13 @@ def figures(work):
     if counted != violations:
         raise ReportError(f"the DRC report lists {violations} violations, the router counted {counted}")
 
+    electrical = electrical_violations(finish)
     core_area, cells = area(read(logs / "6_report.json"))
     return [
         f"setup_slack_ns = {setup:.4f}",
         f"hold_slack_ns = {hold:.4f}",
         f"violations = {violations}",
+        f"electrical_violations = {electrical}",
         f"core_area_um2 = {core_area:.1f}",
         f"cells = {cells}",
         f"worst setup at {setup_corner}, worst hold at {hold_corner}",

@@ -32,14 +32,14 @@ def work_tree(tmp_path, finish="finish_met.rpt", drc="route_drc_clean.rpt",
 
 def test_each_corner_takes_its_worst_path_group():
     found = figures.corner_slacks(case("finish_met.rpt"))
-    assert found == {("max", "slow"): 67.8259, ("min", "slow"): 0.2878,
-                     ("max", "fast"): 69.1405, ("min", "fast"): 0.1219}
+    assert found == {("max", "slow"): 67.7666, ("min", "slow"): 0.2741,
+                     ("max", "fast"): 69.1124, ("min", "fast"): 0.1157}
 
 
 def test_setup_worst_at_slow_and_hold_worst_at_fast():
     found = figures.corner_slacks(case("finish_met.rpt"))
-    assert figures.worst_slack(found, "max") == (67.8259, "slow")
-    assert figures.worst_slack(found, "min") == (0.1219, "fast")
+    assert figures.worst_slack(found, "max") == (67.7666, "slow")
+    assert figures.worst_slack(found, "min") == (0.1157, "fast")
 
 
 def test_setup_worst_at_fast_and_hold_worst_at_slow_keep_their_sign():
@@ -72,6 +72,18 @@ def test_a_report_without_corner_sections_gives_no_slack():
         figures.worst_slack(figures.corner_slacks(text), "max")
 
 
+# electrical limits
+
+def test_electrical_violations_add_up_over_the_limits():
+    assert figures.electrical_violations(case("finish_met.rpt")) == 0
+    assert figures.electrical_violations(case("finish_electrical.rpt")) == 3
+
+
+def test_a_missing_violation_count_fails():
+    with pytest.raises(figures.ReportError, match="max cap"):
+        figures.electrical_violations(case("finish_no_counts.rpt"))
+
+
 # routing violations
 
 def test_router_violations_are_counted():
@@ -99,8 +111,8 @@ def test_route_metric_is_read_and_must_be_a_count():
 
 def test_a_clean_run_gives_its_figures(tmp_path):
     lines = figures.figures(work_tree(tmp_path))
-    assert lines[:5] == ["setup_slack_ns = 67.8259", "hold_slack_ns = 0.1219", "violations = 0",
-                         "core_area_um2 = 25528.6", "cells = 770"]
+    assert lines[:6] == ["setup_slack_ns = 67.7666", "hold_slack_ns = 0.1157", "violations = 0",
+                         "electrical_violations = 0", "core_area_um2 = 18098.6", "cells = 766"]
 
 
 def test_violations_agree_between_report_and_metrics(tmp_path):
