@@ -15,6 +15,16 @@ Xmirror VDDA VSS ipt ict vpt vct vref ref_a meas_a tsense_mirror
 * integrators and comparators
 Xcore VDDA VDDD VSS vpt vct vref rstb swap_a swap_b icmp1 icmp2 out_pt out_ct tsense_core
 
+* wire loads and wells
+Xloads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap_a swap_b out_pt out_ct
++ tsense_analog_loads
+
+.ends tsense_analog
+
+* The model's block runs carry the same loads, so they sit in a cell of their own.
+.subckt tsense_analog_loads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap_a swap_b
++ out_pt out_ct
+
 * Estimated wire loads. The ramp and reference wires are drawn with lengths
 * in the ratio of their capacitors (1:1:2), so their load keeps C_ref = 2 C_pt.
 Cw_ipt ipt VSS 20f
@@ -38,4 +48,4 @@ Cnw_vpt vpt VSS 40f
 Cnw_vct vct VSS 40f
 Cnw_vref vref VSS 80f
 
-.ends tsense_analog
+.ends tsense_analog_loads

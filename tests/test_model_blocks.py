@@ -1,0 +1,157 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import mismatch  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+
+TIMING = blocks.Timing()
+# 8 pF reference at 100 nA for 32 us, 10 mV of injection: held 0.41 V below 1.5 V
+KNOWN = {
+    "rail": 1.5, "i_ref": 100e-9, "ref_slope": 12.5e3, "ref_mid": 1.3, "held": 1.09,
+    "i_pt": 50e-9, "pt_slope": 12.5e3, "pt_mid": 1.4,
+    "i_ct": 60e-9, "ct_slope": 15e3, "ct_mid": 1.4,
+    # PTAT starts 5 mV down and crosses 32.4 us into the measure phase, CTAT
+    # starts 20 mV down and crosses 26 us in
+    "cross_pt": 36e-6 + 32.4e-6, "cross_ct": 36e-6 + 26e-6,
+    "edge_pt": 36e-6 + 32.4e-6 + 400e-9, "edge_ct": 36e-6 + 26e-6 + 450e-9,
+}
+
+
+def printed(label, swap, **overrides):
+    values = dict(KNOWN, **overrides)
+    return "\n".join(f"{name}_{label}_{swap} = {value:.10e}" for name, value in values.items())
+
+
+def both(label, **overrides):
+    return printed(label, 0, **overrides) + "\n" + printed(label, 1, **overrides)
+
+
+def test_conversion_parameters_known_answer():
+    params = blocks.conversion_parameters(KNOWN, TIMING)
+    assert params["C_REF"] == pytest.approx(8e-12, rel=1e-9)
+    assert params["C_PT"] == pytest.approx(4e-12, rel=1e-9)
+    assert params["C_CT"] == pytest.approx(4e-12, rel=1e-9)
+    assert params["START_REF"] == pytest.approx(0.01, abs=1e-9)
+    assert params["START_PT"] == pytest.approx(0.005, abs=1e-9)
+    assert params["START_CT"] == pytest.approx(0.02, abs=1e-9)
+    assert params["DELAY_PT"] == pytest.approx(400e-9, rel=1e-6)
+    assert params["DELAY_CT"] == pytest.approx(450e-9, rel=1e-6)
+    # CTAT edge first: D = (62.45 - 68.8) us * 4 MHz
+    assert params["D_BENCH"] == pytest.approx(-25.4, rel=1e-6)
+
+
+def test_conversion_parameters_nonpositive_current_fails():
+    with pytest.raises(blocks.BlockError, match="not positive"):
+        blocks.conversion_parameters(dict(KNOWN, i_pt=0.0), TIMING)
+    with pytest.raises(blocks.BlockError, match="not positive"):
+        blocks.conversion_parameters(dict(KNOWN, ct_slope=-1.0), TIMING)
+
+
+def test_parse_printed_reads_each_label_and_swap():
+    text = "Circuit: x\n" + both("row") + "\n" + printed("trim", 0) + "\n" + printed(
+        "trim", 1, edge_pt=1e-4)
+    values = blocks.parse_printed(text, ("row", "trim"))
+    assert values[("row", 1)]["i_ct"] == pytest.approx(60e-9)
+    assert values[("trim", 1)]["edge_pt"] == pytest.approx(1e-4)
+    assert values[("trim", 0)]["edge_pt"] == pytest.approx(KNOWN["edge_pt"])
+
+
+def test_parse_printed_missing_fails():
+    with pytest.raises(blocks.BlockError, match="not printed"):
+        blocks.parse_printed(both("row"), ("row", "trim"))
+    text = both("row").replace("held_row_1", "hold_row_1")
+    with pytest.raises(blocks.BlockError, match="held_row_1"):
+        blocks.parse_printed(text, ("row",))
+
+
+def test_parse_printed_garbled_and_repeated_fail():
+    garbled = both("row").replace("i_pt_row_0 = 5", "i_pt_row_0 = x5")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_printed(garbled, ("row",))
+    with pytest.raises(blocks.BlockError, match="twice"):
+        blocks.parse_printed(both("row") + "\ni_pt_row_0 = 1", ("row",))
+    with pytest.raises(blocks.BlockError, match="not finite"):
+        blocks.parse_printed(both("row").replace("held_row_0 = 1.0900000000e+00",
+                                                 "held_row_0 = 1e999"), ("row",))
+
+
+def test_model_parameters_keep_each_swap_delay():
+    text = printed("row", 0) + "\n" + printed("row", 1, edge_pt=KNOWN["edge_pt"] + 100e-9)
+    params, bench = blocks.model_parameters(blocks.parse_printed(text, ("row",)), "row")
+    assert params["DELAY_PT0_SLOW"] == pytest.approx(400e-9, rel=1e-6)
+    assert params["DELAY_PT1_SLOW"] == pytest.approx(500e-9, rel=1e-6)
+    assert params["DELAY_PT1_FAST"] == params["DELAY_PT1_SLOW"]
+    assert params["DELAY_CT0_SLOW"] == pytest.approx(450e-9, rel=1e-6)
+    assert params["SLOPE_SLOW"] == pytest.approx(12.5e3)
+    assert params["SLOPE_FAST"] == pytest.approx(15e3)
+    assert bench[1] == pytest.approx(bench[0] - 0.4, rel=1e-6)
+
+
+def test_model_parameters_swap_states_must_agree():
+    text = printed("row", 0) + "\n" + printed("row", 1, i_pt=51e-9)
+    with pytest.raises(blocks.BlockError, match="i_pt differs"):
+        blocks.model_parameters(blocks.parse_printed(text, ("row",)), "row")
+    text = printed("row", 0, held=1.2) + "\n" + printed("row", 1)
+    with pytest.raises(blocks.BlockError, match="held differs"):
+        blocks.model_parameters(blocks.parse_printed(text, ("row",)), "row")
+
+
+MODEL_TEXT = """VCD info: nothing
+model: conversion 1 swap 0 count -25 edge_pt 32800.000000 edge_ct 26450.000000
+model: conversion 2 swap 1 count -26 edge_pt 32900.000000 edge_ct 26450.000000
+model: conversion 3 swap 0 count -25 edge_pt 32800.000000 edge_ct 26450.000000
+model: conversion 4 swap 1 count -26 edge_pt 32900.000000 edge_ct 26450.000000
+model: reading 1 data -102 valid 1 err 0
+"""
+
+
+def test_parse_model_output_known_answer():
+    reading = blocks.parse_model_output(MODEL_TEXT, 4)[0]
+    assert reading.counts == (-25, -26, -25, -26)
+    assert reading.data == -102 and reading.valid == 1 and reading.err == 0
+    # edges 6.35 and 6.45 us apart: -25.4 and -25.8 cycles
+    assert reading.d(4e6) == pytest.approx(-25.6, rel=1e-9)
+    assert mismatch.swap_split(reading) == pytest.approx((-25.4, -25.8), rel=1e-9)
+
+
+def test_parse_model_output_bad_text_fails():
+    with pytest.raises(blocks.BlockError, match="3 conversions"):
+        blocks.parse_model_output(MODEL_TEXT.replace(
+            "model: conversion 4 swap 1 count -26 edge_pt 32900.000000 edge_ct 26450.000000\n",
+            ""), 4)
+    with pytest.raises(blocks.BlockError, match="no reading"):
+        blocks.parse_model_output("model: nothing here\n".replace("model: ", ""), 4)
+    with pytest.raises(blocks.BlockError, match="unread"):
+        blocks.parse_model_output(MODEL_TEXT.replace("count -25", "count x25", 1), 4)
+    with pytest.raises(blocks.BlockError, match="after the last"):
+        blocks.parse_model_output(MODEL_TEXT + MODEL_TEXT.splitlines()[1] + "\n", 4)
+
+
+def test_chain_deck_converts_in_both_swap_states_at_each_temperature(tmp_path):
+    deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice",
+                             [("row", 0.0), ("trim", 37.0)])
+    assert deck.count("tran 10n") == 4
+    assert deck.index("option temp=0") < deck.index("option temp=37")
+    # measure phase from 144 cycles of 4 MHz on, the PTAT edge rising with swap low
+    assert "edge_pt_row_0 when v(out_pt)=$half_v td=3.6e-05 rise=1" in deck
+    assert "edge_pt_trim_1 when v(out_pt)=$half_v td=3.6e-05 fall=1" in deck
+    assert "tsense_analog_loads" in deck
+
+
+def test_model_reproduces_the_block_run(tmp_path):
+    # parameters from the known conversion, run through the model itself:
+    # each edge must come where the block run saw it
+    text = printed("row", 0) + "\n" + printed("row", 1)
+    params, bench = blocks.model_parameters(blocks.parse_printed(text, ("row",)), "row")
+    vvp = blocks.compile_model(tmp_path, params)
+    reading = blocks.run_model(vvp, tmp_path)[0]
+    assert reading.valid == 1
+    for pt, ct in reading.edges:
+        assert pt == pytest.approx(KNOWN["edge_pt"] - TIMING.measure, abs=1e-12)
+        assert ct == pytest.approx(KNOWN["edge_ct"] - TIMING.measure, abs=1e-12)
+    assert reading.d(4e6) == pytest.approx(bench[0], abs=1e-6)
+    # count within one cycle of the edge-time difference
+    assert all(abs(count - bench[0]) <= 1 for count in reading.counts)

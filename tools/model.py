@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Sensor model against the transistors, and the model's fine-mode figures (command bench)."""
+
+import math
+import statistics
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_blocks as blocks  # noqa: E402
+import tsense_meas as meas  # noqa: E402
+import whole  # noqa: E402
+
+MASTER_CURVE = whole.ROOT / "benches" / "mastercurve.inc"
+AGREEMENT_TEMPS = (0, 37, 70)
+NOISE_TEMP = 70
+NOISE_READINGS = 30
+FINE_CONVERSIONS = 64
+JITTER = 0.052
+# block runs split over a few ngspice runs, three temperatures each
+GROUPS = ((0, 10, 20), (30, 37, 45), (55, 63, 70))
+
+
+def label(temp):
+    return f"t{temp:g}".replace("-", "m").replace(".", "p")
+
+
+def run_group(env, temps):
+    """Chain deck at a few temperatures in its own folder; parameters at each."""
+    folder = env.folder / f"blocks_{label(temps[0])}"
+    folder.mkdir(parents=True, exist_ok=True)
+    labelled = [(label(temp), temp) for temp in temps]
+    deck = blocks.chain_deck(env.header, env.netlist, labelled)
+    with whole.core_slot():
+        text = blocks.simulate(folder, "chain", deck)
+    values = blocks.parse_printed(text, [name for name, _ in labelled])
+    return {temp: blocks.model_parameters(values, label(temp)) for temp in temps}
+
+
+def model_readings(params, folder, fine=False, jitter=0.0, readings=1, seed=1):
+    run = dict(params, FINE=int(fine), JITTER=jitter, READINGS=readings,
+               CLOCK_SEED=seed, SEED=seed)
+    vvp = blocks.compile_model(folder, run)
+    conversions = FINE_CONVERSIONS if fine else meas.CONVERSIONS
+    return blocks.run_model(vvp, folder, conversions=conversions)
+
+
+def fine_value(reading):
+    """Mean count of a fine reading: data carries six fractional bits."""
+    return reading.data / FINE_CONVERSIONS
+
+
+def main():
+    try:
+        env = whole.environment()
+        coefficients, _ = meas.read_master_curve(MASTER_CURVE)
+    except (whole.SimulationError, meas.MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # block runs and transistor readings side by side, one core slot each
+    try:
+        with ThreadPoolExecutor(max_workers=len(GROUPS) + len(AGREEMENT_TEMPS)) as pool:
+            groups = [pool.submit(run_group, env, temps) for temps in GROUPS]
+            transistors = pool.submit(whole.run_temperatures, env, AGREEMENT_TEMPS)
+            params = {}
+            for group in groups:
+                params.update(group.result())
+            outcomes = transistors.result()
+    except (blocks.BlockError, whole.SimulationError, meas.MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    if whole.report_failures("model", outcomes, sys.stderr):
+        return 1
+
+    try:
+        # agreement: one fast reading of the model without jitter at each temperature
+        print("# model against transistors, untrimmed, fast mode, edge-time D")
+        print("#   T (C)   D model   D bench   D transistors   T model   T transistors")
+        worst = 0.0
+        for outcome in outcomes:
+            temp = outcome.temp
+            model_params, bench = params[temp]
+            reading = model_readings(model_params, env.folder / f"model_{label(temp)}")[0]
+            if not reading.valid:
+                raise blocks.BlockError(f"model reading at {temp:g} C is not valid")
+            d_model = reading.d(blocks.FCLK)
+            d_bench = sum(bench) / 2
+            d_transistors = outcome.reading.d
+            t_model = meas.master_temp(coefficients, d_model)
+            t_transistors = meas.master_temp(coefficients, d_transistors)
+            worst = max(worst, abs(t_model - t_transistors))
+            print(f"#  {temp:6g}   {d_model:8.3f}   {d_bench:8.3f}   {d_transistors:12.3f}"
+                  f"   {t_model:8.3f}   {t_transistors:12.3f}")
+
+        # fine mode with clock jitter
+        folder = env.folder / "fine_noise"
+        noise = model_readings(params[NOISE_TEMP][0], folder, fine=True, jitter=JITTER,
+                               readings=NOISE_READINGS, seed=1)
+        if not all(reading.valid for reading in noise):
+            raise blocks.BlockError("a fine reading at the noise temperature is not valid")
+        temps_read = [meas.master_temp(coefficients, fine_value(reading)) for reading in noise]
+        fine_noise = 3 * statistics.stdev(temps_read)
+
+        fine = {}
+        for temp in meas.ERROR_TEMPS:
+            reading = model_readings(params[temp][0], env.folder / f"fine_{label(temp)}",
+                                     fine=True, jitter=JITTER, seed=2)[0]
+            if not reading.valid:
+                raise blocks.BlockError(f"fine reading at {temp:g} C is not valid")
+            fine[temp] = fine_value(reading)
+        errors = meas.reading_errors(coefficients, fine)
+    except (blocks.BlockError, meas.MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# fine mode, {JITTER:.1%} clock jitter: {NOISE_READINGS} readings at "
+          f"{NOISE_TEMP} C, mean count {statistics.mean(fine_value(r) for r in noise):.3f}")
+    print("# fine-mode error after the trim: " +
+          ", ".join(f"{temp:g} C {error:+.3f}" for temp, error in errors.items()))
+    print(f"agreement_c = {worst:.4f}")
+    print(f"fine_noise_c = {fine_noise:.4f}")
+    print(f"fine_error_c = {meas.worst_error(errors):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

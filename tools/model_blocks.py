@@ -1,0 +1,348 @@
+"""Block runs that give the sensor model its parameters, and the model runs themselves.
+
+The front end, mirror and core of one sample run in one ngspice process with
+bench controls at VDDA levels, two conversions (swap low, then high) at each
+temperature. Keeping the three blocks in one process keeps one mismatch draw
+for every device. From each conversion we take the sink currents, the
+effective node capacitances, the start of each ramp and each comparator's
+delay, which is what rtl/tsense_model.sv needs.
+"""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCES = (ROOT / "rtl" / "tsense_model.sv", ROOT / "rtl" / "tsense_ctrl.sv",
+                 ROOT / "benches" / "model_tb.sv")
+FCLK = 4e6
+RESET_CYCLES = 16
+REFERENCE_CYCLES = 128
+# the slower ramp takes up to about 180 cycles at the corners
+MEASURE_CYCLES = 240
+# windows for slopes and currents, in cycles from the start of a phase
+REFERENCE_WINDOW = (16, 112)
+MEASURE_WINDOW = (12, 60)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(" + NUMBER + r")\s*$")
+# per conversion, printed as NAME_LABEL_SWAP
+MEASURED = ("rail", "i_pt", "i_ct", "i_ref", "ref_slope", "ref_mid", "held",
+            "pt_slope", "pt_mid", "ct_slope", "ct_mid", "cross_pt", "cross_ct",
+            "edge_pt", "edge_ct")
+# same in both swap states within these fractions, or the run is suspect
+SWAP_AGREEMENT = {"i_pt": 1e-3, "i_ct": 1e-3, "i_ref": 1e-3, "held": 1e-3}
+
+
+class BlockError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Bench control times of one conversion, in seconds from its start."""
+    fclk: float = FCLK
+
+    @property
+    def period(self):
+        return 1 / self.fclk
+
+    @property
+    def reference(self):
+        return RESET_CYCLES * self.period
+
+    @property
+    def measure(self):
+        return (RESET_CYCLES + REFERENCE_CYCLES) * self.period
+
+    @property
+    def stop(self):
+        return self.measure + MEASURE_CYCLES * self.period
+
+    def reference_window(self):
+        return tuple(self.reference + cycles * self.period for cycles in REFERENCE_WINDOW)
+
+    def measure_window(self):
+        return tuple(self.measure + cycles * self.period for cycles in MEASURE_WINDOW)
+
+
+# deck
+
+def chain_deck(header, netlist, temps, fclk=FCLK):
+    """Front end, mirror and core with bench controls; two conversions at each
+    (label, temperature)."""
+    timing = Timing(fclk)
+    ref_from, ref_to = timing.reference_window()
+    meas_from, meas_to = timing.measure_window()
+    steps = []
+    for label, temp in temps:
+        steps.append(f"\n* {temp:g} C\noption temp={temp:g}")
+        for swap in (0, 1):
+            edge = "rise" if swap == 0 else "fall"
+            name = f"{label}_{swap}"
+            steps.append(f"""alter Vswap dc = {'$vdd_v' if swap else '0'}
+alter Vswapb dc = {'0' if swap else '$vdd_v'}
+tran 10n {timing.stop:g} 0 20n
+meas tran m_rail_{name} avg v(vdda) from={ref_from:g} to={ref_to:g}
+meas tran m_i_ref_{name} avg i(Vsnk_ref) from={ref_from:g} to={ref_to:g}
+meas tran m_ref_a_{name} find v(vref) at={ref_from:g}
+meas tran m_ref_b_{name} find v(vref) at={ref_to:g}
+meas tran m_held_{name} find v(vref) at={timing.measure:g}
+meas tran m_i_pt_{name} avg i(Vsnk_pt) from={meas_from:g} to={meas_to:g}
+meas tran m_i_ct_{name} avg i(Vsnk_ct) from={meas_from:g} to={meas_to:g}
+meas tran m_pt_a_{name} find v(vpt) at={meas_from:g}
+meas tran m_pt_b_{name} find v(vpt) at={meas_to:g}
+meas tran m_ct_a_{name} find v(vct) at={meas_from:g}
+meas tran m_ct_b_{name} find v(vct) at={meas_to:g}
+meas tran m_cross_pt_{name} when v(vpt)=v(vref) td={timing.measure:g}
+meas tran m_cross_ct_{name} when v(vct)=v(vref) td={timing.measure:g}
+meas tran m_edge_pt_{name} when v(out_pt)=$half_v td={timing.measure:g} {edge}=1
+meas tran m_edge_ct_{name} when v(out_ct)=$half_v td={timing.measure:g} {edge}=1
+let ref_slope_{name} = (m_ref_a_{name} - m_ref_b_{name}) / {ref_to - ref_from:g}
+let ref_mid_{name} = (m_ref_a_{name} + m_ref_b_{name}) / 2
+let pt_slope_{name} = (m_pt_a_{name} - m_pt_b_{name}) / {meas_to - meas_from:g}
+let pt_mid_{name} = (m_pt_a_{name} + m_pt_b_{name}) / 2
+let ct_slope_{name} = (m_ct_a_{name} - m_ct_b_{name}) / {meas_to - meas_from:g}
+let ct_mid_{name} = (m_ct_a_{name} + m_ct_b_{name}) / 2
+let rail_{name} = m_rail_{name}
+let i_ref_{name} = m_i_ref_{name}
+let held_{name} = m_held_{name}
+let i_pt_{name} = m_i_pt_{name}
+let i_ct_{name} = m_i_ct_{name}
+let cross_pt_{name} = m_cross_pt_{name}
+let cross_ct_{name} = m_cross_ct_{name}
+let edge_pt_{name} = m_edge_pt_{name}
+let edge_ct_{name} = m_edge_ct_{name}
+print rail_{name} i_pt_{name} i_ct_{name} i_ref_{name} ref_slope_{name} ref_mid_{name} held_{name}
+print pt_slope_{name} pt_mid_{name} ct_slope_{name} ct_mid_{name}
+print cross_pt_{name} cross_ct_{name} edge_pt_{name} edge_ct_{name}
+destroy all""")
+    body = "\n".join(steps)
+    edge = 2e-9
+    t_ref, t_meas = timing.reference, timing.measure
+    return f"""* tsense analog chain with bench controls: the sensor model's block runs
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice' / 'tsense_analog.spice'}
+.option itl1=1000 itl2=1000
+
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vdig}}
+
+Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_a meas_a tsense_mirror
+Xcore vdda vddd 0 vpt vct vref rstb swap swapb icmp1 icmp2 out_pt out_ct tsense_core
+Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap swapb out_pt out_ct
++ tsense_analog_loads
+Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
+Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
+
+* sink currents read on their way to the capacitors
+Vsnk_pt vpt snk_pt 0
+Vsnk_ct vct snk_ct 0
+Vsnk_ref vref snk_ref 0
+
+* controls at VDDA levels through 1 kohm, as the level shifters give them
+Vrstb rstb_src 0 pwl(0 0 {t_ref:g} 0 {t_ref + edge:g} {{vdd}})
+Rrstb rstb_src rstb 1k
+Vref ref_src 0 pwl(0 0 {t_ref:g} 0 {t_ref + edge:g} {{vdd}} {t_meas:g} {{vdd}} {t_meas + edge:g} 0)
+Rref ref_src ref_a 1k
+Vmeas meas_src 0 pwl(0 0 {t_meas:g} 0 {t_meas + edge:g} {{vdd}})
+Rmeas meas_src meas_a 1k
+Vswap swap_src 0 dc 0
+Rswap swap_src swap 1k
+Vswapb swapb_src 0 dc {{vdd}}
+Rswapb swapb_src swapb 1k
+
+.control
+set num_threads=1
+save v(vdda) v(vddd) v(vpt) v(vct) v(vref) v(out_pt) v(out_ct) i(Vsnk_pt) i(Vsnk_ct) i(Vsnk_ref)
+op
+let vdd_now = v(vdda)
+let half_vdig = v(vddd) / 2
+set vdd_v = $&vdd_now
+set half_v = $&half_vdig
+{body}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder; its output, or a BlockError for a failed run."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}")
+    # gmin stepping reports "failed" on its way to a solution, so only
+    # errors, failed measures and aborted runs count
+    if re.search(r"^\s*error\b|^\s*meas\b.*\bfailed|timestep too small|simulation\(s\) aborted",
+                 output, re.IGNORECASE | re.MULTILINE):
+        raise BlockError(f"{name}: ngspice reported an error or a failed measure")
+    return result.stdout
+
+
+# parameters
+
+def parse_printed(text, labels):
+    """Every MEASURED value of each label and swap state, printed exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), float(match.group(2))
+        if name in found:
+            raise BlockError(f"{name} printed twice")
+        found[name] = value
+    values = {}
+    for label in labels:
+        for swap in (0, 1):
+            wanted = {name: f"{name}_{label}_{swap}" for name in MEASURED}
+            missing = [key for key in wanted.values() if key not in found]
+            if missing:
+                raise BlockError(f"not printed: {', '.join(missing)}")
+            values[(label, swap)] = {name: found[key] for name, key in wanted.items()}
+            if not all(math.isfinite(value) for value in values[(label, swap)].values()):
+                raise BlockError(f"{label}, swap {swap}: a printed value is not finite")
+    return values
+
+
+def conversion_parameters(values, timing):
+    """Model parameters of one conversion from its printed values.
+
+    Each capacitance is the sink current over the slope in a window of its
+    phase. The reference start is set so that the held V_REF comes out right
+    after exactly the reference phase, and each ramp start so that its
+    crossing comes out at the measured time, which folds V_REF's droop and
+    any step at the start of the phase into the start voltage.
+    """
+    rail = values["rail"]
+    for name in ("i_pt", "i_ct", "i_ref", "ref_slope", "pt_slope", "ct_slope"):
+        if values[name] <= 0:
+            raise BlockError(f"{name} is {values[name]:g}, not positive")
+    c_ref = values["i_ref"] / values["ref_slope"]
+    c_pt = values["i_pt"] / values["pt_slope"]
+    c_ct = values["i_ct"] / values["ct_slope"]
+    t_ref = REFERENCE_CYCLES * timing.period
+    start_ref = rail - values["held"] - values["i_ref"] * t_ref / c_ref
+    start_pt = (rail - values["held"]
+                - values["pt_slope"] * (values["cross_pt"] - timing.measure))
+    start_ct = (rail - values["held"]
+                - values["ct_slope"] * (values["cross_ct"] - timing.measure))
+    return {
+        "VDDA": rail, "I_PT": values["i_pt"], "I_CT": values["i_ct"],
+        "I_REF": values["i_ref"], "C_PT": c_pt, "C_CT": c_ct, "C_REF": c_ref,
+        "START_PT": start_pt, "START_CT": start_ct, "START_REF": start_ref,
+        "DELAY_PT": values["edge_pt"] - values["cross_pt"],
+        "DELAY_CT": values["edge_ct"] - values["cross_ct"],
+        "D_BENCH": (values["edge_ct"] - values["edge_pt"]) * timing.fclk,
+    }
+
+
+def model_parameters(values, label, timing=Timing()):
+    """Parameters of the model at one label (temperature) from its two
+    conversions: currents, capacitances and starts are the mean of both swap
+    states, delays are kept for each."""
+    per_swap = [conversion_parameters(values[(label, swap)], timing) for swap in (0, 1)]
+    for name, tolerance in SWAP_AGREEMENT.items():
+        first, second = values[(label, 0)][name], values[(label, 1)][name]
+        if abs(first - second) > tolerance * max(abs(first), abs(second)):
+            raise BlockError(f"{label}: {name} differs between swap states "
+                             f"({first:g}, {second:g})")
+    shared = ("VDDA", "I_PT", "I_CT", "I_REF", "C_PT", "C_CT", "C_REF",
+              "START_PT", "START_CT", "START_REF")
+    params = {name: (per_swap[0][name] + per_swap[1][name]) / 2 for name in shared}
+    slope_pt = params["I_PT"] / params["C_PT"]
+    slope_ct = params["I_CT"] / params["C_CT"]
+    params["SLOPE_SLOW"] = min(slope_pt, slope_ct)
+    params["SLOPE_FAST"] = max(slope_pt, slope_ct)
+    # each comparator sees one slope at a temperature, so its two points are equal
+    for swap in (0, 1):
+        for channel in ("PT", "CT"):
+            delay = per_swap[swap][f"DELAY_{channel}"]
+            params[f"DELAY_{channel}{swap}_SLOW"] = delay
+            params[f"DELAY_{channel}{swap}_FAST"] = delay
+    bench = (per_swap[0]["D_BENCH"], per_swap[1]["D_BENCH"])
+    return params, bench
+
+
+# model runs
+
+def compile_model(folder, params, top="model_tb", defines=()):
+    """Compile the model bench with its parameters; the path of the vvp file."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "model.vvp"
+    overrides = [f"-P{top}.{name}={value!r}" if isinstance(value, float) else
+                 f"-P{top}.{name}={value}" for name, value in params.items()]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output), *overrides,
+               *[f"-D{define}" for define in defines], *map(str, MODEL_SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "compile.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or not output.is_file():
+        raise BlockError(f"model compile failed in {folder}: {result.stderr.strip()[:300]}")
+    return output
+
+
+READING_LINE = re.compile(
+    r"^model: conversion (\d+) swap ([01]) count (-?\d+) edge_pt (" + NUMBER +
+    r") edge_ct (" + NUMBER + r")\s*$")
+DONE_LINE = re.compile(r"^model: reading (\d+) data (-?\d+) valid ([01]) err ([01])\s*$")
+
+
+@dataclass(frozen=True)
+class ModelReading:
+    counts: tuple
+    edges: tuple
+    data: int
+    valid: int
+    err: int
+
+    def d(self, fclk):
+        """Mean edge-time difference in clock periods, as a transistor reading."""
+        return sum((ct - pt) for pt, ct in self.edges) * fclk / len(self.edges)
+
+
+def parse_model_output(text, conversions):
+    """Readings of a model run: each conversion's line, then the reading's."""
+    readings = []
+    counts, edges = [], []
+    for line in text.splitlines():
+        match = READING_LINE.match(line.strip())
+        if match:
+            counts.append(int(match.group(3)))
+            edges.append((float(match.group(4)) * 1e-9, float(match.group(5)) * 1e-9))
+            continue
+        match = DONE_LINE.match(line.strip())
+        if match:
+            if len(counts) != conversions:
+                raise BlockError(f"reading {match.group(1)}: {len(counts)} conversions, "
+                                 f"expected {conversions}")
+            readings.append(ModelReading(tuple(counts), tuple(edges), int(match.group(2)),
+                                         int(match.group(3)), int(match.group(4))))
+            counts, edges = [], []
+        elif line.startswith("model:"):
+            raise BlockError(f"unread model line: {line.strip()}")
+    if counts:
+        raise BlockError("conversions after the last reading")
+    if not readings:
+        raise BlockError("the model printed no reading")
+    return readings
+
+
+def run_model(vvp, folder, plusargs=(), conversions=4, timeout_count=None):
+    """Run a compiled model bench; its readings."""
+    result = subprocess.run(["vvp", "-n", str(vvp), *plusargs], cwd=folder,
+                            capture_output=True, text=True)
+    (Path(folder) / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BlockError(f"model run failed in {folder}: exit {result.returncode}")
+    return parse_model_output(result.stdout, conversions)
