@@ -104,3 +104,26 @@ test: netlists layout rtl
 
 clean:
 	rm -rf build
+
+# SystemVerilog benches of the controller and the model, in Icarus
+SV_BENCHES := build/sv/logic_tb.vvp build/sv/reset_tb.vvp
+
+.PHONY: sv logic-bench reset-test
+
+sv: $(SV_BENCHES)
+
+build/sv/logic_tb.vvp: benches/logic_tb.sv rtl/tsense_model.sv rtl/tsense_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s logic_tb -o $@ $^
+
+build/sv/reset_tb.vvp: benches/reset_tb.sv rtl/tsense_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s reset_tb -o $@ $^
+
+# self-checking bench around the model: prints failures = N
+logic-bench: build/sv/logic_tb.vvp
+	sh benches/sv_run.sh $< failures
+
+# unknown controller outputs after reset: prints unknown_outputs = N
+reset-test: build/sv/reset_tb.vvp
+	sh benches/sv_run.sh $< unknown_outputs
