@@ -175,7 +175,10 @@ module tsense_ctrl (
             meas <= 1'b0;
             phase <= '0;
             if (last) begin
-              state <= RELEASE;
+              // Waiting for start to fall only when it is still high lets a
+              // start raised in the cycle after done begin the next reading.
+              if (start) state <= RELEASE;
+              else state <= IDLE;
               busy <= 1'b0;
               done <= 1'b1;
               valid <= !(err | expired);
