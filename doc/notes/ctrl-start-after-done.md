@@ -1,10 +1,10 @@
 # Controller: a start right after done was held off
 
-**Symptom.** The first run of the logic bench (benches/logic_tb.sv, in
-Icarus, schematic-free) stopped at its 50 ms time limit with one reading
-ended on each of its three models. Every model had raised start on the
-falling clock edge right after done and held it until busy, as a host that
-polls done would.
+**Symptom.** The first run of the logic bench (benches/logic_tb.sv, the
+controller RTL inside the real-number model, in Icarus) stopped at its 50 ms
+time limit with one reading ended on each of its three models. Each model's
+start had been raised on the falling clock edge right after done and held
+until busy, as a host that polls done would do.
 
 **Cause.** The controller always passed through its release state after the
 last conversion and waited there for start to fall, so that a start held
