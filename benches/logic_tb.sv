@@ -1,9 +1,9 @@
 `timescale 1ns / 1fs
 
-// Works out each conversion's count, the end of its measure phase and the
-// reading's data from the comparator edges and the clock edges it sees, and
-// compares them with the controller's outputs. Only pins are used, apart from
-// the comparator nets, which it reads after the model or the bench drives them.
+// Self-checking bench of the controller inside the real-number model
+
+// Expected count, end of measure and data from the comparator and clock
+// edges. It reads the controller's pins and the comparator nets only.
 module reading_checker #(
     parameter string NAME = "model"
 ) (
@@ -371,28 +371,29 @@ module logic_tb;
   endtask
 
   initial begin
-    // tie, and 0.3 cycles apart inside a cycle and straddling a clock edge
+    // five readings of four conversions: a tie, then 0.3, 0.7 and 1.3
+    // cycles apart in both orders, inside a cycle and across clock edges
     pair("tie", 100.4, 100.4, 0);
     pair("0.3 apart in a cycle, PTAT first", 100.2, 100.5, 0);
     pair("0.3 apart in a cycle, CTAT first", 100.5, 100.2, 0);
     pair("0.3 apart across an edge, PTAT first", 99.85, 100.15, 1);
     pair("0.3 apart across an edge, CTAT first", 100.15, 99.85, -1);
-    // 0.7 cycles
     pair("0.7 apart in a cycle, PTAT first", 100.15, 100.85, 0);
     pair("0.7 apart in a cycle, CTAT first", 100.85, 100.15, 0);
     pair("0.7 apart across an edge, PTAT first", 99.65, 100.35, 1);
-    // 1.3 cycles, across one and two edges
     pair("0.7 apart across an edge, CTAT first", 100.35, 99.65, -1);
     pair("1.3 apart across one edge, PTAT first", 100.1, 101.4, 1);
     pair("1.3 apart across one edge, CTAT first", 101.4, 100.1, -1);
     pair("1.3 apart across two edges, PTAT first", 99.9, 101.2, 2);
-    // near a clock edge, and counts of a reading at the ends of the range
     pair("1.3 apart across two edges, CTAT first", 101.2, 99.9, -2);
+
+    // 12.5 ns either side of a clock edge, and counts near the ends of the range
     pair("0.1 apart around an edge, PTAT first", 99.95, 100.05, 1);
     pair("0.1 apart around an edge, CTAT first", 100.05, 99.95, -1);
     pair("28 cycles, PTAT first", 100.3, 128.6, 28);
-    // double edges: only the first rise counts
     pair("31 cycles, CTAT first", 131.2, 100.4, -31);
+
+    // double edges: only the first rise counts
     double_edge("PTAT fires twice", 100.3, 103.3, 110.6, 105.4, -1.0, -1.0, 5);
     double_edge("CTAT fires twice", 108.2, -1.0, -1.0, 100.7, 102.7, 104.1, -8);
     double_edge("both fire twice", 100.6, 101.8, 102.6, 100.6, 103.6, 106.6, 0);
