@@ -76,7 +76,8 @@ module tsense_model #(
   // node voltages at their last event
   real vref, vpt, vct;
 
-  // held V_REF below VDDA, and the times (ns) of the phases and edges
+  // held V_REF below VDDA, and the times (ns) of the phases and edges; an
+  // edge time stays -1 until its comparator fires in this measure phase
   real vref_drop;
   real ref_start_ns, meas_start_ns;
   real pt_edge_ns, ct_edge_ns;
@@ -96,8 +97,8 @@ module tsense_model #(
     vref_drop = 0.0;
     ref_start_ns = 0.0;
     meas_start_ns = 0.0;
-    pt_edge_ns = 0.0;
-    ct_edge_ns = 0.0;
+    pt_edge_ns = -1.0;
+    ct_edge_ns = -1.0;
     i_ref = I_REF;
     slope_pt = I_PT / C_PT;
     slope_ct = I_CT / C_CT;
@@ -180,6 +181,8 @@ module tsense_model #(
   // one delay after the crossing
   always @(posedge meas) begin
     meas_start_ns = $realtime;
+    pt_edge_ns = -1.0;
+    ct_edge_ns = -1.0;
     slope_pt = I_PT * (1.0 + NOISE_I * gauss()) / C_PT;
     slope_ct = I_CT * (1.0 + NOISE_I * gauss()) / C_CT;
     pt_wait_ns = edge_wait_ns(START_PT, slope_pt,
