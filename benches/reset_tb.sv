@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of tsense_ctrl: unknown outputs after power-up and after rst_n
-// asserted in every phase of a reading
+// Reset test of tsense_ctrl, counting unknown output bits after each reset
 module reset_tb;
 
   localparam real Period = 250.0;
