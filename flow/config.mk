@@ -37,7 +37,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decaps are left out of the fill because the router does not see them.
+# Fill goes in after detailed routing, where the router's checks no longer
+# see it, so it holds only the plain fill cells and no decaps.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # per-corner slack for flow/figures.py
