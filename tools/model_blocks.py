@@ -84,7 +84,7 @@ def chain_deck(header, netlist, temps, fclk=FCLK):
             name = f"{label}_{swap}"
             steps.append(f"""alter Vswap dc = {'$vdd_v' if swap else '0'}
 alter Vswapb dc = {'0' if swap else '$vdd_v'}
-tran 10n {timing.stop:g} 0 20n
+tran 10n {timing.stop:g} 0 50n
 meas tran m_rail_{name} avg v(vdda) from={ref_from:g} to={ref_to:g}
 meas tran m_i_ref_{name} avg i(Vsnk_ref) from={ref_from:g} to={ref_to:g}
 meas tran m_ref_a_{name} find v(vref) at={ref_from:g}
