@@ -155,3 +155,46 @@ def test_model_reproduces_the_block_run(tmp_path):
     assert reading.d(4e6) == pytest.approx(bench[0], abs=1e-6)
     # count within one cycle of the edge-time difference
     assert all(abs(count - bench[0]) <= 1 for count in reading.counts)
+
+
+def spectrum(path, level, points=((10, 0.0), (100, 0.0))):
+    rows = [f"{f:g} {v:g}" for f, v in points]
+    rows += [f"{f:g} {level:g}" for f in (200, 1e3, 5e3, 14e3)]
+    rows += ["1e5 1.0", "1e6 1.0"]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_integrate_spectrum_known_answer(tmp_path):
+    # 1 uV/rtHz on 1 Mohm is 1 pA/rtHz, over 200 Hz to 14 kHz
+    spectrum(tmp_path / "flat.txt", 1e-6)
+    assert blocks.integrate_spectrum(tmp_path / "flat.txt") == pytest.approx(
+        1e-12 * 13800 ** 0.5, rel=1e-9)
+    spectrum(tmp_path / "double.txt", 2e-6)
+    assert blocks.integrate_spectrum(tmp_path / "double.txt") == pytest.approx(
+        2e-12 * 13800 ** 0.5, rel=1e-9)
+
+
+def test_integrate_spectrum_bad_input_fails(tmp_path):
+    with pytest.raises(blocks.BlockError, match="cannot read"):
+        blocks.integrate_spectrum(tmp_path / "missing.txt")
+    (tmp_path / "garbled.txt").write_text("frequency onoise\nx y\n")
+    with pytest.raises(blocks.BlockError, match="no usable"):
+        blocks.integrate_spectrum(tmp_path / "garbled.txt")
+    spectrum(tmp_path / "nan.txt", float("nan"))
+    with pytest.raises(blocks.BlockError, match="no usable"):
+        blocks.integrate_spectrum(tmp_path / "nan.txt")
+
+
+def test_noise_estimates_known_answer(tmp_path):
+    spectrum(tmp_path / "noise_pt.txt", 1e-6)
+    spectrum(tmp_path / "noise_ct.txt", 2e-6)
+    text = ("noise_i_pt = 5e-08\nnoise_i_ct = 4e-08\nnoise_trip_offset = 1e-05\n"
+            "noise_cmp_gain = 5e4\nnoise_cmp_out = 5.0\n")
+    estimates = blocks.noise_estimates(tmp_path, text)
+    # the larger of 1.17e-10/50n and 2.35e-10/40n
+    assert estimates["NOISE_I"] == pytest.approx(2e-12 * 13800 ** 0.5 / 40e-9, rel=1e-9)
+    assert estimates["NOISE_CMP"] == pytest.approx(1e-4, rel=1e-9)
+    with pytest.raises(blocks.BlockError, match="not printed"):
+        blocks.noise_estimates(tmp_path, text.replace("noise_cmp_gain", "gain"))
+    with pytest.raises(blocks.BlockError, match="not positive"):
+        blocks.noise_estimates(tmp_path, text.replace("noise_cmp_gain = 5e4", "noise_cmp_gain = 0"))

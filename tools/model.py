@@ -38,6 +38,15 @@ def run_group(env, temps):
     return {temp: blocks.model_parameters(values, label(temp)) for temp in temps}
 
 
+def run_noise(env, temp):
+    """Noise estimates of the sinks and a comparator at temp, from .noise."""
+    folder = env.folder / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    with whole.core_slot():
+        text = blocks.simulate(folder, "noise", blocks.noise_deck(env.header, env.netlist, temp))
+    return blocks.noise_estimates(folder, text)
+
+
 def model_readings(params, folder, fine=False, jitter=0.0, readings=1, seed=1):
     run = dict(params, FINE=int(fine), JITTER=jitter, READINGS=readings,
                CLOCK_SEED=seed, SEED=seed)
@@ -63,10 +72,12 @@ def main():
     try:
         with ThreadPoolExecutor(max_workers=len(GROUPS) + len(AGREEMENT_TEMPS)) as pool:
             groups = [pool.submit(run_group, env, temps) for temps in GROUPS]
+            noise_run = pool.submit(run_noise, env, NOISE_TEMP)
             transistors = pool.submit(whole.run_temperatures, env, AGREEMENT_TEMPS)
             params = {}
             for group in groups:
                 params.update(group.result())
+            estimates = noise_run.result()
             outcomes = transistors.result()
     except (blocks.BlockError, whole.SimulationError, meas.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -94,10 +105,10 @@ def main():
             print(f"#  {temp:6g}   {d_model:8.3f}   {d_bench:8.3f}   {d_transistors:12.3f}"
                   f"   {t_model:8.3f}   {t_transistors:12.3f}")
 
-        # fine mode with clock jitter
+        # fine mode with clock jitter and the noise estimates
         folder = env.folder / "fine_noise"
-        noise = model_readings(params[NOISE_TEMP][0], folder, fine=True, jitter=JITTER,
-                               readings=NOISE_READINGS, seed=1)
+        noise = model_readings(dict(params[NOISE_TEMP][0], **estimates), folder, fine=True,
+                               jitter=JITTER, readings=NOISE_READINGS, seed=1)
         if not all(reading.valid for reading in noise):
             raise blocks.BlockError("a fine reading at the noise temperature is not valid")
         temps_read = [meas.master_temp(coefficients, fine_value(reading)) for reading in noise]
@@ -105,7 +116,8 @@ def main():
 
         fine = {}
         for temp in meas.ERROR_TEMPS:
-            reading = model_readings(params[temp][0], env.folder / f"fine_{label(temp)}",
+            reading = model_readings(dict(params[temp][0], **estimates),
+                                     env.folder / f"fine_{label(temp)}",
                                      fine=True, jitter=JITTER, seed=2)[0]
             if not reading.valid:
                 raise blocks.BlockError(f"fine reading at {temp:g} C is not valid")
@@ -115,6 +127,9 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    print(f"# noise estimates from .noise at {NOISE_TEMP} C: sink current "
+          f"{estimates['NOISE_I']:.2e} rms relative over a ramp, comparator "
+          f"{estimates['NOISE_CMP'] * 1e6:.0f} uV rms at its input")
     print(f"# fine mode, {JITTER:.1%} clock jitter: {NOISE_READINGS} readings at "
           f"{NOISE_TEMP} C, mean count {statistics.mean(fine_value(r) for r in noise):.3f}")
     print("# fine-mode error after the trim: " +

@@ -189,6 +189,132 @@ def simulate(folder, name, text):
     return result.stdout
 
 
+# noise estimates
+
+# sink noise counts from a fine reading's length up to one ramp's bandwidth
+NOISE_BAND = (200.0, 14e3)
+SENSE_OHMS = 1e6
+NOISE_LINE = re.compile(r"^\s*(noise_\w+)\s*=\s*(" + NUMBER + r")\s*$")
+
+
+def noise_deck(header, netlist, temp, vref_drop=0.4):
+    """Front end and mirror with the sinks held through noiseless resistors,
+    and a comparator copy biased from the front end at its trip point."""
+    comparator = ROOT / "build" / "xschem" / "tsense_cmp_dc.spice"
+    return f"""* tsense front end, mirror and comparator: noise estimates for the sensor model
+.include {header}
+.include {netlist}
+.include {comparator}
+
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vdig}}
+
+* sinks in the measure state, each held through a noiseless sense resistor
+Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref 0 vdda tsense_mirror
+Rsense_pt snk_pt hold {SENSE_OHMS:g} noisy=0
+Rsense_ct snk_ct hold {SENSE_OHMS:g} noisy=0
+Vsnk_ref snk_ref 0 {{vdd - 0.2}}
+Vhold hold 0 {{vdd - 0.15}} ac 1
+
+* comparator in swap state 0, its input swept through V_REF
+Xcmp vdda vddd 0 vref vin 0 vdda icmp2 out tsense_cmp_dc
+Xload buf out vddd 0 sg13g2_buf_1
+Vref vref 0 {{vdd - {vref_drop:g}}}
+Vin vin 0 {{vdd - {vref_drop:g}}} ac 1
+.option itl1=1000 itl2=1000
+
+.control
+set num_threads=1
+option temp={temp:g}
+op
+let noise_i_pt = (v(hold) - v(snk_pt)) / {SENSE_OHMS:g}
+let noise_i_ct = (v(hold) - v(snk_ct)) / {SENSE_OHMS:g}
+let level = v(vref)
+let half = v(vddd) / 2
+let coarse_low = v(vref) - 0.02
+let coarse_high = v(vref) + 0.02
+set level_v = $&level
+set half_v = $&half
+set coarse_low_v = $&coarse_low
+set coarse_high_v = $&coarse_high
+print noise_i_pt noise_i_ct
+
+noise v(snk_pt) Vhold dec 20 10 1meg
+setplot noise1
+wrdata noise_pt.txt onoise_spectrum
+noise v(snk_ct) Vhold dec 20 10 1meg
+setplot noise3
+wrdata noise_ct.txt onoise_spectrum
+
+* trip point, coarse then fine
+dc Vin $coarse_low_v $coarse_high_v 50u
+meas dc m_coarse when v(out)=$half_v
+let low = m_coarse - 100u
+let high = m_coarse + 100u
+set low_v = $&low
+set high_v = $&high
+dc Vin $low_v $high_v 0.2u
+meas dc m_trip when v(out)=$half_v
+let slope = abs(deriv(v(out)))
+let noise_cmp_gain = vecmax(slope)
+let noise_trip_offset = m_trip - $level_v
+print noise_trip_offset noise_cmp_gain
+set trip_v = $&m_trip
+alter Vin dc = $trip_v
+op
+noise v(out) Vin dec 20 1 1g
+setplot noise6
+let noise_cmp_out = onoise_total
+print noise_cmp_out
+.endc
+.end
+"""
+
+
+def integrate_spectrum(path, band=NOISE_BAND, ohms=SENSE_OHMS):
+    """rms current of a sense resistor's noise voltage spectrum (V/rtHz,
+    wrdata's frequency and value columns) over band."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BlockError(f"{path}: cannot read ({error.strerror})") from error
+    points = []
+    for row in rows:
+        try:
+            points.append((float(row[0]), float(row[1])))
+        except (ValueError, IndexError):
+            continue
+    points = [(f, v) for f, v in points if band[0] <= f <= band[1]]
+    if len(points) < 2 or not all(math.isfinite(v) and v >= 0 for _, v in points):
+        raise BlockError(f"{path}: no usable spectrum in {band[0]:g} to {band[1]:g} Hz")
+    total = 0.0
+    for (f0, v0), (f1, v1) in zip(points, points[1:]):
+        total += (f1 - f0) * ((v0 / ohms) ** 2 + (v1 / ohms) ** 2) / 2
+    return math.sqrt(total)
+
+
+def noise_estimates(folder, text):
+    """NOISE_I (relative rms of a sink current over one ramp) and NOISE_CMP
+    (V rms at the comparator input) from the noise deck's output."""
+    found = {}
+    for line in text.splitlines():
+        match = NOISE_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    wanted = ("noise_i_pt", "noise_i_ct", "noise_cmp_out", "noise_cmp_gain",
+              "noise_trip_offset")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BlockError(f"noise deck: not printed: {', '.join(missing)}")
+    if min(found["noise_i_pt"], found["noise_i_ct"], found["noise_cmp_gain"]) <= 0:
+        raise BlockError("noise deck: a current or the comparator gain is not positive")
+    relative = [integrate_spectrum(Path(folder) / f"noise_{name}.txt") / found[f"noise_i_{name}"]
+                for name in ("pt", "ct")]
+    return {"NOISE_I": max(relative),
+            "NOISE_CMP": found["noise_cmp_out"] / found["noise_cmp_gain"]}
+
+
 # parameters
 
 def parse_printed(text, labels):
