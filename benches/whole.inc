@@ -23,10 +23,13 @@ Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdig})
 Rstart start_src start 1k
 Vfine fine 0 0
 
-Xdut vdda vddd 0 clk rst_n start fine busy done err tsense
+Xdut vdda vddd 0 clk rst_n start fine busy done err valid
++ count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9
++ data_0 data_1 data_2 data_3 data_4 data_5 data_6 data_7 data_8 data_9
++ data_10 data_11 data_12 data_13 data_14 data_15 tsense
 
 * done drives an RC load whose node ends the run (stop when) about three
-* cycles after done, once the controller has printed its last conversion
+* cycles after done, once data and valid can be read
 Rdone done done_late 100k
 Cdone done_late 0 10p
 

@@ -2,24 +2,23 @@
 
 // ngspice d_cosim top around tsense_ctrl, simulation only
 module tsense_cosim (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic start,
-    input  logic fine,
-    input  logic cmp_pt,
-    input  logic cmp_ct,
-    output logic rst,
-    output logic ref_phase,
-    output logic meas,
-    output logic swap,
-    output logic busy,
-    output logic done,
-    output logic err
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        fine,
+    input  logic        cmp_pt,
+    input  logic        cmp_ct,
+    output logic        rst,
+    output logic        ref_phase,
+    output logic        meas,
+    output logic        swap,
+    output logic        busy,
+    output logic        done,
+    output logic        err,
+    output logic        valid,
+    output logic [9:0]  count,
+    output logic [15:0] data
 );
-
-  logic valid;
-  logic [9:0] count;
-  logic [15:0] data;
 
   tsense_ctrl controller (
       .clk,
@@ -39,12 +38,5 @@ module tsense_cosim (
       .count,
       .data
   );
-
-  // one line a conversion, read at the falling edge after count is loaded
-  always @(negedge clk)
-    if (controller.converted)
-      $display("tsense_ctrl: conversion %0d swap %0d count %0d timeout %0d",
-               controller.conversion, swap, $signed(count),
-               controller.timed_out);
 
 endmodule

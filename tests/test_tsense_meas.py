@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -85,16 +86,21 @@ def write_waveform(path, columns, names=("time",) + meas.SIGNALS):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def ctrl(index, count, swap=0, timeout=0):
-    return meas.ControllerLine(index, swap, count, timeout)
+def window_stop(index, open_cycles=150):
+    return (index * CYCLES + 144 + open_cycles) * PERIOD
 
 
-def reading_of(conversions, counts, swaps=None, timeouts=None, **options):
+def pins_of(counts, data=None, valid=1, delay=100e-9, open_cycles=150):
+    """Reading pins as the decks sample them, 100 ns after each window closes."""
+    times = tuple(window_stop(k, open_cycles) + delay for k in range(len(counts)))
+    done = window_stop(max(len(counts) - 1, 0), open_cycles) + delay
+    return meas.Pins(tuple(counts), times, sum(counts) if data is None else data, valid, done)
+
+
+def reading_of(conversions, counts, data=None, valid=1, **options):
     waves = build_reading(conversions, **options)
-    swaps = swaps or [item["swap"] for item in conversions]
-    timeouts = timeouts or [0] * len(counts)
-    lines = [ctrl(k + 1, counts[k], swaps[k], timeouts[k]) for k in range(len(counts))]
-    return meas.evaluate_reading(waves, lines, FCLK, VDIG)
+    pins = pins_of(counts, data, valid, open_cycles=options.get("open_cycles", 150))
+    return meas.evaluate_reading(waves, pins, FCLK, VDIG)
 
 
 # edges
@@ -179,32 +185,90 @@ def test_two_edges():
 
 def test_edge_against_swap_direction():
     waves = build_reading([conversion(120, 130, 0)] * 4)
-    lines = [ctrl(k, 10, swap=0) for k in (1, 2, 3, 4)]
 
     # the same waves read as if swap were high: every edge is the wrong way
     waves["swap"] = np.full_like(waves["swap"], VDIG)
-    reading = meas.evaluate_reading(waves, lines, FCLK, VDIG)
+    reading = meas.evaluate_reading(waves, pins_of([10] * 4), FCLK, VDIG)
     assert reading.valid == 0
     assert "wrong direction" in reading.conversions[0].reason
 
 
 def test_time_out():
+    # the CT comparator never fires in conversion 3, and the controller
+    # saturates its count and leaves valid low
     items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]
-    reading = reading_of(items, [10, 10, 10, 10], timeouts=[0, 0, 1, 0])
-    assert reading.valid == 3
-    assert reading.conversions[2].reason == "time-out"
+    items[2] = conversion(120, None, 0)
+    reading = reading_of(items, [10, 10, 30, 10], valid=0)
+    assert [c.valid for c in reading.conversions] == [True, True, False, True]
+    assert reading.conversions[2].reason == "0 ct edges"
+    assert reading.valid_pin == 0
 
 
-def test_missing_controller_line_and_swap_mismatch():
+def test_missing_count():
     items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]
-    reading = reading_of(items, [10, 10, 10], swaps=[0, 0, 0])
-    assert [c.valid for c in reading.conversions] == [True, False, True, False]
-    assert reading.conversions[3].reason == "no controller line"
+    pins = replace(pins_of([10, 10, 10]), done_time=window_stop(3) + 100e-9)
+    reading = meas.evaluate_reading(build_reading(items), pins, FCLK, VDIG)
+    assert [c.valid for c in reading.conversions] == [True, True, True, False]
+    assert reading.conversions[3].reason == "no count sampled"
+    assert reading.conversions[3].count is None
+
+
+def test_count_sampled_in_the_wrong_conversion():
+    items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]
+    waves = build_reading(items)
+    pins = pins_of([10] * 4)
+    late = list(pins.count_times)
+    late[1] += 2 * PERIOD
+    reading = meas.evaluate_reading(waves, replace(pins, count_times=tuple(late)), FCLK, VDIG)
+    assert [c.valid for c in reading.conversions] == [True, False, True, True]
+    assert "cycles after the window closed" in reading.conversions[1].reason
+
+
+# data and valid at done
+
+def test_data_and_valid_pins_agree():
+    items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]
+    reading = reading_of(items, [10, 9, 11, 10])
+    assert reading.valid == 4
+    assert reading.data == 40
+    assert reading.valid_pin == 1
+
+
+@pytest.mark.parametrize("data", [41, -40, 0])
+def test_data_not_the_sum_fails_every_conversion(data):
+    items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]
+    reading = reading_of(items, [10, 10, 10, 10], data=data)
+    assert reading.valid == 0
+    assert all("not the sum 40" in c.reason for c in reading.conversions)
+    # D still comes from the edges
+    assert reading.d == pytest.approx(10, abs=1e-6)
+
+
+def test_valid_low_while_every_conversion_passes():
+    items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]
+    reading = reading_of(items, [10, 10, 10, 10], valid=0)
+    assert reading.valid == 0
+    assert all(c.reason == "valid low at done" for c in reading.conversions)
+
+
+def test_data_before_the_last_window_closed():
+    items = [conversion(120, 130, swap) for swap in (0, 1, 0, 1)]
+    pins = replace(pins_of([10] * 4), done_time=window_stop(3) - PERIOD)
+    reading = meas.evaluate_reading(build_reading(items), pins, FCLK, VDIG)
+    assert reading.valid == 0
+    assert "before the last window closed" in reading.conversions[0].reason
+
+
+def test_more_counts_than_windows():
+    items = [conversion(120, 130, swap) for swap in (0, 1, 0)]
+    reading = reading_of(items, [10, 10, 10, 10])
+    assert reading.valid == 0
+    assert "4 counts sampled for 3 windows" in reading.conversions[0].reason
 
 
 def test_fewer_windows():
     items = [conversion(120, 130, swap) for swap in (0, 1, 0)]
-    reading = reading_of(items, [10, 10, 10])
+    reading = reading_of(items, [10, 10, 10], valid=0)
     assert reading.valid == 3
     assert len(reading.conversions) == 3
     assert math.isnan(reading.d)
@@ -270,31 +334,149 @@ def test_waveform_first_column_must_be_time(tmp_path):
         meas.read_waveform(path, names=("clk",))
 
 
-def test_controller_lines():
-    text = ("noise\ntsense_ctrl: conversion 1 swap 0 count -7 timeout 0\n"
-            "  tsense_ctrl: conversion 2 swap 1 count 12 timeout 1\n")
-    assert meas.parse_controller_lines(text) == [ctrl(1, -7, 0, 0), ctrl(2, 12, 1, 1)]
+# reading pins
+
+def bus_levels(value, names, high=VDIG):
+    """Pin levels of a signed value, names least significant first."""
+    word = value & ((1 << len(names)) - 1)
+    return {name: high if word >> bit & 1 else 0.0 for bit, name in enumerate(names)}
 
 
-@pytest.mark.parametrize("line", [
-    "tsense_ctrl: conversion 1 swap 2 count 3 timeout 0",
-    "tsense_ctrl: conversion 1 swap 0 count x timeout 0",
-    "tsense_ctrl: conversion 1 swap 0 count 3",
-    "tsense_ctrl: conversion 1 swap 0 count 3 timeout 0 extra",
-    "tsense_ctrl: started",
+@pytest.mark.parametrize("value", [0, 1, -1, 37, -300, 511, -512, 0b0101010101])
+def test_count_decodes(value):
+    assert meas.decode_bus(bus_levels(value, meas.COUNT_PINS), meas.COUNT_PINS, VDIG) == value
+
+
+@pytest.mark.parametrize("value", [0, -1, 148, -1200, 32767, -32768])
+def test_data_decodes(value):
+    assert meas.decode_bus(bus_levels(value, meas.DATA_PINS), meas.DATA_PINS, VDIG) == value
+
+
+def test_bit_order_and_sign():
+    # count_0 is the least significant bit and count_9 the sign
+    assert meas.signed_value([1] + [0] * 9) == 1
+    assert meas.signed_value([0] * 9 + [1]) == -512
+    assert meas.signed_value([1] * 9 + [0]) == 511
+    assert meas.signed_value([0] * 15 + [1]) == -32768
+    levels = bus_levels(0, meas.COUNT_PINS)
+    levels["count_9"] = VDIG
+    assert meas.decode_bus(levels, meas.COUNT_PINS, VDIG) == -512
+
+
+@pytest.mark.parametrize("volts, bit", [(0.0, 0), (0.25 * VDIG, 0), (0.75 * VDIG, 1),
+                                        (VDIG, 1), (1.08, 1), (-0.01, 0)])
+def test_pin_levels(volts, bit):
+    assert meas.pin_bit("count_3", volts, VDIG) == bit
+
+
+@pytest.mark.parametrize("volts", [VDIG / 2, 0.4, 0.8, -1.0, 2 * VDIG, math.nan])
+def test_undecided_pin_fails(volts):
+    levels = bus_levels(-300, meas.COUNT_PINS)
+    levels["count_4"] = volts
+    with pytest.raises(meas.MeasurementError, match="count_4"):
+        meas.decode_bus(levels, meas.COUNT_PINS, VDIG)
+
+
+def test_missing_pin_fails():
+    levels = bus_levels(-300, meas.COUNT_PINS)
+    del levels["count_7"]
+    with pytest.raises(meas.MeasurementError, match="count_7"):
+        meas.decode_bus(levels, meas.COUNT_PINS, VDIG)
+
+
+def write_pin_file(path, pins, vdig=VDIG):
+    """pins.txt as the decks write it, six significant digits as ngspice prints."""
+    lines = [" ".join(meas.PIN_HEADER)]
+    for number, (count, moment) in enumerate(zip(pins.counts, pins.count_times), start=1):
+        for name, volts in bus_levels(count, meas.COUNT_PINS, vdig).items():
+            lines.append(f"{name} {number} {moment:g} {volts:g}")
+    lines.append(f"valid done {pins.done_time:g} {vdig if pins.valid else 0:g}")
+    for name, volts in bus_levels(pins.data, meas.DATA_PINS, vdig).items():
+        lines.append(f"{name} done {pins.done_time:g} {volts:g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_pins(path, counts, data, valid=1, start=1e-4, step=1e-4, vdig=VDIG):
+    times = tuple(start + number * step for number in range(1, len(counts) + 1))
+    done = start + (len(counts) + 0.5) * step
+    write_pin_file(path, meas.Pins(tuple(counts), times, data, valid, done), vdig)
+
+
+def test_pins_round_trip(tmp_path):
+    write_pins(tmp_path / "pins.txt", [-512, 511, 0, -1], -2, valid=0)
+    pins = meas.read_pins(tmp_path / "pins.txt", VDIG)
+    assert pins.counts == (-512, 511, 0, -1)
+    assert pins.count_times == pytest.approx((2e-4, 3e-4, 4e-4, 5e-4))
+    assert pins.data == -2
+    assert pins.valid == 0
+    assert pins.done_time == pytest.approx(5.5e-4)
+
+
+def test_pins_at_the_low_logic_supply(tmp_path):
+    write_pins(tmp_path / "pins.txt", [37, -300], -263, vdig=1.08)
+    pins = meas.read_pins(tmp_path / "pins.txt", 1.08)
+    assert pins.counts == (37, -300) and pins.data == -263 and pins.valid == 1
+    # the same file read against a 2.4 V supply has every high bit undecided
+    with pytest.raises(meas.MeasurementError):
+        meas.read_pins(tmp_path / "pins.txt", 2.4)
+
+
+def test_pins_missing_file(tmp_path):
+    with pytest.raises(meas.MeasurementError):
+        meas.read_pins(tmp_path / "pins.txt", VDIG)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("header", "header"),
+    ("garbled", "could not convert"),
+    ("fields", "fields"),
+    ("not_sampled", "not sampled"),
+    ("undecided", "neither low nor high"),
+    ("no_bit", "count_5"),
+    ("no_valid", "valid"),
+    ("no_data_bit", "data_15"),
+    ("no_done", "no sample at done"),
+    ("twice", "twice"),
+    ("two_times", "two times"),
+    ("gap", "not 1 to N"),
+    ("extra", "holds"),
 ])
-def test_controller_line_garbled(line):
-    with pytest.raises(meas.MeasurementError):
-        meas.parse_controller_lines("tsense_ctrl: conversion 1 swap 0 count 3 timeout 0\n" + line)
-
-
-def test_split_runs():
-    lines = [ctrl(k, 0) for k in (1, 2, 3, 4, 1, 2)]
-    assert [len(run) for run in meas.split_runs(lines)] == [4, 2]
-    with pytest.raises(meas.MeasurementError):
-        meas.split_runs([ctrl(1, 0), ctrl(3, 0)])
-    with pytest.raises(meas.MeasurementError):
-        meas.split_runs([ctrl(2, 0)])
+def test_pins_damaged(tmp_path, damage, message):
+    path = tmp_path / "pins.txt"
+    write_pins(path, [10, -10, 10, -10], 0)
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        lines[0] = "pin sample volts"
+    elif damage == "garbled":
+        lines[3] = lines[3].replace("count_2 1 ", "count_2 1 0.0x2 ")
+        lines[3] = " ".join(lines[3].split()[:4])
+    elif damage == "fields":
+        lines[3] += " 1.2"
+    elif damage == "not_sampled":
+        lines[3] = "count_2 1 -1 -1"
+    elif damage == "undecided":
+        lines[12] = " ".join(lines[12].split()[:3] + ["0.6"])
+    elif damage == "no_bit":
+        lines = [line for line in lines if not line.startswith("count_5 2 ")]
+    elif damage == "no_valid":
+        lines = [line for line in lines if not line.startswith("valid ")]
+    elif damage == "no_data_bit":
+        lines = [line for line in lines if not line.startswith("data_15 ")]
+    elif damage == "no_done":
+        lines = [line for line in lines if " done " not in line]
+    elif damage == "twice":
+        lines.append(lines[1])
+    elif damage == "two_times":
+        fields = lines[2].split()
+        fields[2] = "9e-4"
+        lines[2] = " ".join(fields)
+    elif damage == "gap":
+        lines = [line for line in lines if line.split()[1] != "2"]
+    elif damage == "extra":
+        lines.append(lines[-1].replace("data_15", "data_16"))
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(meas.MeasurementError, match=message):
+        meas.read_pins(path, VDIG)
 
 
 def test_fclk_lines():
@@ -303,31 +485,6 @@ def test_fclk_lines():
         meas.parse_fclk_lines("fclk_run = fast\n")
     with pytest.raises(meas.MeasurementError):
         meas.parse_fclk_lines("fclk_run = 0\n")
-
-
-def log_of(runs, leading):
-    parts = []
-    for number, count in enumerate(runs, start=1):
-        block = [f"tsense_ctrl: conversion {k} swap {(k + 1) % 2} count {number} timeout 0"
-                 for k in range(1, count + 1)]
-        marker = [f"fclk_run = {number}e6"]
-        parts += marker + block if leading else block + marker
-    return "\n".join(parts) + "\n"
-
-
-@pytest.mark.parametrize("leading", [True, False])
-def test_split_log_runs_both_placements(leading):
-    runs = meas.split_log_runs(log_of([4, 2, 4], leading), [4, 4, 4])
-    assert [len(run) for run in runs] == [4, 2, 4]
-    assert [run[0].count for run in runs] == [1, 2, 3]
-
-
-def test_split_log_runs_refuses():
-    with pytest.raises(meas.MeasurementError):
-        meas.split_log_runs(log_of([4, 4], True), [4, 4, 4])
-    # an empty last run fits both placements in different ways
-    with pytest.raises(meas.MeasurementError):
-        meas.split_log_runs(log_of([4, 0], True), [4, 4])
 
 
 # master curve, trim, error, shift

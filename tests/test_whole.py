@@ -126,6 +126,7 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     ("echo 'Doing analysis at TEMP = 37.000000'\ntouch reading.txt\n", "temperatures"),
     ("touch reading.txt\nexit 1\n", "exited with 1"),
     ("echo 'Doing analysis at TEMP = 45.000000'\n", "no reading.txt"),
+    ("echo 'Doing analysis at TEMP = 45.000000'\ntouch reading.txt\n", "no pins.txt"),
 ])
 def test_failed_simulation(tmp_path, monkeypatch, script, failure):
     fake_ngspice(tmp_path, monkeypatch, script)
@@ -140,7 +141,7 @@ def test_unreadable_output_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     root = project(tmp_path, tmp_path / "kit")
     fake_ngspice(tmp_path, monkeypatch,
-                 "echo fclk_run = 4e6\necho 'time clk' > reading.txt\n"
+                 "echo fclk_run = 4e6\necho 'time clk' > reading.txt\ntouch pins.txt\n"
                  "sed -n 's/^.temp \\(.*\\)/Doing analysis at TEMP = \\1/p' deck.sp\n")
     outcomes = whole.run_temperatures(environment(tmp_path), [0, 70],
                                       root / "benches" / "whole.inc", root, parallel=2)
@@ -168,6 +169,28 @@ def test_deck_stops_after_done(tmp_path, monkeypatch):
     assert deck.index("stop when v(done_late) > 0.5") < deck.index("run")
     save = next(line for line in deck if line.startswith(".save"))
     assert "v(done_late)" in save.split()
+
+
+def test_deck_reads_the_pins(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    root = project(tmp_path, kit)
+    folder = whole.prepare(environment(tmp_path), 45, root / "benches" / "whole.inc", root)
+    deck = (folder / "deck.sp").read_text().splitlines()
+    save = next(line for line in deck if line.startswith(".save")).split()
+    for pin in ("valid", "count_0", "count_9", "data_0", "data_15"):
+        assert f"v({pin})" in save
+    assert "v(data_16)" not in save and "v(count_10)" not in save
+
+    # the pins are sampled after the run and after the waveforms are written
+    assert deck.index("echo pin sample time volts > pins.txt") > deck.index("run")
+    assert "while conversion <= 4" in deck
+    assert ("  meas tran conversion_end when v(xdut.meas_d)=0.5 fall=$&conversion"
+            " > /dev/null") in deck
+    assert "  foreach bit 0 1 2 3 4 5 6 7 8 9" in deck
+    assert "meas tran done_time when v(done)=0.5 rise=1 > /dev/null" in deck
+    loop = next(line for line in deck if line.startswith("foreach pin"))
+    assert loop.split()[2:] == ["valid"] + [f"data_{bit}" for bit in range(16)]
 
 
 def test_core_slots_are_exclusive(tmp_path):

@@ -30,14 +30,40 @@ PROBES = (
 # whole.inc's RC load on done reaches this about three cycles after done
 STOP_NODE = "v(done_late)"
 STOP_LEVEL = 0.5
+PINS = ("valid",) + meas.COUNT_PINS + meas.DATA_PINS
+
+# The count pins are read 100 ns after meas falls and data and valid 100 ns
+# after done, as an integrator would. A sample that cannot be taken is written
+# as -1, which the reading refuses.
+PIN_CONTROL = f"""echo {' '.join(meas.PIN_HEADER)} > pins.txt
+let conversion = 1
+while conversion <= {meas.CONVERSIONS}
+  let conversion_end = -1
+  meas tran conversion_end when v(xdut.meas_d)=0.5 fall=$&conversion > /dev/null
+  let pin_time = conversion_end + 100n
+  foreach bit {' '.join(str(bit) for bit in range(len(meas.COUNT_PINS)))}
+    let pin_level = -1
+    meas tran pin_level find v(count_$bit) at=$&pin_time > /dev/null
+    echo count_$bit $&conversion $&pin_time $&pin_level >> pins.txt
+  end
+  let conversion = conversion + 1
+end
+let done_time = -1
+meas tran done_time when v(done)=0.5 rise=1 > /dev/null
+let pin_time = done_time + 100n
+foreach pin valid {' '.join(meas.DATA_PINS)}
+  let pin_level = -1
+  meas tran pin_level find v($pin) at=$&pin_time > /dev/null
+  echo $pin done $&pin_time $&pin_level >> pins.txt
+end"""
 
 INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]*\"|'[^']*'|\S+)(.*)$",
                      re.IGNORECASE)
 SIM_ARGS = re.compile(r"(sim_args\s*=\s*\[)([^\]]*)(\])", re.IGNORECASE)
 QUOTED = re.compile(r"\"([^\"]*)\"")
-# ngspice lists node voltages by name at the start of a transient, and our
-# top level has a net called error, so a bare "error" at a line's start is no
-# message: messages go on with a colon or "on line". A singular matrix during
+# ngspice lists node voltages by name at the start of a transient, and a net
+# may be called error, so a bare "error" at a line's start is no message:
+# messages go on with a colon or "on line". A singular matrix during
 # gmin stepping is only a warning; an operating point that finally fails says
 # "op failed".
 LOG_ERROR = re.compile(
@@ -184,7 +210,8 @@ def copy_includes(source, run_folder, root, links, copies):
 
 def deck_text(title, env, temp, body, fclk=FCLK, vdd=None):
     lets = "\n".join(f"let {name} = {probe}" for name, probe in PROBES)
-    saves = " ".join([probe for _, probe in PROBES] + [STOP_NODE])
+    saves = " ".join([probe for _, probe in PROBES] + [STOP_NODE] +
+                     [f"v({pin})" for pin in PINS])
     names = " ".join(name for name, _ in PROBES)
     rail = "" if vdd is None else f".param vdd={vdd:g}\n"
     return f"""{title}
@@ -204,6 +231,7 @@ stop when {STOP_NODE} > {STOP_LEVEL:g}
 run
 {lets}
 wrdata reading.txt {names}
+{PIN_CONTROL}
 .endc
 .end
 """
@@ -212,7 +240,7 @@ wrdata reading.txt {names}
 def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK, vdd=None, label=None):
     folder = env.folder / (label or f"temp_{temp:g}")
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("reading.txt", "ngspice.log", "ngspice.err"):
+    for stale in ("reading.txt", "pins.txt", "ngspice.log", "ngspice.err"):
         (folder / stale).unlink(missing_ok=True)
 
     links = {}
@@ -282,7 +310,7 @@ def simulate(folder, temp=None):
     """Run one deck; the log text and a failure, empty when the run is sound.
 
     stderr goes to a file of its own because it is unbuffered and could land
-    inside a controller line of the buffered stdout.
+    inside a line of the buffered stdout.
     """
     log = folder / "ngspice.log"
     errors_log = folder / "ngspice.err"
@@ -302,20 +330,19 @@ def simulate(folder, temp=None):
         temps = [float(value) for value in ANALYSIS_TEMP.findall(text)]
         if not temps or any(abs(value - temp) > 1e-6 for value in temps):
             return text, f"analysis temperatures {temps}, expected {temp:g}"
-    if not (folder / "reading.txt").is_file():
-        return text, "no reading.txt"
+    for name in ("reading.txt", "pins.txt"):
+        if not (folder / name).is_file():
+            return text, f"no {name}"
     return text, ""
 
 
-def read_run(temp, folder, text, vdig, fclk):
+def read_run(folder, text, vdig, fclk):
     clocks = meas.parse_fclk_lines(text)
     if clocks != [fclk]:
         raise meas.MeasurementError(f"{folder}: fclk_run lines {clocks}, expected [{fclk:g}]")
-    runs = meas.split_runs(meas.parse_controller_lines(text))
-    if len(runs) > 1:
-        raise meas.MeasurementError(f"{folder}: {len(runs)} runs of controller lines")
     waves = meas.read_waveform(folder / "reading.txt")
-    return meas.evaluate_reading(waves, runs[0] if runs else [], fclk, vdig)
+    pins = meas.read_pins(folder / "pins.txt", vdig)
+    return meas.evaluate_reading(waves, pins, fclk, vdig)
 
 
 def run_temperatures(env, temps, body=BODY, root=ROOT, fclk=FCLK, parallel=None):
@@ -331,7 +358,7 @@ def run_temperatures(env, temps, body=BODY, root=ROOT, fclk=FCLK, parallel=None)
         reading = None
         if not failure:
             try:
-                reading = read_run(temp, folders[temp], text, env.vdig, fclk)
+                reading = read_run(folders[temp], text, env.vdig, fclk)
             except meas.MeasurementError as error:
                 failure = str(error)
         outcomes.append(Outcome(temp, folders[temp], reading, failure))
@@ -363,8 +390,7 @@ def run_points(env, points, body=BODY, root=ROOT, parallel=None):
         reading = None
         if not failure:
             try:
-                reading = read_run(point.temp, folders[point.label], text, env.vdig,
-                                   point.fclk)
+                reading = read_run(folders[point.label], text, env.vdig, point.fclk)
             except meas.MeasurementError as error:
                 failure = str(error)
         outcomes.append(Outcome(point.temp, folders[point.label], reading, failure))
