@@ -62,7 +62,6 @@ module tsense_ctrl (
   logic pt_seen, ct_seen, pt_lead;
   logic [9:0] span;
   logic [15:0] sum;
-  logic converted, timed_out;
 
   // comparator synchronisers, polarity undone with swap
   wire pt_fired = pt_sync[1] ^ swap;
@@ -115,10 +114,7 @@ module tsense_ctrl (
       ct_seen <= 1'b0;
       pt_lead <= 1'b0;
       span <= '0;
-      converted <= 1'b0;
-      timed_out <= 1'b0;
     end else begin
-      converted <= 1'b0;
       phase <= phase + 10'd1;
 
       case (state)
@@ -168,9 +164,7 @@ module tsense_ctrl (
           if (both || expired) begin
             count <= count_next;
             sum <= sum_next;
-            timed_out <= expired;
             err <= err | expired;
-            converted <= 1'b1;
             conversion <= conversion + 7'd1;
             meas <= 1'b0;
             phase <= '0;
