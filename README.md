@@ -1,7 +1,7 @@
 # tsense
 
 tsense is a clock-independent temperature sensor IP for IHP SG13G2, made for a
-body-temperature patch. It reads 0 to 70 C on about 1.2 uA from the analog
+body-temperature patch. It reads 0 to 70 C on about 1.6 uA from the analog
 rail, and its reading does not depend on the patch's ring-oscillator clock.
 
 The sensor is a ratiometric time-domain converter. A capacitor C_ref is
@@ -14,7 +14,7 @@ With C_ref = 2 C_pt = 2 C_ct the count is
     D = 64 (1/x - x),   x = I_ct / I_pt
 
 so the clock frequency, the absolute capacitance and the gain of the current
-chain all cancel. D runs from about -31 cycles at 0 C to +26 at 70 C, and a
+chain all cancel. D runs from about -33 cycles at 0 C to +28 at 70 C, and a
 master curve T = g(D) with a one-point trim at 37 C turns it into a
 temperature. The readout and the bipolar front end follow B. Wang, M.-K. Law,
 A. Bermak and H. C. Luong, "A Passive RFID Tag Embedded Temperature Sensor
@@ -42,7 +42,8 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
                               +----------------+-------------------+  cmp_pt, cmp_ct   |
                    clk, start | tsense_ctrl (SystemVerilog, VDDD)  |<------------------+
                    rst_n ---->| reset 16, reference 128, measure   |
-                              | until both edges or 512 cycles     |---> busy, done, error, count
+                   fine ----->| until both edges or 512 cycles,    |---> busy, done, err, valid,
+                              | 4 or 64 conversions                |     count, data
                               +------------------------------------+
 ```
 
@@ -56,7 +57,9 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 | level shifter | xschem/tsense_lvlup.sch | VDDD to VDDA, cross-coupled hv PMOS, no static current |
 | analog top | spice/tsense_analog.spice | the blocks above wired, with estimated loads of the wires between blocks and of the comparators' n-wells |
 | top | spice/tsense.spice | analog top and the controller (d_cosim, Icarus) with kit buffers |
-| controller | rtl/tsense_ctrl.sv | sequencing, two-flop synchronisers, swap, signed count |
+| controller | rtl/tsense_ctrl.sv | sequencing, two-flop synchronisers, swap, signed count, the sum of 4 (fast) or 64 (fine) counts on data, valid and err |
+| model | rtl/tsense_model.sv | the controller RTL with the ramps and comparators as real numbers (slope-dependent delays, noise estimates) and a clock with white period jitter, for Icarus |
+| controller layout | flow/ | the controller through the stock OpenROAD flow (ORFS) at the slow and fast Liberty corners |
 
 ## Pins
 
@@ -67,14 +70,20 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 | VSS | supply | both | shared ground |
 | clk | input | VDDD | conversion clock, nominally 4 MHz (3 to 5 MHz) |
 | rst_n | input | VDDD | asynchronous reset of the controller, active low |
-| start | input | VDDD | a high level starts one reading |
-| fine | input | VDDD | mode select; fine mode is not built yet, so the reading is fast mode |
+| start | input | VDDD | a high level starts one reading; looked at only while idle |
+| fine | input | VDDD | mode, sampled at start: low gives 4 conversions (fast), high gives 64 (fine) |
 | busy | output | VDDD | high while a reading runs |
-| done | output | VDDD | high once the reading has ended |
-| error | output | VDDD | a conversion of the reading timed out |
+| done | output | VDDD | high once the reading has ended, until the next start |
+| err | output | VDDD | a conversion of the reading timed out (512 cycles) |
+| valid | output | VDDD | set at done when no conversion timed out |
+| count_0 ... count_9 | output | VDDD | signed count of the last conversion (two's complement, count_0 the LSB), loaded as each conversion ends |
+| data_0 ... data_15 | output | VDDD | signed sum of the reading's counts (two's complement, data_0 the LSB), loaded at done; D is data/4 in fast mode and data/64 in fine mode |
 
-The controller's count and data are not brought out of the top cell yet
-(signoff/pending).
+The whole-circuit decks read each reading from these pins as an integrator's
+deck would. The count pins are sampled 100 ns after each conversion ends, and
+data and valid 100 ns after done. The decks check each count against the
+comparator edge times and data against the sum of the counts. The datasheet
+is doc/datasheet.md.
 
 ## Results
 

@@ -42,3 +42,30 @@ later `let` lines and each new transient opens a new plot, so the currents
 are now copied right after their measures. On the circuit before the matching
 resize, 30 samples at ss_cold, 0 C gave sigma 0.43 C with this bench
 (0.47 C with the DC bench).
+
+## The bench on the model
+
+The mismatch bench now reads each sample through the sensor model. The chain
+run of the sample (tools/model_blocks.py) gives the sink currents, the
+effective capacitances, the ramp starts and each comparator's delay in both
+swap states, and the model's fast reading gives D from its comparator edges.
+At ss_cold with 30 samples (`signoff sim signoff/tsense.toml mismatch
+--corner ss_cold --samples 30`, schematic front end, extracted core, chain
+steps of at most 20 ns) the sigma was 0.328 C at 0 C and 0.257 C at 70 C,
+beside 0.326 C from the chain bench before it. The chain's largest step went
+from 20 ns to 50 ns, which runs about 2.2 times faster and moves the edge-time
+D of a conversion by at most 0.02 cycles (tt, 0 to 20 C).
+
+## Choosing the planted fault for the model
+
+The fault that must move a model figure is a slip in a block whose runs feed
+the model. Q1 drawn as one npn13G2 with four emitters in place of four units
+gave a sigma of 0.415 C at ss_cold, 0 C (30 samples), below the row's
+0.5 C, so it would not be caught at that seed. The kit's Is draw doubles
+for Q1, but Q1 is one of several contributors. The PTAT pair MP1 and MP2
+drawn at a hundredth of their area (w=0.8u l=4u, the same W/L) moved the
+trimmed error to a mean of -9.0 C with a sigma of 2.1 C, and one sample of
+30 lost an edge. That slip is the planted fault
+(tests/faults/fe_ptat_pair_small.patch). Both its V_T mismatch and its
+shorter channel, whose output resistance no longer keeps 1/(gm ro) small,
+move x.

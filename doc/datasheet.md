@@ -1,0 +1,143 @@
+# tsense temperature sensor IP, IHP SG13G2
+
+tsense measures die temperature from 0 to 70 C for a body-temperature patch.
+It draws about 1.6 uA from the analog rail and gives a signed digital code
+whose value does not depend on the clock frequency, so the patch's ring
+oscillator can clock it directly. After a one-point trim at 37 C the reading
+is within 1.0 C at typical and 2.0 C at every corner of the specification.
+
+The sensor discharges a reference capacitor C_ref from VDDA by I_pt + I_ct
+for 128 clock cycles, which sets V_REF. Two equal capacitors are then
+discharged by the PTAT current I_pt and the CTAT current I_ct, and a
+comparator on each fires when its ramp crosses V_REF. The controller counts
+the clock cycles between the two edges. With C_ref = 2 C_pt = 2 C_ct that
+count is D = 64 (1/x - x), where x = I_ct/I_pt, so the clock period and the
+absolute capacitance cancel. Swap switches exchange each comparator's inputs
+on alternate conversions, and the comparator's polarity is undone in the
+controller, so its offset cancels over a reading.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | analog, 1.35 to 1.65 V | front end, mirror, integrators, comparators, level shifters |
+| VDDD | supply | logic, 1.08 to 1.32 V | controller, comparator output inverters, buffers |
+| VSS | supply | both | shared ground |
+| clk | input | VDDD | conversion clock, 3 to 5 MHz, nominally 4 MHz |
+| rst_n | input | VDDD | asynchronous reset of the controller, active low |
+| start | input | VDDD | a high level starts one reading; looked at only while idle |
+| fine | input | VDDD | mode, sampled at start: low for fast (4 conversions), high for fine (64) |
+| busy | output | VDDD | high while a reading runs |
+| done | output | VDDD | high from the end of a reading until the next start |
+| err | output | VDDD | a conversion of the reading timed out (512 cycles) |
+| valid | output | VDDD | set at done when no conversion timed out |
+| count_0 ... count_9 | output | VDDD | signed count of the last conversion (two's complement, count_0 the LSB), loaded as each conversion ends |
+| data_0 ... data_15 | output | VDDD | signed sum of the reading's counts (two's complement, data_0 the LSB), loaded at done |
+
+Each reading is started by raising start while busy is low. A start during a
+reading is ignored, and a start held high gives one reading. At done, data
+and valid hold the result until the next start. A comparator that never
+fires ends its conversion after 512 cycles, raises err and leaves valid low.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA | 1.35 | 1.5 | 1.65 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| clock frequency | 3 | 4 | 5 | MHz |
+| clock period jitter, white, standard deviation | | | 5.2 | % |
+| temperature | 0 | | 70 | C |
+
+## Modes
+
+| mode | fine | conversions | conversion time at 4 MHz | reading | LSB of the mean D | noise, 3 sigma at 70 C |
+|---|---|---|---|---|---|---|
+| fast | 0 | 4 | about 290 us | D = data / 4 | 0.25 cycle, about 0.3 C | not given (quantisation dominates) |
+| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.197 C (model, estimate) |
+
+A conversion is a 16-cycle reset, a 128-cycle reference phase and a measure
+phase that ends once both comparators have fired, about 290 cycles in all at
+37 C. D runs from about -33 cycles at 0 C to +28 cycles at 70 C at typical,
+so the count of one conversion fits easily in count_0 ... count_9 and the sum
+of 64 in data_0 ... data_15.
+
+## Trim and conversion to temperature
+
+D is turned into a temperature by the master curve
+
+    g(D) = a0 + a1 D + a2 D^2,   a0 = 38.1166849, a1 = 1.16257716, a2 = -0.000134913757
+
+which was fitted once at the typical corner (benches/mastercurve.inc, written
+by `make mastercurve`). Each part is trimmed once at one known temperature
+near 37 C:
+
+1. Hold the part at a known temperature T_trim close to 37 C and take a
+   reading. Fine mode gives the lowest noise for the trim.
+2. Compute D_trim from data (data/64 in fine mode) and store
+   offset = T_trim - g(D_trim) in the SoC's non-volatile memory.
+3. For every later reading, report T = g(D) + offset.
+
+For example, a part trimmed at 37.0 C in fine mode that gives data = -160
+has D_trim = -2.5, g(D_trim) = 35.209 C and offset = 1.791 C. A later fast
+reading with data = 80 has D = 20.0 and g(D) = 61.314 C, so the part reads
+63.10 C.
+
+## Electrical characteristics
+
+All figures come from one `.ci/run` on a clean clone, which runs
+`signoff run signoff/tsense.toml`. The source column says whether a figure
+comes from transistors with the core extracted from its layout, from the
+schematic, or from the model. The table gives the worst value over the
+corners (tt 1.5 V 37 C, ss 1.35 V 0 C with wcs passives, ff 1.65 V 70 C with
+bcs passives) and the temperatures each row runs at.
+
+| parameter | condition | limit | value | source | bench |
+|---|---|---|---|---|---|
+| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.167 C | transistors, extracted core | accuracy |
+| reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.562 C | transistors, extracted core | accuracy |
+| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.33 C | model fed by block runs | mismatch |
+| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.043 C | transistors, extracted core | clock |
+| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.405 C | transistors, extracted core | supply |
+| analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.567 uA | transistors, extracted core | current |
+| start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 62.95 us at ss_cold, 70 C (missed) | schematic | startup |
+| model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.010 C | model and transistors | model |
+| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.197 C | model, noise estimate | model |
+| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.311 C | model | model |
+
+The start-up misses its limit at the slow corner and 70 C. Take the first
+reading at least 100 us after VDDA has settled, as the benches do. The last
+two rows are stretch figures. The fine-mode noise comes from 30 fine readings
+of the model with white clock-period jitter and the noise of the sinks and
+comparators estimated from `.noise`, since ngspice's devices are silent in a
+transient. The fine-mode error is limited by the residual of the quadratic
+master curve (0.17 C at typical in fast mode) and by one reading's noise.
+
+![D and the trimmed error against temperature at each corner](plots/accuracy.png)
+
+![Fine-mode readings at 70 C, model with clock jitter](plots/fine_noise.png)
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| core: integrator array and both comparators | 62636 um2 (287.4 x 218.0 um) | drawn, `signoff run signoff/tsense_core.toml` |
+| controller | 17718 um2 core, 692 cells | stock OpenROAD flow, `make flow` |
+| front end, mirror and four level shifters | about 58500 um2 | estimate, `python3 tools/area_estimate.py` on their schematic netlists |
+
+The estimate sums device footprints from the schematic netlists and adds
+half again for wiring, so the IP comes to about 0.14 mm2.
+
+![The drawn core](plots/tsense_core.png)
+
+## Integration notes
+
+- Drive clk, start and fine from the VDDD domain. The comparator outputs are
+  synchronised inside the controller, and the flow times the controller at a
+  100 ns clock, which covers 5 MHz with 5.2% jitter.
+- The reading is ratiometric in the clock because the reference phase and
+  the count run on the same clock, so the clock must not be switched or
+  retuned during a reading.
+- A timed real-number model of the whole sensor, rtl/tsense_model.sv, runs in
+  Icarus for SoC simulations. Its parameters come from the model bench's
+  block runs at each corner.
