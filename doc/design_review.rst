@@ -52,8 +52,11 @@ First review
        in its window and the controller ends it without a time-out, and a
        count within one cycle of the edge-time difference.
      - tests/test_tsense_meas.py (tie counted 0 and valid, in both edge
-       orders). The logic bench with edges 0, 0.3, 0.7 and 1.3 cycles apart
-       is not built yet (pending).
+       orders), and the logic bench (benches/logic_tb.sv, the controller RTL
+       inside the real-number model, Icarus). It forces edges 0, 0.3, 0.7
+       and 1.3 cycles apart in both orders, inside a cycle and across clock
+       edges, and works out each count from the edge and clock times:
+       failures = 0 (row logic_bench).
    * - 4
      - Any corner, 0 or 70 C: 0.3% on x is 0.48 C, and the supply budget
        left no room for the I_ref gain.
@@ -208,7 +211,8 @@ layout unless they say schematic.
        end, mirror and core, the comparators biased by the front end) in
        both swap states at the row's temperature and at 37 C, and takes D
        from the comparator edges.
-     - mismatch bench (tools/mismatch.py). Alone, cmp_ramp with 30 samples
+     - mismatch bench (tools/mismatch.py), which now reads each sample
+       through the sensor model fed by that chain run. Alone, cmp_ramp with 30 samples
        at ss_cold, 0 C gives a PTAT less CTAT delay after the swap of sigma
        86 ns at a 0.4 V drop (schematic, doc/notes/cmp-delay-mismatch.md).
    * - 16
@@ -244,5 +248,10 @@ layout unless they say schematic.
    * - 20
      - The top cell tsense has no count or data pins.
      - smaller, ecosystem
-     - Not built yet (pending, data_pins).
-     - Not yet run.
+     - valid, count_0 to count_9 and data_0 to data_15 are pins of tsense,
+       driven from the controller through dac_bridges
+       (doc/notes/reading-pins.md), with a pin table in the README.
+     - every whole-circuit reading takes its counts, data and valid from
+       the pins and checks them against the comparator edges (current bench
+       at tt: counts -32, -1 and 27 or 28 at 0, 37 and 70 C, data the sum of
+       the counts, valid 1).
