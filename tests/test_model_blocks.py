@@ -132,13 +132,14 @@ def test_parse_model_output_bad_text_fails():
 
 def test_chain_deck_converts_in_both_swap_states_at_each_temperature(tmp_path):
     deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice",
-                             [("row", 0.0), ("trim", 37.0)])
+                             [("row", 0.0), ("trim", 37.0)], (1.35, 1.08))
     assert deck.count("tran 10n") == 4
     assert deck.index("option temp=0") < deck.index("option temp=37")
     # measure phase from 144 cycles of 4 MHz on, the PTAT edge rising with swap low
-    assert "edge_pt_row_0 when v(out_pt)=$half_v td=3.6e-05 rise=1" in deck
-    assert "edge_pt_trim_1 when v(out_pt)=$half_v td=3.6e-05 fall=1" in deck
+    assert "m_edge_pt_row_0 when v(out_pt)=$half_v td=3.6e-05 rise=1" in deck
+    assert "m_edge_pt_trim_1 when v(out_pt)=$half_v td=3.6e-05 fall=1" in deck
     assert "tsense_analog_loads" in deck
+    assert "set vdd_v = 1.35" in deck and "set half_v = 0.54" in deck
 
 
 def test_model_reproduces_the_block_run(tmp_path):
@@ -198,3 +199,10 @@ def test_noise_estimates_known_answer(tmp_path):
         blocks.noise_estimates(tmp_path, text.replace("noise_cmp_gain", "gain"))
     with pytest.raises(blocks.BlockError, match="not positive"):
         blocks.noise_estimates(tmp_path, text.replace("noise_cmp_gain = 5e4", "noise_cmp_gain = 0"))
+
+
+def test_chain_deck_one_swap_state(tmp_path):
+    deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice", [("row", 0.0)],
+                             (1.5, 1.2), swaps=(1,))
+    assert deck.count("tran 10n") == 1
+    assert "m_edge_pt_row_1 when" in deck and "m_edge_pt_row_0 when" not in deck

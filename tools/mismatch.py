@@ -15,6 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_blocks as blocks  # noqa: E402
 import tsense_meas as meas  # noqa: E402
+import whole  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MASTER_CURVE = ROOT / "benches" / "mastercurve.inc"
@@ -48,13 +49,14 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"])
         temp = float(os.environ["SIGNOFF_TEMP"])
+        rails = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDIG"]))
     except (KeyError, ValueError) as error:
         print(f"mismatch: environment: {error}", file=sys.stderr)
         return 1
     try:
         coefficients, _ = meas.read_master_curve(MASTER_CURVE)
         temps = [("row", temp), ("trim", meas.TRIM_TEMP)]
-        text = blocks.simulate(folder, "chain", blocks.chain_deck(header, netlist, temps))
+        text = blocks.run_chain(folder, header, netlist, temps, rails, whole.core_slot)
         values = blocks.parse_printed(text, ("row", "trim"))
         split = {}
         for label, _ in temps:

@@ -18,22 +18,20 @@ NOISE_TEMP = 70
 NOISE_READINGS = 30
 FINE_CONVERSIONS = 64
 JITTER = 0.052
-# block runs split over a few ngspice runs, three temperatures each
-GROUPS = ((0, 10, 20), (30, 37, 45), (55, 63, 70))
 
 
 def label(temp):
     return f"t{temp:g}".replace("-", "m").replace(".", "p")
 
 
-def run_group(env, temps):
-    """Chain deck at a few temperatures in its own folder; parameters at each."""
-    folder = env.folder / f"blocks_{label(temps[0])}"
+def run_blocks(env, temps):
+    """Chain runs at every temperature, one conversion an ngspice run; the
+    model's parameters at each temperature."""
+    folder = env.folder / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
     labelled = [(label(temp), temp) for temp in temps]
-    deck = blocks.chain_deck(env.header, env.netlist, labelled)
-    with whole.core_slot():
-        text = blocks.simulate(folder, "chain", deck)
+    text = blocks.run_chain(folder, env.header, env.netlist, labelled,
+                            (env.vdd, env.vdig), whole.core_slot)
     values = blocks.parse_printed(text, [name for name, _ in labelled])
     return {temp: blocks.model_parameters(values, label(temp)) for temp in temps}
 
@@ -70,13 +68,11 @@ def main():
 
     # block runs and transistor readings side by side, one core slot each
     try:
-        with ThreadPoolExecutor(max_workers=len(GROUPS) + len(AGREEMENT_TEMPS)) as pool:
-            groups = [pool.submit(run_group, env, temps) for temps in GROUPS]
-            noise_run = pool.submit(run_noise, env, NOISE_TEMP)
+        with ThreadPoolExecutor(max_workers=3) as pool:
             transistors = pool.submit(whole.run_temperatures, env, AGREEMENT_TEMPS)
-            params = {}
-            for group in groups:
-                params.update(group.result())
+            blocks_run = pool.submit(run_blocks, env, meas.ERROR_TEMPS)
+            noise_run = pool.submit(run_noise, env, NOISE_TEMP)
+            params = blocks_run.result()
             estimates = noise_run.result()
             outcomes = transistors.result()
     except (blocks.BlockError, whole.SimulationError, meas.MeasurementError, OSError) as error:
@@ -93,6 +89,8 @@ def main():
         for outcome in outcomes:
             temp = outcome.temp
             model_params, bench = params[temp]
+            (env.folder / f"params_{label(temp)}.txt").write_text(
+                "".join(f"{name} {value!r}\n" for name, value in model_params.items()))
             reading = model_readings(model_params, env.folder / f"model_{label(temp)}")[0]
             if not reading.valid:
                 raise blocks.BlockError(f"model reading at {temp:g} C is not valid")

@@ -20,8 +20,8 @@ MODEL_SOURCES = (ROOT / "rtl" / "tsense_model.sv", ROOT / "rtl" / "tsense_ctrl.s
 FCLK = 4e6
 RESET_CYCLES = 16
 REFERENCE_CYCLES = 128
-# the slower ramp takes up to about 180 cycles at the corners
-MEASURE_CYCLES = 240
+# the slower ramp crosses within about 150 cycles at the corners
+MEASURE_CYCLES = 200
 # windows for slopes and currents, in cycles from the start of a phase
 REFERENCE_WINDOW = (16, 112)
 MEASURE_WINDOW = (12, 60)
@@ -70,21 +70,23 @@ class Timing:
 
 # deck
 
-def chain_deck(header, netlist, temps, fclk=FCLK):
-    """Front end, mirror and core with bench controls; two conversions at each
-    (label, temperature)."""
+def chain_deck(header, netlist, temps, rails, fclk=FCLK, swaps=(0, 1)):
+    """Front end, mirror and core with bench controls; one conversion in each
+    swap state of swaps at each (label, temperature). rails is (VDDA, VDDD)
+    of the corner, which the header also sets."""
+    vdd, vdig = rails
     timing = Timing(fclk)
     ref_from, ref_to = timing.reference_window()
     meas_from, meas_to = timing.measure_window()
     steps = []
     for label, temp in temps:
         steps.append(f"\n* {temp:g} C\noption temp={temp:g}")
-        for swap in (0, 1):
+        for swap in swaps:
             edge = "rise" if swap == 0 else "fall"
             name = f"{label}_{swap}"
             steps.append(f"""alter Vswap dc = {'$vdd_v' if swap else '0'}
 alter Vswapb dc = {'0' if swap else '$vdd_v'}
-tran 10n {timing.stop:g} 0 50n
+tran 10n {timing.stop:g} 0 100n
 meas tran m_rail_{name} avg v(vdda) from={ref_from:g} to={ref_to:g}
 meas tran m_i_ref_{name} avg i(Vsnk_ref) from={ref_from:g} to={ref_to:g}
 meas tran m_ref_a_{name} find v(vref) at={ref_from:g}
@@ -159,11 +161,8 @@ Rswapb swapb_src swapb 1k
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(vpt) v(vct) v(vref) v(out_pt) v(out_ct) i(Vsnk_pt) i(Vsnk_ct) i(Vsnk_ref)
-op
-let vdd_now = v(vdda)
-let half_vdig = v(vddd) / 2
-set vdd_v = $&vdd_now
-set half_v = $&half_vdig
+set vdd_v = {vdd:g}
+set half_v = {vdig / 2:g}
 {body}
 .endc
 .end
@@ -187,6 +186,24 @@ def simulate(folder, name, text):
                  output, re.IGNORECASE | re.MULTILINE):
         raise BlockError(f"{name}: ngspice reported an error or a failed measure")
     return result.stdout
+
+
+def run_chain(folder, header, netlist, temps, rails, slot, fclk=FCLK):
+    """Every conversion of temps in an ngspice run of its own, side by side,
+    each holding a core slot (a context manager) while it runs; their output
+    together. The netlist and seed are the same in each run, so every run
+    draws the same mismatch sample."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(job):
+        (label, temp), swap = job
+        deck = chain_deck(header, netlist, [(label, temp)], rails, fclk, swaps=(swap,))
+        with slot():
+            return simulate(folder, f"chain_{label}_{swap}", deck)
+
+    jobs = [(entry, swap) for entry in temps for swap in (0, 1)]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        return "\n".join(pool.map(one, jobs))
 
 
 # noise estimates

@@ -90,41 +90,63 @@ is doc/datasheet.md.
 Every figure below comes from one `signoff run signoff/tsense.toml` in CI
 (`.ci/run` on a clean clone), with the core (integrator array and both
 comparators) extracted from its layout and the front end, mirror and level
-shifters schematic. The table gives the worst value over the corners and
-temperatures that the row runs at.
+shifters schematic. The source column says whether a figure comes from the
+transistors, the model or the logic. The table gives the worst value over
+the corners and temperatures that the row runs at.
 
-| figure | limit | result | bench |
-|---|---|---|---|
-| conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | accuracy |
-| reading error after the 37 C trim, tt | 1.0 C | 0.167 C | accuracy |
-| reading error after the 37 C trim, every corner | 2.0 C | 0.562 C (ss_cold) | accuracy |
-| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.326 C | mismatch |
-| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.043 C (0.034 C) | clock |
-| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.405 C | supply |
-| start-up to 1% of I_pt after a 10 us ramp | 50 us | 62.95 us at ss_cold, 70 C (open); 32.9 us at best | startup |
-| start-up leg residual once running | 0.1 nA | 0.00075 nA | startup |
-| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.567 uA (at most 1.571 uA) | current |
-| phase margin of the base-node loop | 45 deg | 74.0 deg | loop |
-| comparator delay at 12.5 mV/us, V_REF 0.4 V below VDDA | 600 ns | 524.5 ns | cmp_ramp |
-| the same, V_REF 0.25 and 0.75 V below VDDA | 600 ns | 543.9 ns | cmp_ramp |
-| comparator delay difference, 13.9 less 11.1 mV/us (range ends) | 80 ns | -9.9 ns (14.0 ns) | cmp_ramp |
-| smallest V_DS - V_DSsat, ss_cold, comparators at VDDA - 0.55 V | 0 mV | 67.4 mV | margins |
-| the same, comparators at VDDA - 0.75 V | 0 mV | -72.6 mV (open, comparator tail) | margins |
-| core area, drawn | | 62636 um2 (287.4 x 218.0 um) | `signoff run signoff/tsense_core.toml` |
-| comparator delay, extracted core alone | 600 ns | 524.5 ns | tsense_core.toml, cmp_ramp |
+| figure | limit | result | source | bench |
+|---|---|---|---|---|
+| conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | transistors | accuracy |
+| reading error after the 37 C trim, tt | 1.0 C | 0.168 C | transistors | accuracy |
+| reading error after the 37 C trim, every corner | 2.0 C | 0.561 C (ss_cold) | transistors | accuracy |
+| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | @MM@ | model fed by block runs | mismatch |
+| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.043 C (0.035 C) | transistors | clock |
+| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.405 C | transistors | supply |
+| start-up to 1% of I_pt after a 10 us ramp | 50 us | 62.95 us at ss_cold, 70 C (open); 32.9 us at best | transistors | startup |
+| start-up leg residual once running | 0.1 nA | 0.00075 nA | transistors | startup |
+| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.567 uA (at most 1.571 uA) | transistors | current |
+| phase margin of the base-node loop | 45 deg | 74.0 deg | transistors | loop |
+| model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | @AG@ | model and transistors | model |
+| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | @FN@ | model, noise estimate | model |
+| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | @FE@ | model | model |
+| failed checks of the logic bench | 0 | 0 | controller RTL in the model, Icarus | logic |
+| controller outputs unknown after reset | 0 | 0 | controller RTL, Icarus | reset |
+| worst setup slack, routed controller, slow and fast corners, 5% derate | 0 ns | 67.9 ns | stock OpenROAD flow | flow |
+| worst hold slack, the same | 0 ns | 0.121 ns | stock OpenROAD flow | flow |
+| routing violations of the controller | 0 | 0 | stock OpenROAD flow | flow |
+| comparator delay at 12.5 mV/us, V_REF 0.4 V below VDDA | 600 ns | 524.5 ns | transistors | cmp_ramp |
+| the same, V_REF 0.25 and 0.75 V below VDDA | 600 ns | 543.9 ns | transistors | cmp_ramp |
+| comparator delay difference, 13.9 less 11.1 mV/us (range ends) | 80 ns | -9.9 ns (14.0 ns) | transistors | cmp_ramp |
+| smallest V_DS - V_DSsat, ss_cold, comparators at VDDA - 0.55 V | 0 mV | 67.4 mV | transistors | margins |
+| the same, comparators at VDDA - 0.75 V | 0 mV | -72.6 mV (open, comparator tail) | transistors | margins |
+| core area, drawn | | 62636 um2 (287.4 x 218.0 um) | layout | `signoff run signoff/tsense_core.toml` |
+| comparator delay, extracted core alone | 600 ns | 524.5 ns | transistors | tsense_core.toml, cmp_ramp |
+| controller area | | 17718 um2 core, 692 cells | stock OpenROAD flow | flow |
 
-The pooled mismatch sigma over five seed sets of 30 samples at ss_cold
-(`make mismatch-pooled`, run once outside CI on this circuit) is 0.369 C at
-0 C and 0.255 C at 70 C, above the plan's 0.35 C at 0 C (signoff/pending).
-The crossings are in doc/crossings.md. All whole-circuit figures come from
-one fast-mode reading (4 conversions) with the controller acting in d_cosim,
-and each reading stops three cycles after done.
+The model (rtl/tsense_model.sv) takes its parameters from block runs that
+the model bench makes at the same corner: the front end, mirror and core of
+the sample convert with bench controls in both swap states at each
+temperature, and the sink currents, effective capacitances, ramp starts and
+comparator delays come from those runs (tools/model_blocks.py). The noise of
+the sinks and of a comparator enters the fine-mode runs as estimates from
+`.noise`. The mismatch row reads each sample through the same block runs
+and the model. The pooled mismatch sigma over five seed sets of 30 samples
+at ss_cold (`make mismatch-pooled`, run once outside CI on the earlier chain
+bench) is 0.369 C at 0 C and 0.255 C at 70 C, above the plan's 0.35 C at
+0 C (signoff/pending). The crossings are in doc/crossings.md. All
+whole-circuit figures come from one fast-mode reading (4 conversions) with
+the controller acting in d_cosim, and each reading stops three cycles after
+done.
 
 ![D and the trimmed error against temperature](doc/plots/accuracy.png)
 
 The plot is made by `python3 tools/plot_accuracy.py doc/plots/accuracy.png LOG...`
 from the accuracy bench's command.log at each corner (needs matplotlib).
 
+![Fine-mode readings at 70 C, model with clock jitter](doc/plots/fine_noise.png)
+
+The plot is made by `python3 tools/plot_fine_noise.py doc/plots/fine_noise.png LOG`
+from the model bench's fine_noise/model.log of the same run.
 
 Figures that miss their limit, and every part not built yet, are listed in
 signoff/pending with the reason.
@@ -138,10 +160,22 @@ make mastercurve # typical corner at 0, 35 and 70 C; rewrites benches/mastercurv
 make layout      # the drawn core, build/layout/tsense_core.gds
 make crossings   # each block's shortest bench at the crossings (doc/crossings.md)
 make mismatch-pooled  # the mismatch row over five seed sets of 30 samples
+make logic-bench # self-checking bench of the controller inside the model: failures = N
+make reset-test  # controller outputs unknown after reset, in Icarus: unknown_outputs = N
+make flow        # the controller through the stock OpenROAD flow into build/flow, on 2 threads
+python3 tools/area_estimate.py NETLIST...  # area estimate of undrawn blocks from their netlists
 ```
 
 `make reading` prints `d_counts` (D in cycles), `temp_c` (the master curve's
-temperature, untrimmed) and `idd_ua`.
+temperature, untrimmed) and `idd_ua`, and the reading's pin values are in
+its run folder's pins.txt.
+
+The model runs in Icarus from any SoC testbench: instantiate tsense_model
+(rtl/tsense_model.sv, which includes the controller RTL rtl/tsense_ctrl.sv)
+with the parameters that the model bench writes for a corner and temperature
+(params_t0.txt, params_t37.txt and params_t70.txt in its run folder), and drive clk
+from the SoC's clock or from tsense_model_clock, which adds white period
+jitter. benches/model_tb.sv is a short example.
 
 The trim: read D at a known temperature near 37 C, and report
 T = 37 + g(D) - g(D_37) from then on, where g is the master curve in
@@ -157,7 +191,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While rows or
 parts are open the last line is `SIGNOFF OPEN`, and signoff/pending says what
 is open and why. The locked rows are in signoff/tsense.limits.toml, and
 signoff/tsense.toml adds the benches, the project's own rows from the design
-review (doc/design_review.rst) and the planted circuit fault. The drawn core
+review (doc/design_review.rst) and three planted faults: the front end's zero
+resistor drawn short (caught by loop_stability), the PTAT pair drawn at a
+twenty-fifth of its area (caught by the model's mismatch spread) and the
+controller taking the sign from the later edge (caught by the logic bench).
+The drawn core
 has its own configuration, signoff/tsense_core.toml (kind analog: DRC, LVS,
 extraction, the comparator delay on the extracted core at the three corners,
 and a planted layout fault, a C_ct unit wired to vref, which LVS catches).
@@ -166,12 +204,12 @@ netlist that signoff extracts from build/layout/tsense_core.gds, capacitance
 only.
 
 CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
-the controller from source and runs `make test`. On a clean clone with an
-empty HOME it exited 0 with `SIGNOFF OPEN` for tsense (17 of 25 rows met,
-the rest listed in signoff/pending) and `SIGNOFF PASS` for tsense_core, in
-2509 s of wall time on 8 cores. That run shared the machine with the pooled
-mismatch run (8 more ngspice) for its first 34 minutes, so its time alone
-was not measured (signoff/pending). The benches lvlup, mirror_dc and
-mirror_steer have no row and are run only by hand while designing.
+the controller from source and runs `make test`. @CI@ The benches lvlup,
+mirror_dc and mirror_steer have no row and are run only by hand while
+designing.
+
+The controller goes through the stock OpenROAD flow for ihp-sg13g2
+(flow/run.sh) with a 100 ns clock, which covers 5 MHz with 5.2% period jitter
+beyond 9 sigma, at the slow and fast Liberty corners with a 5% derate.
 
 Design notes on the failures met on the way are in doc/notes/.

@@ -64,8 +64,21 @@ gave a sigma of 0.415 C at ss_cold, 0 C (30 samples), below the row's
 0.5 C, so it would not be caught at that seed. The kit's Is draw doubles
 for Q1, but Q1 is one of several contributors. The PTAT pair MP1 and MP2
 drawn at a hundredth of their area (w=0.8u l=4u, the same W/L) moved the
-trimmed error to a mean of -9.0 C with a sigma of 2.1 C, and one sample of
-30 lost an edge. That slip is the planted fault
+trimmed error to a mean of -9.0 C with a sigma of 2.1 C, but one sample of
+30 lost an edge, and the sign-off's fault check takes a run that gives no
+value as a crash, not a catch (clean-clone CI run). At a twenty-fifth of
+their area (w=1.6u l=8u) all 60 runs gave a value and the sigma was 0.855 C
+at 0 C and 0.485 C at 70 C (ss_cold, 30 samples, chain steps of at most
+100 ns), so the row misses at 0 C. That slip is the planted fault
 (tests/faults/fe_ptat_pair_small.patch). Both its V_T mismatch and its
 shorter channel, whose output resistance no longer keeps 1/(gm ro) small,
 move x.
+
+## Run time
+
+A planted fault gets the cores divided by the number of faults, two of the
+eight here, so the mismatch row under its fault took 13 minutes when each
+sample was one ngspice run of four conversions. Each conversion of a sample
+now runs in an ngspice run of its own, with the same netlist and seed, so
+every run draws the same sample and the four run side by side. The chain's
+largest step is 100 ns and its measure phase 200 cycles.
