@@ -28,9 +28,11 @@ First review
        (tsense_mirror steers both sinks onto C_ref). The NMOS half is in
        strong inversion.
      - mismatch bench at ss_cold, 0 and 70 C, 30 samples, in the
-       clean-clone CI run: sigma 0.326 C against 0.5 C (extracted core);
-       pooled over five seed sets 0.369 C at 0 C (finding 14). The
-       block bench printing sigma of x alone is not built yet (pending).
+       clean-clone CI run: sigma 0.326 C against 0.5 C (model fed by block
+       runs, extracted core); pooled over five seed sets 0.369 C at 0 C on
+       the earlier chain bench (finding 14). The front_x bench prints x at
+       0, 37 and 70 C: with 30 samples at ss_cold its sigma is 1.9%, 1.85%
+       and 1.75% of x (schematic), mostly a gain that the trim removes.
    * - 2
      - tt, 70 C: the delay budget assumed 25 mV/us, but the ramps run at 11.1
        and 13.9 mV/us, and the delay difference moves the reading with the
@@ -222,7 +224,10 @@ layout unless they say schematic.
      - Each reading stops three cycles after done (ngspice stop when), and
        every command bench takes its ngspice runs from one pool of core
        slots, one per core.
-     - CI wall time in the README.
+     - CI wall time in the README: 2173 s on 8 cores on a clean clone, over
+       the 30-minute aim (pending, ci_time). Readings solve with KLU, about
+       10% faster, and the block runs of the model and mismatch benches run
+       one conversion an ngspice run, side by side.
    * - 17
      - ss_cold with bcs R and C, 4 MHz: the held V_REF drifts 1.6 mV during
        the measure phase, in no budget.

@@ -25,9 +25,12 @@ simulated in 8 min), so it was stopped.
 **A net called error.** ngspice lists every node at the start of a transient,
 and the controller's error output is a net of that name, so a log check that
 took any line starting with "error" as a message failed every run. Messages
-are now recognised by a colon or "on line" after the word.
+are now recognised by a colon or "on line" after the word. The pin has since
+been renamed err, so no net fights the check.
 
 **Names that ngspice or SystemVerilog keep.** `ref` is a SystemVerilog keyword,
-so the controller's port is the escaped identifier `\ref `. XSPICE bridges need
+so the controller's port was first the escaped identifier `\ref `. It is
+now ref_phase, because an escaped keyword still fights some tools and
+Verilator warns on `reference` as a C++ word. XSPICE bridges need
 their ports in brackets, and a `.param` such as vdig is not a vector in a
 `.control` block, so thresholds there are taken from node voltages.
