@@ -141,15 +141,16 @@ done.
 ![D and the trimmed error against temperature](doc/plots/accuracy.png)
 
 The plot is made by `python3 tools/plot_accuracy.py doc/plots/accuracy.png LOG...`
-from the accuracy bench's command.log at each corner (needs matplotlib).
+from the accuracy bench's command.log at each corner of the CI run above
+(needs matplotlib).
 
 ![Fine-mode readings at 70 C, model with clock jitter](doc/plots/fine_noise.png)
 
 The plot is made by `python3 tools/plot_fine_noise.py doc/plots/fine_noise.png LOG`
 from the model bench's fine_noise/model.log of the same run.
 
-Figures that miss their limit, and every part not built yet, are listed in
-signoff/pending with the reason.
+Figures that miss their limit are listed in signoff/pending with the reason
+and the records of the attempts.
 
 ## Use
 
@@ -164,6 +165,7 @@ make logic-bench # self-checking bench of the controller inside the model: failu
 make reset-test  # controller outputs unknown after reset, in Icarus: unknown_outputs = N
 make flow        # the controller through the stock OpenROAD flow into build/flow, on 2 threads
 python3 tools/area_estimate.py NETLIST...  # area estimate of undrawn blocks from their netlists
+signoff sim signoff/tsense.toml front_x --corner ss_cold --samples 30  # spread of x at 0, 37 and 70 C
 ```
 
 `make reading` prints `d_counts` (D in cycles), `temp_c` (the master curve's
