@@ -52,6 +52,25 @@ figures they are at 0 and 70 C.
 | all stacks | margins, comparators at VDDA - 0.75 V | ff_wcs | 87.5 / 119.8 mV | 0 mV | yes |
 | level shifter | lvlup (no row) | every crossing | delay at most 9.9 ns, static current at most 0.03 nA, full swing | none | runs |
 
+## Whole circuit at the crossings
+
+The whole-circuit rows that run at every corner were run once at each
+crossing too (`signoff sim benches/crossings.toml accuracy --corner CROSSING`,
+and the same for supply), with the extracted core and the master curve of
+the typical corner. Every reading converted 4 of 4. The reading error is the
+largest over the nine temperatures after the 37 C trim, and the supply shift
+the largest over 1.35 to 1.65 V at 0 and 70 C.
+
+| crossing | reading error | limit | supply shift | limit | met |
+|---|---|---|---|---|---|
+| ss_cold_typ | 0.133 C | 2.0 C | 0.384 C | 0.5 C | yes |
+| ff_hot_low | 0.381 C | 2.0 C | 0.376 C | 0.5 C | yes |
+| ss_bcs | 0.417 C | 2.0 C | 0.365 C | 0.5 C | yes |
+| ff_wcs | 0.650 C | 2.0 C | 0.417 C | 0.5 C | yes |
+
+The clock and mismatch rows, which the specification sets at tt and ss_cold,
+were not run at the crossings.
+
 ## What the misses mean
 
 The start-up misses at ss_cold_typ (70 C) and ff_wcs are the same slow tail
