@@ -224,7 +224,7 @@ layout unless they say schematic.
      - Each reading stops three cycles after done (ngspice stop when), and
        every command bench takes its ngspice runs from one pool of core
        slots, one per core.
-     - CI wall time in the README: 2173 s on 8 cores on a clean clone, over
+     - CI wall time in the README: 2028 s on 8 cores on a clean clone, over
        the 30-minute aim (pending, ci_time). Readings solve with KLU, about
        10% faster, and the block runs of the model and mismatch benches run
        one conversion an ngspice run, side by side.

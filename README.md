@@ -209,10 +209,11 @@ CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
 the controller from source and runs `make test`. On a clean clone with an empty HOME
 it exited 0 with `SIGNOFF OPEN` for tsense (23 of 25 rows met, the two
 misses listed in signoff/pending, and all three planted faults caught) and
-`SIGNOFF PASS` for tsense_core, in 2173 s of wall time on 8 cores with the
-machine otherwise idle. That is over the 30-minute aim (signoff/pending,
-ci_time). The rows took 1826 s, most of it in about 60 whole-circuit readings
-of 180 to 300 s each, and the faults 305 s. The benches lvlup,
+`SIGNOFF PASS` for tsense_core, in 2028 s of wall time on 8 cores with the
+machine otherwise idle (commit 8a59e98; an earlier run on the same circuit
+gave the figures above and took 2173 s). That is over the 30-minute aim
+(signoff/pending, ci_time). The rows took 1746 s, most of it in about 60
+whole-circuit readings of 180 to 300 s each, and the faults 250 s. The benches lvlup,
 mirror_dc and mirror_steer have no row and are run only by hand while
 designing.
 

@@ -51,7 +51,7 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 
 ## Modes
 
-| mode | fine | conversions | conversion time at 4 MHz | reading | LSB of the mean D | noise, 3 sigma at 70 C |
+| mode | fine | conversions | reading time at 4 MHz | reading | LSB of the mean D | noise, 3 sigma at 70 C |
 |---|---|---|---|---|---|---|
 | fast | 0 | 4 | about 290 us | D = data / 4 | 0.25 cycle, about 0.3 C | not given (quantisation dominates) |
 | fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.240 C (model, estimate) |

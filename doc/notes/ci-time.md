@@ -7,7 +7,7 @@ The aim is 30 minutes for `.ci/run` on 8 cores. The clean-clone runs so far:
 | first whole circuit, schematic core | none | 26.7 min |
 | extracted core, readings stop at done, one pool of core slots | readings end three cycles after done | 2509 s, with another 8 ngspice on the machine for 34 min |
 | model, logic and flow benches added, readings on KLU | KLU in benches/whole.inc | rows 1513 s and faults 943 s; the run failed on the model fault, so no total was printed |
-| block runs split into one conversion an ngspice run, chain steps of 100 ns | see below | 2173 s |
+| block runs split into one conversion an ngspice run, chain steps of 100 ns | see below | 2173 s, and 2028 s on the final tree with the same figures |
 
 A whole-circuit reading is about 60,000 time points for 385 us. After every
 clock edge the solver restarts at a small step and doubles it about a dozen
