@@ -204,6 +204,10 @@ layout unless they say schematic.
        pooled sigma 0.369 C at 0 C and 0.255 C at 70 C over five seed sets
        of 30 at ss_cold, with the comparators' dynamic delays sampled
        (finding 15), against the plan's 0.35 C (pending, mismatch_budget).
+       That pooled run was made on the chain bench before the mismatch row
+       moved to the model, and has not been repeated since; the CI row on
+       the model gives 0.326 C at 0 C, against 0.326 C on the chain bench
+       at the same seed.
    * - 15
      - The mismatch bench took the comparators as DC trip points with an
        ideal bias, so the dynamic delay mismatch between the two channels,
