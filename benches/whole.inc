@@ -4,6 +4,10 @@
 
 * KLU solves these long transients about 7% faster than the default sparse solver
 .option klu
+* A reading needs about a thousandth of a cycle in D, not the 1e-4 that the
+* block benches keep for their start-up; 1e-3 takes a third of the time points
+* and moved D by at most 0.0011 cycles (doc/notes/ci-time.md)
+.option reltol=1e-3
 
 .param t_start=100u
 .param t_stop={t_start + 1450/fclk}
