@@ -7,7 +7,7 @@ CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlu
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/tsense_fe_loop.spice \
   build/xschem/tsense_cmp_dc.spice
 
-.PHONY: all netlists layout layout-png rtl flow test reading mastercurve crossings mismatch-pooled clean
+.PHONY: all netlists layout layout-png rtl flow test reading mastercurve chain-nodeset crossings mismatch-pooled clean
 
 all: netlists layout rtl
 
@@ -67,6 +67,15 @@ flow:
 # master curve from typical-corner readings, written into the committed include
 mastercurve: netlists layout rtl
 	TSENSE_MASTERCURVE_OUT=$(CURDIR)/benches/mastercurve.inc signoff sim benches/mastercurve.toml mastercurve --corner tt
+
+# the operating point that the sensor model's block runs start from at each
+# corner, written into the committed includes benches/chain_nodeset_CORNER.inc
+NODESET_CORNERS := tt ss_cold ff_hot
+chain-nodeset: netlists layout rtl
+	@for corner in $(NODESET_CORNERS); do \
+	  TSENSE_NODESET_DIR=$(CURDIR)/benches signoff sim benches/mastercurve.toml chain_nodeset \
+	    --corner $$corner || exit 1; \
+	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_typ ff_hot_low ss_bcs ff_wcs

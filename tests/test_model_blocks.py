@@ -133,11 +133,18 @@ def test_parse_model_output_bad_text_fails():
 def test_chain_deck_converts_in_both_swap_states_at_each_temperature(tmp_path):
     deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice",
                              [("row", 0.0), ("trim", 37.0)], (1.35, 1.08))
-    assert deck.count("tran 10n") == 4
+    # one transient a temperature, two conversions of 344 cycles back to back
+    assert deck.count("tran 10n 0.000172 0 100n") == 2
     assert deck.index("option temp=0") < deck.index("option temp=37")
     # measure phase from 144 cycles of 4 MHz on, the PTAT edge rising with swap low
     assert "m_edge_pt_row_0 when v(out_pt)=$half_v td=3.6e-05 rise=1" in deck
-    assert "m_edge_pt_trim_1 when v(out_pt)=$half_v td=3.6e-05 fall=1" in deck
+    # the second conversion starts 86 us later, and its times are printed from there
+    assert "m_edge_pt_trim_1 when v(out_pt)=$half_v td=0.000122 fall=1" in deck
+    assert "let edge_pt_trim_1 = m_edge_pt_trim_1 - 8.6e-05" in deck
+    assert "m_i_pt_row_1 avg i(Vsnk_pt) from=0.000125 to=0.000137" in deck
+    # swap low in the first conversion, high from the second one's reset on
+    assert "Vswap swap_src 0 pwl(0 0 8.6e-05 0 8.6002e-05 {vdd} 0.000172 {vdd}" in deck
+    assert "Vswapb swapb_src 0 pwl(0 {vdd} 8.6e-05 {vdd} 8.6002e-05 0)" in deck
     assert "tsense_analog_loads" in deck
     assert "set vdd_v = 1.35" in deck and "set half_v = 0.54" in deck
 
@@ -204,5 +211,61 @@ def test_noise_estimates_known_answer(tmp_path):
 def test_chain_deck_one_swap_state(tmp_path):
     deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice", [("row", 0.0)],
                              (1.5, 1.2), swaps=(1,))
-    assert deck.count("tran 10n") == 1
+    assert deck.count("tran 10n 8.6e-05 0 100n") == 1
     assert "m_edge_pt_row_1 when" in deck and "m_edge_pt_row_0 when" not in deck
+    assert "Vswap swap_src 0 pwl(0 {vdd} 8.6e-05 {vdd}" in deck
+    assert "Vswapb swapb_src 0 dc 0" in deck
+
+
+def test_control_pwl_known_answer():
+    # high from 4 to 10 s in each of two conversions of 20 s, 1 s edges
+    assert blocks.control_pwl([[(4, 10)], [(4, 10)]], 20, "1", 1) == (
+        "pwl(0 0 4 0 5 1 10 1 11 0 24 0 25 1 30 1 31 0)")
+    # a window from the start is high from time zero, without an edge
+    assert blocks.control_pwl([[(0, 20)], []], 20, "1", 1) == "pwl(0 1 20 1 21 0)"
+    assert blocks.control_pwl([[], []], 20, "1", 1) == "dc 0"
+    with pytest.raises(ValueError, match="overlap"):
+        blocks.control_pwl([[(4, 10), (9, 12)]], 20, "1", 1)
+
+
+OP_TEXT = """Doing analysis at TEMP = 37.000000 and TNOM = 27.000000
+vdda = 1.500000000e+00
+vddd = 1.200000000e+00
+xfe.pg = 9.099512984e-01
+ipt = 7.855622734e-01
+rstb_src = 0.000000000e+00
+n.xcore.x0.nsg13_hv_pmos#bi = 1.499999998e+00
+vsnk_pt#branch = -5.308311000e-08
+"""
+
+
+def test_nodeset_lines_known_answer():
+    assert blocks.nodeset_lines(OP_TEXT) == [".nodeset v(xfe.pg)=0.909951",
+                                             ".nodeset v(ipt)=0.785562"]
+
+
+def test_nodeset_lines_bad_input_fails():
+    with pytest.raises(blocks.BlockError, match="no node voltages"):
+        blocks.nodeset_lines("Doing analysis at TEMP = 37\nnothing printed\n")
+    with pytest.raises(blocks.BlockError, match="xfe.pg"):
+        blocks.nodeset_lines(OP_TEXT.replace("9.099512984e-01", "nan"))
+    with pytest.raises(blocks.BlockError, match="unread"):
+        blocks.nodeset_lines(OP_TEXT.replace("9.099512984e-01", "0.9x"))
+
+
+def test_chain_deck_starts_from_the_corners_nodeset_and_its_deck_has_none(tmp_path):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice", [("row", 0.0)],
+                                 (1.5, 1.2), corner=corner)
+        assert blocks.nodeset_path(corner).is_file()
+        assert f".include {blocks.nodeset_path(corner)}" in deck
+    # a corner without an include starts from zero volts
+    assert blocks.nodeset_path("nokit_corner") is None
+    deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice", [("row", 0.0)],
+                             (1.5, 1.2), corner="nokit_corner")
+    assert "chain_nodeset" not in deck
+    op = blocks.nodeset_deck(tmp_path / "h.spice", tmp_path / "n.spice")
+    assert ".nodeset" not in op and "chain_nodeset" not in op
+    assert "\noption temp=37\nop\nprint all\n" in op
+    # reset state, swap low
+    assert "Vrstb rstb_src 0 dc 0" in op and "Vswapb swapb_src 0 dc {vdd}" in op

@@ -56,7 +56,8 @@ def main():
     try:
         coefficients, _ = meas.read_master_curve(MASTER_CURVE)
         temps = [("row", temp), ("trim", meas.TRIM_TEMP)]
-        text = blocks.run_chain(folder, header, netlist, temps, rails, whole.core_slot)
+        text = blocks.run_chain(folder, header, netlist, temps, rails, whole.core_slot,
+                                corner=os.environ.get("SIGNOFF_CORNER"))
         values = blocks.parse_printed(text, ("row", "trim"))
         split = {}
         for label, _ in temps:

@@ -25,13 +25,13 @@ def label(temp):
 
 
 def run_blocks(env, temps):
-    """Chain runs at every temperature, one conversion an ngspice run; the
+    """Chain runs at every temperature, one ngspice run a temperature; the
     model's parameters at each temperature."""
     folder = env.folder / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
     labelled = [(label(temp), temp) for temp in temps]
     text = blocks.run_chain(folder, env.header, env.netlist, labelled,
-                            (env.vdd, env.vdig), whole.core_slot)
+                            (env.vdd, env.vdig), whole.core_slot, corner=env.corner)
     values = blocks.parse_printed(text, [name for name, _ in labelled])
     return {temp: blocks.model_parameters(values, label(temp)) for temp in temps}
 

@@ -1,9 +1,9 @@
 """Block runs that give the sensor model its parameters, and the model runs themselves.
 
-The front end, mirror and core of one sample run in one ngspice process with
-bench controls at VDDA levels, two conversions (swap low, then high) at each
-temperature. Keeping the three blocks in one process keeps one mismatch draw
-for every device. From each conversion we take the sink currents, the
+The front end, mirror and core of one sample run with bench controls at VDDA
+levels, one ngspice process a temperature: two conversions back to back, swap
+low then high, as the controller runs them, after one operating point. Keeping
+the three blocks in one process keeps one mismatch draw for every device. From each conversion we take the sink currents, the
 effective node capacitances, the start of each ramp and each comparator's
 delay, which is what rtl/tsense_model.sv needs.
 """
@@ -70,66 +70,38 @@ class Timing:
 
 # deck
 
-def chain_deck(header, netlist, temps, rails, fclk=FCLK, swaps=(0, 1)):
-    """Front end, mirror and core with bench controls; one conversion in each
-    swap state of swaps at each (label, temperature). rails is (VDDA, VDDD)
-    of the corner, which the header also sets."""
-    vdd, vdig = rails
-    timing = Timing(fclk)
-    ref_from, ref_to = timing.reference_window()
-    meas_from, meas_to = timing.measure_window()
-    steps = []
-    for label, temp in temps:
-        steps.append(f"\n* {temp:g} C\noption temp={temp:g}")
-        for swap in swaps:
-            edge = "rise" if swap == 0 else "fall"
-            name = f"{label}_{swap}"
-            steps.append(f"""alter Vswap dc = {'$vdd_v' if swap else '0'}
-alter Vswapb dc = {'0' if swap else '$vdd_v'}
-tran 10n {timing.stop:g} 0 100n
-meas tran m_rail_{name} avg v(vdda) from={ref_from:g} to={ref_to:g}
-meas tran m_i_ref_{name} avg i(Vsnk_ref) from={ref_from:g} to={ref_to:g}
-meas tran m_ref_a_{name} find v(vref) at={ref_from:g}
-meas tran m_ref_b_{name} find v(vref) at={ref_to:g}
-meas tran m_held_{name} find v(vref) at={timing.measure:g}
-meas tran m_i_pt_{name} avg i(Vsnk_pt) from={meas_from:g} to={meas_to:g}
-meas tran m_i_ct_{name} avg i(Vsnk_ct) from={meas_from:g} to={meas_to:g}
-meas tran m_pt_a_{name} find v(vpt) at={meas_from:g}
-meas tran m_pt_b_{name} find v(vpt) at={meas_to:g}
-meas tran m_ct_a_{name} find v(vct) at={meas_from:g}
-meas tran m_ct_b_{name} find v(vct) at={meas_to:g}
-meas tran m_cross_pt_{name} when v(vpt)=v(vref) td={timing.measure:g}
-meas tran m_cross_ct_{name} when v(vct)=v(vref) td={timing.measure:g}
-meas tran m_edge_pt_{name} when v(out_pt)=$half_v td={timing.measure:g} {edge}=1
-meas tran m_edge_ct_{name} when v(out_ct)=$half_v td={timing.measure:g} {edge}=1
-let ref_slope_{name} = (m_ref_a_{name} - m_ref_b_{name}) / {ref_to - ref_from:g}
-let ref_mid_{name} = (m_ref_a_{name} + m_ref_b_{name}) / 2
-let pt_slope_{name} = (m_pt_a_{name} - m_pt_b_{name}) / {meas_to - meas_from:g}
-let pt_mid_{name} = (m_pt_a_{name} + m_pt_b_{name}) / 2
-let ct_slope_{name} = (m_ct_a_{name} - m_ct_b_{name}) / {meas_to - meas_from:g}
-let ct_mid_{name} = (m_ct_a_{name} + m_ct_b_{name}) / 2
-let rail_{name} = m_rail_{name}
-let i_ref_{name} = m_i_ref_{name}
-let held_{name} = m_held_{name}
-let i_pt_{name} = m_i_pt_{name}
-let i_ct_{name} = m_i_ct_{name}
-let cross_pt_{name} = m_cross_pt_{name}
-let cross_ct_{name} = m_cross_ct_{name}
-let edge_pt_{name} = m_edge_pt_{name}
-let edge_ct_{name} = m_edge_ct_{name}
-print rail_{name} i_pt_{name} i_ct_{name} i_ref_{name} ref_slope_{name} ref_mid_{name} held_{name}
-print pt_slope_{name} pt_mid_{name} ct_slope_{name} ct_mid_{name}
-print cross_pt_{name} cross_ct_{name} edge_pt_{name} edge_ct_{name}
-destroy all""")
-    body = "\n".join(steps)
-    edge = 2e-9
-    t_ref, t_meas = timing.reference, timing.measure
+NODESET_TEMP = 37.0
+
+
+def nodeset_path(corner):
+    """The committed .nodeset include of a corner (make chain-nodeset), or
+    None for a corner that has none."""
+    if not corner:
+        return None
+    path = ROOT / "benches" / f"chain_nodeset_{corner}.inc"
+    return path if path.is_file() else None
+
+
+def chain_circuit(header, netlist, rstb="dc 0", ref="dc 0", meas="dc 0",
+                  swap_high="dc 0", swap_low="dc {vdd}", nodeset=None):
+    """Front end, mirror and core with their loads and bench controls, given
+    as the sources' waveforms; the defaults hold the reset state of a
+    conversion with swap low. nodeset, when not None, is the include whose
+    voltages the operating point starts from."""
+    start = "" if nodeset is None else f"""
+* From zero volts the operating point with the rails at full value takes gmin
+* stepping, 4 s of a 7 s run; from the corner's operating point at 37 C
+* without mismatch (make chain-nodeset) it took 20 to 150 Newton iterations
+* in the runs tried. A node that the include names and the netlist lacks is
+* ignored with a warning.
+.include {nodeset}
+"""
     return f"""* tsense analog chain with bench controls: the sensor model's block runs
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'tsense_analog.spice'}
 .option itl1=1000 itl2=1000
-
+{start}
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdig}}
 
@@ -147,17 +119,112 @@ Vsnk_ct vct snk_ct 0
 Vsnk_ref vref snk_ref 0
 
 * controls at VDDA levels through 1 kohm, as the level shifters give them
-Vrstb rstb_src 0 pwl(0 0 {t_ref:g} 0 {t_ref + edge:g} {{vdd}})
+Vrstb rstb_src 0 {rstb}
 Rrstb rstb_src rstb 1k
-Vref ref_src 0 pwl(0 0 {t_ref:g} 0 {t_ref + edge:g} {{vdd}} {t_meas:g} {{vdd}} {t_meas + edge:g} 0)
+Vref ref_src 0 {ref}
 Rref ref_src ref_a 1k
-Vmeas meas_src 0 pwl(0 0 {t_meas:g} 0 {t_meas + edge:g} {{vdd}})
+Vmeas meas_src 0 {meas}
 Rmeas meas_src meas_a 1k
-Vswap swap_src 0 dc 0
+Vswap swap_src 0 {swap_high}
 Rswap swap_src swap 1k
-Vswapb swapb_src 0 dc {{vdd}}
+Vswapb swapb_src 0 {swap_low}
 Rswapb swapb_src swapb 1k
+"""
 
+
+def control_pwl(schedule, period, high, edge):
+    """PWL points of a bench control that is high over the (from, to) windows
+    of schedule, one window a conversion of length period; edges of edge s."""
+    points = []
+    for index, windows in enumerate(schedule):
+        for start, stop in windows:
+            rise, fall = index * period + start, index * period + stop
+            if rise == 0:
+                points += [(0.0, high)]
+            else:
+                points += [(rise, "0"), (rise + edge, high)]
+            points += [(fall, high), (fall + edge, "0")]
+    if not points or points[0][0] > 0:
+        points.insert(0, (0.0, "0"))
+    kept = []
+    for time, level in points:
+        if kept and time <= kept[-1][0]:
+            raise ValueError(f"control windows overlap at {time:g} s")
+        kept.append((time, level))
+    if len(kept) == 1:
+        return f"dc {kept[0][1]}"
+    return "pwl(" + " ".join(f"{time:g} {level}" for time, level in kept) + ")"
+
+
+def chain_deck(header, netlist, temps, rails, fclk=FCLK, swaps=(0, 1), corner=None):
+    """Front end, mirror and core with bench controls: at each (label,
+    temperature) one transient of conversions back to back, one in each swap
+    state of swaps, as the controller runs them. rails is (VDDA, VDDD) of the
+    corner, which the header also sets; the operating point starts from the
+    corner's nodeset include where it has one. Times are printed from the
+    start of their own conversion."""
+    vdd, vdig = rails
+    timing = Timing(fclk)
+    period = timing.stop
+    ref_from, ref_to = timing.reference_window()
+    meas_from, meas_to = timing.measure_window()
+    steps = []
+    for label, temp in temps:
+        steps.append(f"\n* {temp:g} C\noption temp={temp:g}\n"
+                     f"tran 10n {len(swaps) * period:g} 0 100n")
+        for index, swap in enumerate(swaps):
+            edge = "rise" if swap == 0 else "fall"
+            name = f"{label}_{swap}"
+            o = index * period
+            steps.append(f"""meas tran m_rail_{name} avg v(vdda) from={o + ref_from:g} to={o + ref_to:g}
+meas tran m_i_ref_{name} avg i(Vsnk_ref) from={o + ref_from:g} to={o + ref_to:g}
+meas tran m_ref_a_{name} find v(vref) at={o + ref_from:g}
+meas tran m_ref_b_{name} find v(vref) at={o + ref_to:g}
+meas tran m_held_{name} find v(vref) at={o + timing.measure:g}
+meas tran m_i_pt_{name} avg i(Vsnk_pt) from={o + meas_from:g} to={o + meas_to:g}
+meas tran m_i_ct_{name} avg i(Vsnk_ct) from={o + meas_from:g} to={o + meas_to:g}
+meas tran m_pt_a_{name} find v(vpt) at={o + meas_from:g}
+meas tran m_pt_b_{name} find v(vpt) at={o + meas_to:g}
+meas tran m_ct_a_{name} find v(vct) at={o + meas_from:g}
+meas tran m_ct_b_{name} find v(vct) at={o + meas_to:g}
+meas tran m_cross_pt_{name} when v(vpt)=v(vref) td={o + timing.measure:g}
+meas tran m_cross_ct_{name} when v(vct)=v(vref) td={o + timing.measure:g}
+meas tran m_edge_pt_{name} when v(out_pt)=$half_v td={o + timing.measure:g} {edge}=1
+meas tran m_edge_ct_{name} when v(out_ct)=$half_v td={o + timing.measure:g} {edge}=1
+let ref_slope_{name} = (m_ref_a_{name} - m_ref_b_{name}) / {ref_to - ref_from:g}
+let ref_mid_{name} = (m_ref_a_{name} + m_ref_b_{name}) / 2
+let pt_slope_{name} = (m_pt_a_{name} - m_pt_b_{name}) / {meas_to - meas_from:g}
+let pt_mid_{name} = (m_pt_a_{name} + m_pt_b_{name}) / 2
+let ct_slope_{name} = (m_ct_a_{name} - m_ct_b_{name}) / {meas_to - meas_from:g}
+let ct_mid_{name} = (m_ct_a_{name} + m_ct_b_{name}) / 2
+let rail_{name} = m_rail_{name}
+let i_ref_{name} = m_i_ref_{name}
+let held_{name} = m_held_{name}
+let i_pt_{name} = m_i_pt_{name}
+let i_ct_{name} = m_i_ct_{name}
+let cross_pt_{name} = m_cross_pt_{name} - {o:g}
+let cross_ct_{name} = m_cross_ct_{name} - {o:g}
+let edge_pt_{name} = m_edge_pt_{name} - {o:g}
+let edge_ct_{name} = m_edge_ct_{name} - {o:g}
+print rail_{name} i_pt_{name} i_ct_{name} i_ref_{name} ref_slope_{name} ref_mid_{name} held_{name}
+print pt_slope_{name} pt_mid_{name} ct_slope_{name} ct_mid_{name}
+print cross_pt_{name} cross_ct_{name} edge_pt_{name} edge_ct_{name}""")
+        steps.append("destroy all")
+    body = "\n".join(steps)
+    edge = 2e-9
+    t_ref, t_meas = timing.reference, timing.measure
+    # reset until the reference phase, reference until the measure phase,
+    # measure until the next conversion's reset; swap set from its reset on
+    rstb = control_pwl([[(t_ref, period)]] * len(swaps), period, "{vdd}", edge)
+    ref = control_pwl([[(t_ref, t_meas)]] * len(swaps), period, "{vdd}", edge)
+    meas = control_pwl([[(t_meas, period)]] * len(swaps), period, "{vdd}", edge)
+    swap_high = control_pwl([[(0.0, period)] if swap else [] for swap in swaps],
+                            period, "{vdd}", edge)
+    swap_low = control_pwl([[] if swap else [(0.0, period)] for swap in swaps],
+                           period, "{vdd}", edge)
+    circuit = chain_circuit(header, netlist, rstb, ref, meas, swap_high, swap_low,
+                            nodeset_path(corner))
+    return f"""{circuit}
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(vpt) v(vct) v(vref) v(out_pt) v(out_ct) i(Vsnk_pt) i(Vsnk_ct) i(Vsnk_ref)
@@ -188,22 +255,22 @@ def simulate(folder, name, text):
     return result.stdout
 
 
-def run_chain(folder, header, netlist, temps, rails, slot, fclk=FCLK):
-    """Every conversion of temps in an ngspice run of its own, side by side,
-    each holding a core slot (a context manager) while it runs; their output
-    together. The netlist and seed are the same in each run, so every run
-    draws the same mismatch sample."""
+def run_chain(folder, header, netlist, temps, rails, slot, fclk=FCLK, corner=None):
+    """The conversions of each temperature of temps, both swap states back to
+    back, in an ngspice run of its own; the runs side by side, each holding a
+    core slot (a context manager) while it runs; their output together. The
+    netlist and seed are the same in each run, so every run draws the same
+    mismatch sample."""
     from concurrent.futures import ThreadPoolExecutor
 
-    def one(job):
-        (label, temp), swap = job
-        deck = chain_deck(header, netlist, [(label, temp)], rails, fclk, swaps=(swap,))
+    def one(entry):
+        label, temp = entry
+        deck = chain_deck(header, netlist, [(label, temp)], rails, fclk, corner=corner)
         with slot():
-            return simulate(folder, f"chain_{label}_{swap}", deck)
+            return simulate(folder, f"chain_{label}", deck)
 
-    jobs = [(entry, swap) for entry in temps for swap in (0, 1)]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        return "\n".join(pool.map(one, jobs))
+    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+        return "\n".join(pool.map(one, temps))
 
 
 # noise estimates
@@ -489,3 +556,47 @@ def run_model(vvp, folder, plusargs=(), conversions=4, timeout_count=None):
     if result.returncode != 0:
         raise BlockError(f"model run failed in {folder}: exit {result.returncode}")
     return parse_model_output(result.stdout, conversions)
+
+
+# the operating point that the block runs start from
+
+NODE_VOLTAGE = re.compile(r"^\s*([a-z][\w.#]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def nodeset_deck(header, netlist, temp=NODESET_TEMP):
+    """The chain in the reset state of a conversion with swap low, its
+    operating point at temp printed node by node."""
+    circuit = chain_circuit(header, netlist, nodeset=None)
+    return f"""{circuit}
+.control
+set num_threads=1
+option temp={temp:g}
+op
+print all
+.endc
+.end
+"""
+
+
+def nodeset_lines(text):
+    """.nodeset lines for the circuit nodes of a printed operating point: not
+    the rails and sources, which are set anyway, nor the models' internal
+    nodes (with a #) or branch currents."""
+    lines = []
+    for raw in text.splitlines():
+        match = NODE_VOLTAGE.match(raw)
+        if not match:
+            continue
+        name, text_value = match.group(1).lower(), match.group(2)
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise BlockError(f"{name}: unread operating point value {text_value}") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{name}: operating point voltage {value}")
+        if "#" in name or name in ("vdda", "vddd") or name.endswith("_src"):
+            continue
+        lines.append(f".nodeset v({name})={value:.6g}")
+    if not lines:
+        raise BlockError("no node voltages in the operating point output")
+    return lines

@@ -48,8 +48,8 @@ more than it writes):
 
 The digital clock is five times cheaper, but the benches feed the clock
 through a source impedance with real edges, so it is not used. The whole
-circuit's decks now set reltol 1e-3 in benches/whole.inc; the block benches
-keep 1e-4, which their start-up transients need. At the other two corners:
+circuit's decks now set reltol 1e-3 in benches/whole.inc; the other benches
+keep the 1e-4 of the sign-off configuration. At the other two corners:
 
 | corner | reltol 1e-4 | reltol 1e-3 |
 |---|---|---|
@@ -57,3 +57,50 @@ keep 1e-4, which their start-up transients need. At the other two corners:
 | ff_hot, 70 C | 73,039 points, 232 s, D 29.2124 | 49,238 points, 144 s, D 29.2113 |
 
 D moved by at most 0.0011 cycles, about 0.001 C.
+
+## The run with reltol 1e-3, and where its time went
+
+The clean-clone run with reltol 1e-3 took 2104 s: rows 1698 s, faults 358 s.
+The readings took 140 to 260 s each under the full load against 92 to 144 s
+with at most four at once, so the machine's eight cores give about 1.5 times
+less each when all are busy. Read from the run folders' file times:
+
+- 0 to 800 s: the three accuracy jobs (27 readings) and the 60 mismatch
+  jobs, each of four block runs; 8 ngspice at all times.
+- 800 to 1500 s: clock at 70 C, supply (18 readings), start-up, current,
+  loop, model, logic, reset, flow and, one at a time, cmp_ramp.
+- 1500 to 1698 s: the clock sweep at 0 C and the rail current at 0 and 70 C,
+  the project's last two rows, three readings alone on the machine.
+- Faults: the mismatch row under its planted fault, 60 jobs two at a time,
+  each four block runs of 8 to 10 s; the other two faults ended in 40 s.
+
+The rows are bound by the cores' work (roughly 13,000 core-seconds: 10,800 in the
+readings' recorded times, the rest estimated from the block runs and decks), so the
+run needs less work, not better packing; only the last 200 s waited on the
+order of the rows.
+
+## Changes after that run
+
+| change | effect | figures |
+|---|---|---|
+| the whole circuit's clock pin left without its 10 fF load (benches/whole.inc) | 31,026 points and 92 s at tt, 37 C, against 44,527 and 121 s; 103 and 101 s at ss_cold 0 C and ff_hot 70 C | D -0.95804, -34.3752 and 29.2139, within 0.005 cycles of reltol 1e-4 |
+| each temperature's two block conversions in one transient after one operating point (tools/model_blocks.py) | the operating point took 4.5 s of a 6.9 s block run; the pair now takes 10.1 s instead of 13.8 s | mismatch sigma 0.3259 C at 0 C and 0.2592 C at 70 C, every sample within 0.0067 C of the earlier run; model_agreement 0.0165 C |
+| the project's rows with whole-circuit readings first among its own (signoff/tsense.toml) | their readings no longer run alone at the end | none |
+
+The second conversion of a block run starts from the first one's end, as in
+the controller, not from an operating point: its edges came 1.5 to 1.8 ns
+later and its I_ref 5e-5 higher than in a run of its own (ss_cold, 70 C,
+mismatch sample 20).
+
+Tried and not kept:
+
+- chgtol 1e-13 or 1e-12 on the readings: 35,000 or 30,000 points at tt,
+  37 C, but D moved by up to 0.017 and 0.042 cycles against reltol 1e-4,
+  because the comparators' small nodes lose their error control.
+- Clock edges from a 1 ps step through 50 ohm and 10 fF, or through 1 kohm
+  and 1 pF: 60 to 90% more points in the first 130 us.
+- Block runs at itl1 = itl2 = 100: half the time, but 17 of the 60 mismatch
+  runs failed their operating point. optran instead of gmin stepping gave no
+  operating point at all (node voltages of nan).
+- Running a second transient after the first in one process does not reuse
+  its operating point: the second took as many iterations.
