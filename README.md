@@ -158,6 +158,7 @@ and the records of the attempts.
 make reading     # one fast-mode reading of the whole circuit at typical, 37 C: D and the temperature
 make test        # what CI runs: the tests, signoff run on each configuration, the open items
 make mastercurve # typical corner at 0, 35 and 70 C; rewrites benches/mastercurve.inc
+make chain-nodeset  # the block runs' operating point at each corner; rewrites benches/chain_nodeset_*.inc
 make layout      # the drawn core, build/layout/tsense_core.gds
 make crossings   # each block's shortest bench at the crossings (doc/crossings.md)
 make mismatch-pooled  # the mismatch row over five seed sets of 30 samples

@@ -85,6 +85,7 @@ order of the rows.
 |---|---|---|
 | the whole circuit's clock pin left without its 10 fF load (benches/whole.inc) | 31,026 points and 92 s at tt, 37 C, against 44,527 and 121 s; 103 and 101 s at ss_cold 0 C and ff_hot 70 C | D -0.95804, -34.3752 and 29.2139, within 0.005 cycles of reltol 1e-4 |
 | each temperature's two block conversions in one transient after one operating point (tools/model_blocks.py) | the operating point took 4.5 s of a 6.9 s block run; the pair now takes 10.1 s instead of 13.8 s | mismatch sigma 0.3259 C at 0 C and 0.2592 C at 70 C, every sample within 0.0067 C of the earlier run; model_agreement 0.0165 C |
+| each block run's operating point started from the corner's operating point at 37 C without mismatch (benches/chain_nodeset_CORNER.inc, make chain-nodeset) | 20 to 150 Newton iterations where gmin stepping took 4,000 to 6,000; the mismatch bench at ss_cold, 30 samples, alone on the machine: 790 core-seconds against 1,257 without it | mismatch sigma 0.3258 C at 0 C and 0.2594 C at 70 C, every sample within 0.0098 C of the CI run before these changes; model_agreement 0.0167 C; the planted PTAT-pair fault still gives 0.8546 C |
 | the project's rows with whole-circuit readings first among its own (signoff/tsense.toml) | their readings no longer run alone at the end | none |
 
 The second conversion of a block run starts from the first one's end, as in
@@ -104,3 +105,7 @@ Tried and not kept:
   operating point at all (node voltages of nan).
 - Running a second transient after the first in one process does not reuse
   its operating point: the second took as many iterations.
+- One nodeset from tt for every corner: at ss_cold, 0 and 37 C, Newton's
+  method still failed from it and gmin stepping took 2,000 to 5,000
+  iterations, so each corner has its own include. Writing the voltages near
+  VDDA relative to VDDA did not help either.

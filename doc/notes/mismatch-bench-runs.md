@@ -79,6 +79,10 @@ move x.
 A planted fault gets the cores divided by the number of faults, two of the
 eight here, so the mismatch row under its fault took 13 minutes when each
 sample was one ngspice run of four conversions. Each conversion of a sample
-now runs in an ngspice run of its own, with the same netlist and seed, so
-every run draws the same sample and the four run side by side. The chain's
-largest step is 100 ns and its measure phase 200 cycles.
+then ran in an ngspice run of its own, with the same netlist and seed, so
+every run drew the same sample and the four ran side by side (5 minutes).
+Now each temperature's two conversions run back to back in one transient,
+as the controller runs them, after one operating point that starts from the
+corner's nodeset include; the two temperatures run side by side
+(doc/notes/ci-time.md). The chain's largest step is 100 ns and its measure
+phase 200 cycles.
