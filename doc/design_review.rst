@@ -42,8 +42,8 @@ First review
      - cmp_ramp bench, rows cmp_delay (at most 600 ns) and
        cmp_delay_difference (within 80 ns), extracted core, clean-clone CI
        run: at most 524.5 ns and -9.9 ns at all corners, 0 and 70 C. The
-       clock bench runs the whole circuit at 3, 4 and 5 MHz: 0.043 C at tt,
-       70 C and 0.034 C at 0 C (same run). The deck now starts from reset
+       clock bench runs the whole circuit at 3, 4 and 5 MHz: 0.046 C at tt,
+       70 C and 0.035 C at 0 C (same run). The deck now starts from reset
        (finding 19).
    * - 3
      - ss_cold, 37 C: x moves onto the trim point and both synchronisers
@@ -66,7 +66,7 @@ First review
      - x may move at most 0.2% over 1.35 to 1.65 V. The I_ref gain term is
        gone with fix 1.
      - supply bench (whole circuit at 1.35, 1.5 and 1.65 V) at every corner,
-       0 and 70 C: at most 0.405 C (clean-clone CI run, extracted core).
+       0 and 70 C: at most 0.406 C (clean-clone CI run, extracted core).
        The FE and mirror DC runs at both rails
        are not run on their own.
    * - 5
@@ -228,10 +228,11 @@ layout unless they say schematic.
      - Each reading stops three cycles after done (ngspice stop when), and
        every command bench takes its ngspice runs from one pool of core
        slots, one per core.
-     - CI wall time in the README: 2028 s on 8 cores on a clean clone, over
-       the 30-minute aim (pending, ci_time). Readings solve with KLU, about
-       10% faster, and the block runs of the model and mismatch benches run
-       one conversion an ngspice run, side by side.
+     - CI wall time in the README: 1139 s on 8 cores on a clean clone,
+       within the 30-minute aim. Readings solve with KLU at reltol 1e-3 with
+       the clock pin unloaded, and each block run of the model and mismatch
+       benches converts in both swap states after one operating point that
+       starts from the corner's nodeset (doc/notes/ci-time.md).
    * - 17
      - ss_cold with bcs R and C, 4 MHz: the held V_REF drifts 1.6 mV during
        the measure phase, in no budget.

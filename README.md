@@ -97,17 +97,17 @@ the corners and temperatures that the row runs at.
 | figure | limit | result | source | bench |
 |---|---|---|---|---|
 | conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | transistors | accuracy |
-| reading error after the 37 C trim, tt | 1.0 C | 0.168 C | transistors | accuracy |
+| reading error after the 37 C trim, tt | 1.0 C | 0.171 C | transistors | accuracy |
 | reading error after the 37 C trim, every corner | 2.0 C | 0.561 C (ss_cold) | transistors | accuracy |
 | mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.326 C (0.259 C at 70 C) | model fed by block runs | mismatch |
-| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.043 C (0.035 C) | transistors | clock |
-| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.405 C | transistors | supply |
+| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.046 C (0.035 C) | transistors | clock |
+| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.406 C | transistors | supply |
 | start-up to 1% of I_pt after a 10 us ramp | 50 us | 62.95 us at ss_cold, 70 C (open); 32.9 us at best | transistors | startup |
 | start-up leg residual once running | 0.1 nA | 0.00075 nA | transistors | startup |
 | analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.567 uA (at most 1.571 uA) | transistors | current |
 | phase margin of the base-node loop | 45 deg | 74.0 deg | transistors | loop |
 | model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
-| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.240 C | model, noise estimate | model |
+| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.249 C | model, noise estimate | model |
 | fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.311 C | model | model |
 | failed checks of the logic bench | 0 | 0 | controller RTL in the model, Icarus | logic |
 | controller outputs unknown after reset | 0 | 0 | controller RTL, Icarus | reset |
@@ -210,11 +210,13 @@ CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
 the controller from source and runs `make test`. On a clean clone with an empty HOME
 it exited 0 with `SIGNOFF OPEN` for tsense (23 of 25 rows met, the two
 misses listed in signoff/pending, and all three planted faults caught) and
-`SIGNOFF PASS` for tsense_core, in 2028 s of wall time on 8 cores with the
-machine otherwise idle (commit 8a59e98; an earlier run on the same circuit
-gave the figures above and took 2173 s). That is over the 30-minute aim
-(signoff/pending, ci_time). The rows took 1746 s, most of it in about 60
-whole-circuit readings of 180 to 300 s each, and the faults 250 s. The benches lvlup,
+`SIGNOFF PASS` for tsense_core, in 1139 s of wall time on 8 cores with the
+machine otherwise idle (commit 177ef0c; the commits after it change only
+docs, the plots' titles and the pending list). The rows took 902 s and the
+faults 205 s. A whole-circuit reading solves at reltol 1e-3 with the clock
+pin unloaded, and the model's block runs convert in both swap states after
+one operating point that starts from the corner's nodeset; what each change
+saved and moved is in doc/notes/ci-time.md. The benches lvlup,
 mirror_dc and mirror_steer have no row and are run only by hand while
 designing.
 

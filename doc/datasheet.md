@@ -54,7 +54,7 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 | mode | fine | conversions | reading time at 4 MHz | reading | LSB of the mean D | noise, 3 sigma at 70 C |
 |---|---|---|---|---|---|---|
 | fast | 0 | 4 | about 290 us | D = data / 4 | 0.25 cycle, about 0.3 C | not given (quantisation dominates) |
-| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.240 C (model, estimate) |
+| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.249 C (model, estimate) |
 
 A conversion is a 16-cycle reset, a 128-cycle reference phase and a measure
 phase that ends once both comparators have fired, about 290 cycles in all at
@@ -94,15 +94,15 @@ bcs passives) and the temperatures each row runs at.
 
 | parameter | condition | limit | value | source | bench |
 |---|---|---|---|---|---|
-| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.168 C | transistors, extracted core | accuracy |
+| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.171 C | transistors, extracted core | accuracy |
 | reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.561 C | transistors, extracted core | accuracy |
 | mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.326 C | model fed by block runs | mismatch |
-| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.043 C | transistors, extracted core | clock |
-| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.405 C | transistors, extracted core | supply |
+| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.046 C | transistors, extracted core | clock |
+| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.406 C | transistors, extracted core | supply |
 | analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.567 uA | transistors, extracted core | current |
 | start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 62.95 us at ss_cold, 70 C (missed) | schematic | startup |
 | model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
-| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.240 C | model, noise estimate | model |
+| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.249 C | model, noise estimate | model |
 | fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.311 C | model | model |
 
 The start-up misses its limit at the slow corner and 70 C. Take the first

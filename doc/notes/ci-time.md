@@ -8,6 +8,8 @@ The aim is 30 minutes for `.ci/run` on 8 cores. The clean-clone runs so far:
 | extracted core, readings stop at done, one pool of core slots | readings end three cycles after done | 2509 s, with another 8 ngspice on the machine for 34 min |
 | model, logic and flow benches added, readings on KLU | KLU in benches/whole.inc | rows 1513 s and faults 943 s; the run failed on the model fault, so no total was printed |
 | block runs split into one conversion an ngspice run, chain steps of 100 ns | see below | 2173 s, and 2028 s on the final tree with the same figures |
+| readings at reltol 1e-3 | below | 2104 s: rows 1698 s, faults 358 s |
+| clock pin unloaded, block runs of two conversions from the corner's nodeset, whole-circuit project rows first | below | 1139 s: rows 902 s, faults 205 s |
 
 A whole-circuit reading is about 60,000 time points for 385 us. After every
 clock edge the solver restarts at a small step and doubles it about a dozen
@@ -109,3 +111,13 @@ Tried and not kept:
   method still failed from it and gmin stepping took 2,000 to 5,000
   iterations, so each corner has its own include. Writing the voltages near
   VDDA relative to VDDA did not help either.
+
+## The run with these changes
+
+The clean-clone run on commit 177ef0c took 1139 s: rows 902 s and faults
+205 s, within the 30-minute aim, with tsense SIGNOFF OPEN on the same two
+misses and tsense_core SIGNOFF PASS. Its figures moved from the run before
+the changes by at most 0.009 C (fine-mode noise, a stretch row, 0.240 to
+0.249 C); the reading error at tt went from 0.168 to 0.171 C, the clock
+shift from 0.043 to 0.046 C and the supply shift from 0.405 to 0.406 C. The
+README table holds the figures.
