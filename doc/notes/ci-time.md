@@ -10,6 +10,7 @@ The aim is 30 minutes for `.ci/run` on 8 cores. The clean-clone runs so far:
 | block runs split into one conversion an ngspice run, chain steps of 100 ns | see below | 2173 s, and 2028 s on the final tree with the same figures |
 | readings at reltol 1e-3 | below | 2104 s: rows 1698 s, faults 358 s |
 | clock pin unloaded, block runs of two conversions from the corner's nodeset, whole-circuit project rows first | below | 1139 s: rows 902 s, faults 205 s |
+| the same circuit and benches, docs and the pending list updated (commit 93c64c5) | none | 1202 s: rows 930 s, faults 238 s, the same figures |
 
 A whole-circuit reading is about 60,000 time points for 385 us. After every
 clock edge the solver restarts at a small step and doubles it about a dozen
