@@ -4,9 +4,9 @@
 
 * KLU solves these long transients about 7% faster than the default sparse solver
 .option klu
-* A reading needs about a thousandth of a cycle in D, not the 1e-4 that the
-* block benches keep for their start-up; 1e-3 takes a third fewer time points
-* and moved D by at most 0.0011 cycles (doc/notes/ci-time.md)
+* A reading needs about a thousandth of a cycle in D, not the 1e-4 of the
+* sign-off configuration that the other benches keep; 1e-3 takes a third fewer
+* time points and moved D by at most 0.0011 cycles (doc/notes/ci-time.md)
 .option reltol=1e-3
 
 .param t_start=100u
@@ -25,7 +25,7 @@ Vclk clk_src 0 pulse(0 {vdig} {t_start - 2u} 2n 2n {0.5/fclk - 2n} {1/fclk})
 Rclk clk_src clk 50
 * The clock pin drives only the controller's input bridge, which has no
 * capacitance. A 10 fF pin load here shaped the 2 ns edge by under a
-* picosecond, but its charge at each edge corner set a quarter of a reading's
+* picosecond, but its charge at each edge corner set about 30% of a reading's
 * time points, so the pin is left unloaded (doc/notes/ci-time.md).
 Vrst rst_src 0 pwl(0 0 20u 0 20.002u {vdig})
 Rrst rst_src rst_n 1k

@@ -29,8 +29,8 @@ First review
        strong inversion.
      - mismatch bench at ss_cold, 0 and 70 C, 30 samples, in the
        clean-clone CI run: sigma 0.326 C against 0.5 C (model fed by block
-       runs, extracted core); pooled over five seed sets 0.369 C at 0 C on
-       the earlier chain bench (finding 14). The front_x bench prints x at
+       runs, extracted core); pooled over five seed sets 0.370 C at 0 C on
+       the model bench (finding 14). The front_x bench prints x at
        0, 37 and 70 C: with 30 samples at ss_cold its sigma is 1.9%, 1.85%
        and 1.75% of x (schematic), mostly a gain that the trim removes.
    * - 2
@@ -110,9 +110,11 @@ First review
      - wrong budget, CI past 30 min
      - Time the whole-circuit deck, run at most 3 ngspice at once in the
        command benches, and aim circuit faults at short benches.
-     - One whole-circuit reading with the extracted core takes 165 to 284 s
-       of ngspice on one thread (accuracy bench alone, 8 at once). The CI
-       wall time is in the README (finding 16).
+     - One whole-circuit reading with the extracted core takes 92 to 103 s
+       of ngspice on one thread at tt, ss_cold and ff_hot, at most four at
+       once, and 82 to 192 s with all eight cores busy in the CI run on
+       93c64c5
+       (doc/notes/ci-time.md). The CI wall time is in the README (finding 16).
 
 Second review
 -------------
@@ -200,14 +202,13 @@ layout unless they say schematic.
        w=8u l=40u, the mirror inputs and sinks at w=2u l=80u, and the output
        bank is cascoded. R_CT is 9.8 MOhm to keep x = 1 near 37 C, and the
        master curve was refitted.
-     - mismatch row (30 fixed-seed samples) and ``make mismatch-pooled``:
-       pooled sigma 0.369 C at 0 C and 0.255 C at 70 C over five seed sets
-       of 30 at ss_cold, with the comparators' dynamic delays sampled
-       (finding 15), against the plan's 0.35 C (pending, mismatch_budget).
-       That pooled run was made on the chain bench before the mismatch row
-       moved to the model, and has not been repeated since; the CI row on
-       the model gives 0.326 C at 0 C, against 0.326 C on the chain bench
-       at the same seed.
+     - mismatch row (30 fixed-seed samples) and ``make mismatch-pooled``,
+       on the model fed by block runs of two conversions from the corner's
+       nodeset (commit e9f2d10): pooled sigma 0.370 C at 0 C and 0.256 C at
+       70 C over five seed sets of 30 at ss_cold, each set at most 0.394 C,
+       against the plan's 0.35 C (pending, mismatch_budget). The earlier
+       chain bench gave 0.369 C and 0.255 C; the CI row gives 0.326 C at
+       0 C at its own seed.
    * - 15
      - The mismatch bench took the comparators as DC trip points with an
        ideal bias, so the dynamic delay mismatch between the two channels,

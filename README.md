@@ -131,8 +131,9 @@ comparator delays come from those runs (tools/model_blocks.py). The noise of
 the sinks and of a comparator enters the fine-mode runs as estimates from
 `.noise`. The mismatch row reads each sample through the same block runs
 and the model. The pooled mismatch sigma over five seed sets of 30 samples
-at ss_cold (`make mismatch-pooled`, run once outside CI on the earlier chain
-bench) is 0.369 C at 0 C and 0.255 C at 70 C, above the plan's 0.35 C at
+at ss_cold (`make mismatch-pooled` on commit e9f2d10, outside CI, the same
+model bench) is 0.370 C at 0 C and 0.256 C at 70 C, each set at most
+0.394 C against the row's 0.5 C, but above the plan's 0.35 C at
 0 C (signoff/pending). The crossings are in doc/crossings.md. All
 whole-circuit figures come from one fast-mode reading (4 conversions) with
 the controller acting in d_cosim, and each reading stops three cycles after

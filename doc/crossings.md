@@ -54,19 +54,21 @@ figures they are at 0 and 70 C.
 
 ## Whole circuit at the crossings
 
-The whole-circuit rows that run at every corner were run once at each
-crossing too (`signoff sim benches/crossings.toml accuracy --corner CROSSING`,
-and the same for supply), with the extracted core and the master curve of
-the typical corner. Every reading converted 4 of 4. The reading error is the
+The whole-circuit rows that run at every corner were run at each crossing
+too (`signoff sim benches/crossings.toml accuracy --corner CROSSING`, and the
+same for supply), with the extracted core and the master curve of the
+typical corner, on commit e9f2d10 (readings at reltol 1e-3 with the clock pin
+unloaded, doc/notes/ci-time.md). A first run before those two changes gave
+the same verdicts, with figures within 0.008 C of these. Every reading converted 4 of 4. The reading error is the
 largest over the nine temperatures after the 37 C trim, and the supply shift
 the largest over 1.35 to 1.65 V at 0 and 70 C.
 
 | crossing | reading error | limit | supply shift | limit | met |
 |---|---|---|---|---|---|
-| ss_cold_typ | 0.133 C | 2.0 C | 0.384 C | 0.5 C | yes |
-| ff_hot_low | 0.381 C | 2.0 C | 0.376 C | 0.5 C | yes |
-| ss_bcs | 0.417 C | 2.0 C | 0.365 C | 0.5 C | yes |
-| ff_wcs | 0.650 C | 2.0 C | 0.417 C | 0.5 C | yes |
+| ss_cold_typ | 0.138 C | 2.0 C | 0.382 C | 0.5 C | yes |
+| ff_hot_low | 0.373 C | 2.0 C | 0.371 C | 0.5 C | yes |
+| ss_bcs | 0.418 C | 2.0 C | 0.364 C | 0.5 C | yes |
+| ff_wcs | 0.655 C | 2.0 C | 0.421 C | 0.5 C | yes |
 
 The clock and mismatch rows, which the specification sets at tt and ss_cold,
 were not run at the crossings.
