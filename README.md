@@ -213,8 +213,10 @@ it exited 0 with `SIGNOFF OPEN` for tsense (23 of 25 rows met, the two
 misses listed in signoff/pending, and all three planted faults caught) and
 `SIGNOFF PASS` for tsense_core, in 1139 s of wall time on 8 cores with the
 machine otherwise idle (commit 177ef0c; the commits after it change only
-docs, the plots' titles and the pending list; a second clean-clone run on
-commit 93c64c5 gave the same figures in 1202 s). The rows took 902 s and the
+docs, the plots' titles and the pending list; further clean-clone runs on
+commit 93c64c5 and on 0ab3a4d, the last before this text, gave the same
+figures in 1202 s and 1258 s, both ending `SIGNOFF PASS tsense_core` after
+`SIGNOFF OPEN tsense`). The rows took 902 s and the
 faults 205 s. A whole-circuit reading solves at reltol 1e-3 with the clock
 pin unloaded, and the model's block runs convert in both swap states after
 one operating point that starts from the corner's nodeset; what each change

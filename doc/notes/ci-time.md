@@ -11,6 +11,7 @@ The aim is 30 minutes for `.ci/run` on 8 cores. The clean-clone runs so far:
 | readings at reltol 1e-3 | below | 2104 s: rows 1698 s, faults 358 s |
 | clock pin unloaded, block runs of two conversions from the corner's nodeset, whole-circuit project rows first | below | 1139 s: rows 902 s, faults 205 s |
 | the same circuit and benches, docs and the pending list updated (commit 93c64c5) | none | 1202 s: rows 930 s, faults 238 s, the same figures |
+| the same, with comments, docs and pending reasons updated (commit 0ab3a4d) | none | 1258 s: rows 1012 s, faults 207 s, the same figures |
 
 A whole-circuit reading is about 60,000 time points for 385 us. After every
 clock edge the solver restarts at a small step and doubles it about a dozen
