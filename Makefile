@@ -7,7 +7,7 @@ CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlu
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/tsense_fe_loop.spice \
   build/xschem/tsense_cmp_dc.spice
 
-.PHONY: all netlists layout layout-png rtl flow test reading mastercurve chain-nodeset crossings mismatch-pooled clean
+.PHONY: all netlists layout layout-png schematic-png rtl flow test reading mastercurve chain-nodeset crossings mismatch-pooled clean
 
 all: netlists layout rtl
 
@@ -52,6 +52,18 @@ build/xschem/tsense_cmp_dc.spice: build/xschem/tsense_cmp.spice
 	    -e 's/^\.subckt tsense_cmp /.subckt tsense_cmp_dc /' $< > $@
 	@grep -q '^\.subckt tsense_cmp_dc ' $@
 
+# doc/plots/tsense_fe_sch.png and tsense_cmp_sch.png for the datasheet: xschem
+# prints SVG in batch on a light background, rsvg-convert (librsvg2-bin) rasterises
+SCHEMATIC_PNGS := doc/plots/tsense_fe_sch.png doc/plots/tsense_cmp_sch.png
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/plots/%_sch.png: xschem/%.sch
+	@mkdir -p build/plots $(HOME)/.xschem
+	xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --svg --plotfile $(abspath build/plots/$*.svg) $< > /dev/null
+	rsvg-convert -b white -w 1800 build/plots/$*.svg -o $@
+
 # the controller as d_cosim loads it in the whole-circuit decks
 rtl: build/rtl/tsense_cosim.vvp
 
@@ -86,7 +98,7 @@ crossings: netlists layout rtl
 	  echo "== $$bench at $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner \
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
-	  grep -E '^row |^$$bench ' build/crossings/$$bench.$$corner.log; \
+	  grep -E "^row |^$$bench " build/crossings/$$bench.$$corner.log || exit 1; \
 	done; done
 
 # mismatch row over five seed sets of 30 samples, outside CI
@@ -103,7 +115,7 @@ mismatch-pooled: netlists layout rtl
 
 # one fast-mode reading of the whole circuit at typical, 37 C: D, temperature, rail current
 reading: netlists layout rtl
-	signoff sim signoff/tsense.toml current --corner tt
+	signoff sim signoff/tsense.toml current --corner tt --at temp=37
 
 # what CI runs: the measurement tests, every sign-off configuration, the open items
 test: netlists layout rtl

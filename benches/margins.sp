@@ -6,8 +6,8 @@ Vddd vddd 0 {vdig}
 * front end and mirror, sinks into ramp nodes held at their lowest (0.74 V)
 Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_ctl meas_ctl tsense_mirror
-Vref_ctl ref_ctl 0 0
-Vmeas_ctl meas_ctl 0 {vdd}
+Vref_ctl ref_ctl 0 pwl(0 0 1u 0 1.1u {vdd})
+Vmeas_ctl meas_ctl 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 Vsnk_pt snk_pt 0 0.74
 Vsnk_ct snk_ct 0 0.74
 Vsnk_ref snk_ref 0 0.74
@@ -128,11 +128,12 @@ print mir_pt_in_cas mir_pt_in mir_ct_in_cas mir_ct_in mir_pt_sink mir_ct_sink mi
 print pt_tail pt_inp pt_inn pt_loadx pt_loady pt_outx pt_outy pt_bias
 print ct_tail ct_inp ct_inn ct_loadx ct_loady ct_outx ct_outy ct_bias
 
-* sinks steered to the reference capacitor
-let vdd_now = v(vdda)
-alter Vref_ctl dc = $&vdd_now
-alter Vmeas_ctl dc = 0
-op
+* Sinks steered to the reference capacitor. The controls switch at 1 us of a
+* transient that starts from the operating point above, and the devices are
+* read at its end. A second operating point from scratch found no solution at
+* ff_hot_low, 0 C; after 60 us the steered state matches an operating point
+* within 0.02 mV where both converge.
+tran 10n 60u
 let mir_pt_to_ref = @n.xmirror.xmpt_to_ref.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_to_ref.nsg13_hv_nmos[vdss]
 let mir_ct_to_ref = @n.xmirror.xmct_to_ref.nsg13_hv_nmos[vds] - @n.xmirror.xmct_to_ref.nsg13_hv_nmos[vdss]
 let mir_pt_sink_ref = @n.xmirror.xmpt_sink.nsg13_hv_nmos[vds] - @n.xmirror.xmpt_sink.nsg13_hv_nmos[vdss]

@@ -21,7 +21,7 @@ Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save i(Vipt) i(Vict) v(xdut.start) @n.xdut.xms1.nsg13_hv_nmos[ids] @n.xdut.xms3.nsg13_hv_nmos[ids]
+save i(Vipt) i(Vict) v(xdut.start) v(xdut.col1) @n.xdut.xms1.nsg13_hv_nmos[ids] @n.xdut.xms3.nsg13_hv_nmos[ids]
 tran 50n 150u
 
 * settled once I_pt stays within 1% of its value at the end
@@ -32,6 +32,17 @@ meas tran settle when band=0 cross=last
 let settle_us = settle * 1e6
 let ipt_na = final * 1e9
 print settle_us ipt_na
+
+* the kick's overshoot: the I_pt peak, and Q1's collector once it has first
+* come up to its operating level, which must stay clear of saturation
+let ipt_peak_na = vecmax(ipt) * 1e9
+let ipt_peak_ratio = vecmax(ipt) / final
+let col1 = v(xdut.col1)
+let col1_up = col1 - 0.8 * col1[length(col1) - 1]
+meas tran t_col1_up when col1_up=0 rise=1
+meas tran col1_low min col1 from=t_col1_up to=150u
+let col1_min_mv = col1_low * 1e3
+print ipt_peak_na ipt_peak_ratio col1_min_mv
 
 * the start-up leg's residual once running, at the end of the run; a fresh
 * operating point can fall back to a transient one and land short of the

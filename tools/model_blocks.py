@@ -281,9 +281,10 @@ SENSE_OHMS = 1e6
 NOISE_LINE = re.compile(r"^\s*(noise_\w+)\s*=\s*(" + NUMBER + r")\s*$")
 
 
-def noise_deck(header, netlist, temp, vref_drop=0.4):
+def noise_deck(header, netlist, temp, vref_drop=0.315):
     """Front end and mirror with the sinks held through noiseless resistors,
-    and a comparator copy biased from the front end at its trip point."""
+    and a comparator copy biased from the front end at its trip point, with
+    V_REF at its nominal drop (vref bench at tt, 37 C, 4 MHz)."""
     comparator = ROOT / "build" / "xschem" / "tsense_cmp_dc.spice"
     return f"""* tsense front end, mirror and comparator: noise estimates for the sensor model
 .include {header}

@@ -35,3 +35,6 @@ current source at 0.6 V of input. It can be met by keeping the largest V_REF
 drop at 1.35 V to about 0.62 V (the worst case today is 0.683 V, at ss, 0 C,
 bcs R and C, 3 MHz), for example with a smaller I_ref to C_ref ratio, or by
 an input stage that does not stack a tail under the pair.
+
+The drop was brought inside the window instead: the sinks copy 0.82 of the
+mirror inputs, and the largest drop measured is now 0.509 V (vref-drop.md).

@@ -66,3 +66,6 @@ ss_cold, 70 C (start-up bench, schematic), with the other corners at 32.9 to
 70 C) and the phase margin is 74.0 to 84.9 deg (loop bench, every corner, 0
 and 70 C). A faster tail needs less capacitance or more transconductance on pg,
 which the matching area does not allow at 53 nA.
+
+The redesign that meets the row, with the pair at twice its current and a
+kick coupled to the supply ramp, is in fe-startup-tail.md.
