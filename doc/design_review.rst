@@ -28,9 +28,9 @@ First review
        (tsense_mirror steers both sinks onto C_ref). The NMOS half is in
        strong inversion.
      - mismatch bench at ss_cold, 0 and 70 C, 30 samples, in the
-       clean-clone CI run: sigma 0.326 C against 0.5 C (model fed by block
-       runs, extracted core); pooled over five seed sets 0.370 C at 0 C on
-       the model bench (finding 14). The front_x bench prints x at
+       clean-clone CI run on 5651818: sigma 0.277 C against 0.5 C (model fed
+       by block runs, extracted core); pooled over five seed sets 0.305 C
+       at 0 C on the model bench (finding 14). The front_x bench prints x at
        0, 37 and 70 C: with 30 samples at ss_cold its sigma is 1.9%, 1.85%
        and 1.75% of x (schematic), mostly a gain that the trim removes.
    * - 2
@@ -42,8 +42,8 @@ First review
      - cmp_ramp bench, rows cmp_delay (at most 600 ns) and
        cmp_delay_difference (within 80 ns), extracted core, clean-clone CI
        run: at most 524.5 ns and -9.9 ns at all corners, 0 and 70 C. The
-       clock bench runs the whole circuit at 3, 4 and 5 MHz: 0.046 C at tt,
-       70 C and 0.035 C at 0 C (same run). The deck now starts from reset
+       clock bench runs the whole circuit at 3, 4 and 5 MHz: 0.057 C at tt,
+       70 C and 0.056 C at 0 C (same run). The deck now starts from reset
        (finding 19).
    * - 3
      - ss_cold, 37 C: x moves onto the trim point and both synchronisers
@@ -66,7 +66,8 @@ First review
      - x may move at most 0.2% over 1.35 to 1.65 V. The I_ref gain term is
        gone with fix 1.
      - supply bench (whole circuit at 1.35, 1.5 and 1.65 V) at every corner,
-       0 and 70 C: at most 0.406 C (clean-clone CI run, extracted core).
+       0 and 70 C: at most 0.336 C (clean-clone CI run, extracted core), and
+       at most 0.338 C at the four crossings (doc/crossings.md).
        The FE and mirror DC runs at both rails
        are not run on their own.
    * - 5
@@ -78,17 +79,17 @@ First review
        own bias, and a base node driven by a PMOS from an NMOS
        common-source stage.
      - margins bench, row stack_margin: the smallest V_DS - V_DSsat is
-       67 mV at 0 C and 86 mV at 70 C with the comparator inputs at
-       VDDA - 0.55 V, ss_cold. With the inputs at VDDA - 0.75 V (row
-       stack_margin_range) the comparator tail leaves saturation, -73 mV
-       (finding 12, pending).
+       67.7 mV at 0 C and 76.9 mV at 70 C with the comparator inputs at
+       VDDA - 0.55 V, ss_cold. Row stack_margin_range, with the inputs at
+       the largest V_REF drop measured plus 30 mV (VDDA - 0.54 V), gives
+       75.4 mV (finding 28).
    * - 6
      - ff, 1.65 V, 70 C: 10 nA of start-up leg once running unbalances the
        1:8 pair by 8.8% (14 C).
      - breaks reading_error
      - The start-up leg is held fully off once the loop runs.
-     - startup bench, row startup_residual: at most 0.00075 nA at every
-       corner, 0 and 70 C, and 0.0008 nA at the crossings.
+     - startup bench, row startup_residual: at most 0.0010 nA at every
+       corner, 0 and 70 C, and 0.0011 nA at the crossings.
    * - 7
      - V_REF is largest with bcs R and C (0.66 V below VDDA at 3 MHz), where
        the comparator's input pair runs out of headroom at ss, 0 C.
@@ -102,8 +103,9 @@ First review
        in full.
      - wrong budget
      - Rail budget of 1.35 uA with two sinks.
-     - current bench, row rail_current: 1.567 uA at tt, 37 C
-       (clean-clone CI run, extracted core).
+     - current bench, row rail_current: 1.713 uA at tt, 37 C
+       (clean-clone CI run, extracted core), with the pair at twice its
+       current (finding 26).
    * - 9
      - CI: nine whole-circuit transients in series at an unmeasured length
        each.
@@ -137,8 +139,10 @@ Second review
      - Once the core is drawn, the accuracy and clock benches replace the
        schematic tsense_core with a netlist freshly extracted from the
        checked layout and fail when it is missing or older than the layout.
-     - Not built yet: the drawn core is on the pending list with this rule,
-       and reading_error and clock_shift stay pending until then.
+     - signoff/tsense.toml gives tsense_core its layout, so every bench
+       that uses the core, the accuracy and clock benches among them,
+       simulates the netlist that signoff extracts from
+       build/layout/tsense_core.gds in the same run (README, Sign-off).
    * - 11
      - The mismatch row takes sigma over samples. If mismatch.error_c were
        the largest absolute error, as in the accuracy bench, the
@@ -180,7 +184,8 @@ layout unless they say schematic.
        VDDA - 0.25 V and VDDA - 0.75 V, every corner, 0 and 70 C: at most
        544 ns and -11.3 to +14.0 ns; met at the four crossings
        (doc/crossings.md). The tail leaves saturation below about
-       VDDA - 0.64 V at 0 C (stack_margin_range, pending).
+       VDDA - 0.64 V at 0 C, so the V_REF drop was brought down to 0.313 V
+       nominal and at most 0.509 V (finding 28).
    * - 13
      - ff_hot, 0 C: the start-up kick (6 I_pt, spread 5 times over corners)
        overshoots, Cm's displacement current starves MN3 and the loop slides
@@ -189,10 +194,10 @@ layout unless they say schematic.
      - Both pg and gdrv are kicked through one degenerated 1.05 MOhm leg,
        and the release waits for a bipolar detector unit on the base node.
        Cm and Rz are kept.
-     - startup row: 32.9 to 49.7 us at tt and ff_hot and at ss_cold, 0 C,
-       62.96 us at ss_cold, 70 C (open, two redesigns recorded in
-       doc/notes/fe-startup-redesign.md). The crossings ss_cold_typ and
-       ff_wcs miss too. Loop 74.0 to 84.9 deg.
+     - startup row: 24.4 to 38.3 us at every corner, 0 and 70 C, and at
+       most 36.4 us at the crossings, after the redesign of finding 21
+       (doc/notes/fe-startup-tail.md); the two earlier redesigns are in
+       doc/notes/fe-startup-redesign.md. Loop 76.8 to 83.5 deg.
    * - 14
      - ss_cold, 0 C: the mismatch row passed only by its seed, about 0.55 C
        pooled over five seed sets; Q1 alone was 51% of the variance because
@@ -204,11 +209,11 @@ layout unless they say schematic.
        master curve was refitted.
      - mismatch row (30 fixed-seed samples) and ``make mismatch-pooled``,
        on the model fed by block runs of two conversions from the corner's
-       nodeset (commit e9f2d10): pooled sigma 0.370 C at 0 C and 0.256 C at
-       70 C over five seed sets of 30 at ss_cold, each set at most 0.394 C,
-       against the plan's 0.35 C (pending, mismatch_budget). The earlier
-       chain bench gave 0.369 C and 0.255 C; the CI row gives 0.326 C at
-       0 C at its own seed.
+       nodeset (commit 5651818): pooled sigma 0.305 C at 0 C and 0.227 C at
+       70 C over five seed sets of 30 at ss_cold, each set at most 0.371 C,
+       within the plan's 0.35 C. On the first front end (commit e9f2d10)
+       the pool gave 0.370 C and 0.256 C. The CI row gives 0.277 C at 0 C
+       at its own seed.
    * - 15
      - The mismatch bench took the comparators as DC trip points with an
        ideal bias, so the dynamic delay mismatch between the two channels,
@@ -229,7 +234,7 @@ layout unless they say schematic.
      - Each reading stops three cycles after done (ngspice stop when), and
        every command bench takes its ngspice runs from one pool of core
        slots, one per core.
-     - CI wall time in the README: 1139 s on 8 cores on a clean clone,
+     - CI wall time in the README: 1314 s on 8 cores on a clean clone,
        within the 30-minute aim. Readings solve with KLU at reltol 1e-3 with
        the clock pin unloaded, and each block run of the model and mismatch
        benches converts in both swap states after one operating point that
@@ -266,3 +271,68 @@ layout unless they say schematic.
        the pins and checks them against the comparator edges (current bench
        at tt: counts -32, -1 and 27 or 28 at 0, 37 and 70 C, data the sum of
        the counts, valid 1).
+
+Review of the next phase
+------------------------
+
+The plan for the next phase (start-up with margin, the comparator window,
+self-test, power-down and the range below 0 C) was read against the built
+netlists with short block decks, before any of it was built. The rows below
+are the findings that the start-up and the comparator window take up.
+Findings 22 to 25, 27 and 29 concern the self-test, power-down, the range
+below 0 C and the mismatch runs on transistors, which are not built yet. The
+figures below come from the front end and mirror as schematics with the
+core extracted from its layout, in the clean-clone CI run on 5651818 unless
+they name another bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Start-up, tt, 0 C: I_pt peaks at 3.8 uA (80 times final) and col1
+       falls to 12 mV, so Q1 saturates and pg overshoots; doubling the
+       pair's current at the same W/L raises gm only 1.5 times, and MC1a
+       and MC2a at four times their area add about 1.4 pF to pg.
+     - breaks startup with the planned fix
+     - The pair and its mirror run at twice the current with twice the W/L
+       on the same gate area (w=11.3u l=28.3u at about 106 nA), so gm
+       doubles with the same C_pg. The kick starts during the supply ramp:
+       Ck and Ck2 couple pg and gdrv to a node held at VSS until the
+       release, so both lines end the ramp near their operating point.
+       MC1a and MC2a stay small. The mirror's vcas capacitor goes to VDDA,
+       so its bias no longer starts late (doc/notes/fe-startup-tail.md).
+     - startup bench, which prints the I_pt peak and col1's minimum: at
+       most 38.3 us (ss_cold, 70 C) at every corner, 0 and 70 C, and
+       36.4 us at the four crossings (ff_wcs, 70 C); I_pt peaks at 3.2
+       times final at most and col1 stays at 99.5 mV or more (ff_wcs,
+       0 C), against 81 times and 12 mV before. Loop 76.8 to 83.5 deg,
+       leg residual at most 0.0011 nA.
+   * - 26
+     - Rail current: halving the resistors doubles every front-end branch
+       but the start-up pull-up, which adds 254 nA rather than the 150 nA
+       planned (1.82 uA against a 1.8 uA budget).
+     - wrong budget
+     - The detector copies Qs at half (MP4), so MN4 and the cascode bias
+       stay near 13 nA. Budget 1.85 uA at tt, 37 C.
+     - current bench, row rail_current: 1.713 uA at tt, 37 C, and 1.687
+       and 1.729 uA at 0 and 70 C (rail_current_range); the sinks draw
+       about 19 nA less since finding 28.
+   * - 28
+     - V_REF at -30 C: I_ref is flat, so a nominal drop of 0.35 V gives
+       0.60 V at ss, bcs, 3 MHz against a window of 0.59 V; at 0 C the
+       first circuit's 0.4 V nominal drop reached 0.626 V at the ss_bcs
+       crossing and the comparator tail left saturation.
+     - no margin at -30 C
+     - The sinks copy 0.82 of the mirror inputs (w=2u l=97.5u against
+       l=80u), so the nominal drop is 0.313 V at tt, 37 C, 4 MHz. N0 = 128
+       and the 2:1:1 ratio are kept (doc/notes/vref-drop.md).
+     - vref bench: 0.313 V nominal and at most 0.509 V at the ss_bcs
+       crossing, 3 MHz, 1.35 V. Row stack_margin_range holds the
+       comparator inputs at that drop plus 30 mV (VDDA - 0.54 V): 75.4 mV
+       at ss_cold, 0 C. Not yet run at -30 C.

@@ -1,7 +1,7 @@
 # tsense
 
 tsense is a clock-independent temperature sensor IP for IHP SG13G2, made for a
-body-temperature patch. It reads 0 to 70 C on about 1.6 uA from the analog
+body-temperature patch. It reads 0 to 70 C on about 1.7 uA from the analog
 rail, and its reading does not depend on the patch's ring-oscillator clock.
 
 The sensor is a ratiometric time-domain converter. A capacitor C_ref is
@@ -14,7 +14,7 @@ With C_ref = 2 C_pt = 2 C_ct the count is
     D = 64 (1/x - x),   x = I_ct / I_pt
 
 so the clock frequency, the absolute capacitance and the gain of the current
-chain all cancel. D runs from about -33 cycles at 0 C to +28 at 70 C, and a
+chain all cancel. D runs from about -30 cycles at 0 C to +28 at 70 C, and a
 master curve T = g(D) with a one-point trim at 37 C turns it into a
 temperature. The readout and the bipolar front end follow B. Wang, M.-K. Law,
 A. Bermak and H. C. Luong, "A Passive RFID Tag Embedded Temperature Sensor
@@ -49,8 +49,8 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 
 | block | file | content |
 |---|---|---|
-| front end | xschem/tsense_fe.sch | npn13G2 pair (4 and 32 separate devices), rppd R_PT and R_B (1.05 MOhm each), R_CT (9.8 MOhm), NMOS sense stage and PMOS base driver, Miller compensation, start-up that kicks pg and gdrv through one degenerated leg and lets go once a detector unit on the base node conducts, cascoded PMOS output bank |
-| mirror | xschem/tsense_mirror.sch | cascoded NMOS inputs with their own cascode bias, two strong-inversion sinks, each with three cascodes that steer it to C_ref, to its own capacitor or to VDDA |
+| front end | xschem/tsense_fe.sch | npn13G2 pair (4 and 32 separate devices) at about 106 nA, rppd R_PT and R_B (525 kOhm each), R_CT (5.1 MOhm), NMOS sense stage and PMOS base driver, Miller compensation, start-up that couples pg and gdrv to the supply ramp and kicks them through one degenerated leg, and lets go once a detector unit on the base node conducts, cascoded PMOS output bank copying the pair at 1:2 (about 53 nA) |
+| mirror | xschem/tsense_mirror.sch | cascoded NMOS inputs with their own cascode bias, two strong-inversion sinks copying 0.82 of the inputs (which sets the V_REF drop), each with three cascodes that steer it to C_ref, to its own capacitor or to VDDA |
 | integrators | xschem/tsense_integ.sch | 16 cap_cmim units of 1 pF (C_ref 8, C_pt 4, C_ct 4) to VDDA, PMOS reset switches 2:1:1 |
 | comparator | xschem/tsense_cmp.sch | PMOS swap switches in an n-well on the comparator's own ramp input, a dummy well on vref, NMOS-input current-mirror amplifier with a cross-coupled load, output inverter on VDDD |
 | core | xschem/tsense_core.sch, layout/tsense_core.tcl | the integrator array and two comparators, drawn in Magic (layout/README.md) |
@@ -97,18 +97,19 @@ the corners and temperatures that the row runs at.
 | figure | limit | result | source | bench |
 |---|---|---|---|---|
 | conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | transistors | accuracy |
-| reading error after the 37 C trim, tt | 1.0 C | 0.171 C | transistors | accuracy |
-| reading error after the 37 C trim, every corner | 2.0 C | 0.561 C (ss_cold) | transistors | accuracy |
-| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.326 C (0.259 C at 70 C) | model fed by block runs | mismatch |
-| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.046 C (0.035 C) | transistors | clock |
-| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.406 C | transistors | supply |
-| start-up to 1% of I_pt after a 10 us ramp | 50 us | 62.95 us at ss_cold, 70 C (open); 32.9 us at best | transistors | startup |
-| start-up leg residual once running | 0.1 nA | 0.00075 nA | transistors | startup |
-| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.567 uA (at most 1.571 uA) | transistors | current |
-| phase margin of the base-node loop | 45 deg | 74.0 deg | transistors | loop |
-| model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
-| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.249 C | model, noise estimate | model |
-| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.311 C | model | model |
+| reading error after the 37 C trim, tt | 1.0 C | 0.136 C | transistors | accuracy |
+| reading error after the 37 C trim, every corner | 2.0 C | 0.556 C (ss_cold) | transistors | accuracy |
+| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.277 C (0.192 C at 70 C) | model fed by block runs | mismatch |
+| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.057 C (0.056 C) | transistors | clock |
+| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.336 C | transistors | supply |
+| start-up to 1% of I_pt after a 10 us ramp | 50 us | 38.3 us at ss_cold, 70 C; 24.4 us at best | transistors | startup |
+| start-up leg residual once running | 0.1 nA | 0.0010 nA | transistors | startup |
+| I_pt peak and col1's lowest point during start-up | none (budget: 5 times final, Q1 out of saturation) | 2.07 times (ss_cold, 0 C), 262 mV (ff_hot, 70 C) | transistors | startup |
+| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.713 uA (at most 1.729 uA) | transistors | current |
+| phase margin of the base-node loop | 45 deg | 76.8 deg | transistors | loop |
+| model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.011 C | model and transistors | model |
+| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.266 C | model, noise estimate | model |
+| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.209 C | model | model |
 | failed checks of the logic bench | 0 | 0 | controller RTL in the model, Icarus | logic |
 | controller outputs unknown after reset | 0 | 0 | controller RTL, Icarus | reset |
 | worst setup slack, routed controller, slow and fast corners, 5% derate | 0 ns | 67.9 ns | stock OpenROAD flow | flow |
@@ -117,8 +118,8 @@ the corners and temperatures that the row runs at.
 | comparator delay at 12.5 mV/us, V_REF 0.4 V below VDDA | 600 ns | 524.5 ns | transistors | cmp_ramp |
 | the same, V_REF 0.25 and 0.75 V below VDDA | 600 ns | 543.9 ns | transistors | cmp_ramp |
 | comparator delay difference, 13.9 less 11.1 mV/us (range ends) | 80 ns | -9.9 ns (14.0 ns) | transistors | cmp_ramp |
-| smallest V_DS - V_DSsat, ss_cold, comparators at VDDA - 0.55 V | 0 mV | 67.4 mV | transistors | margins |
-| the same, comparators at VDDA - 0.75 V | 0 mV | -72.6 mV (open, comparator tail) | transistors | margins |
+| smallest V_DS - V_DSsat, ss_cold, comparators at VDDA - 0.55 V | 0 mV | 67.7 mV | transistors | margins |
+| the same, comparators at VDDA - 0.54 V, the largest V_REF drop measured (0.509 V) plus 30 mV | 0 mV | 75.4 mV | transistors | margins |
 | core area, drawn | | 62636 um2 (287.4 x 218.0 um) | layout | `signoff run signoff/tsense_core.toml` |
 | comparator delay, extracted core alone | 600 ns | 524.5 ns | transistors | tsense_core.toml, cmp_ramp |
 | controller area | | 17781 um2 core, 682 cells | stock OpenROAD flow | flow |
@@ -131,10 +132,11 @@ comparator delays come from those runs (tools/model_blocks.py). The noise of
 the sinks and of a comparator enters the fine-mode runs as estimates from
 `.noise`. The mismatch row reads each sample through the same block runs
 and the model. The pooled mismatch sigma over five seed sets of 30 samples
-at ss_cold (`make mismatch-pooled` on commit e9f2d10, outside CI, the same
-model bench) is 0.370 C at 0 C and 0.256 C at 70 C, each set at most
-0.394 C against the row's 0.5 C, but above the plan's 0.35 C at
-0 C (signoff/pending). The crossings are in doc/crossings.md. All
+at ss_cold (`make mismatch-pooled` on commit 5651818, outside CI, the same
+model bench) is 0.305 C at 0 C and 0.227 C at 70 C, each set at most
+0.371 C against the row's 0.5 C and the pool within the plan's 0.35 C (on
+the first front end it was 0.370 C at 0 C). The crossings are in
+doc/crossings.md. All
 whole-circuit figures come from one fast-mode reading (4 conversions) with
 the controller acting in d_cosim, and each reading stops three cycles after
 done.
@@ -161,6 +163,7 @@ make test        # what CI runs: the tests, signoff run on each configuration, t
 make mastercurve # typical corner at 0, 35 and 70 C; rewrites benches/mastercurve.inc
 make chain-nodeset  # the block runs' operating point at each corner; rewrites benches/chain_nodeset_*.inc
 make layout      # the drawn core, build/layout/tsense_core.gds
+make schematic-png  # doc/plots/tsense_fe_sch.png and tsense_cmp_sch.png from the schematics (needs rsvg-convert)
 make crossings   # each block's shortest bench at the crossings (doc/crossings.md)
 make mismatch-pooled  # the mismatch row over five seed sets of 30 samples
 make logic-bench # self-checking bench of the controller inside the model: failures = N
@@ -168,6 +171,7 @@ make reset-test  # controller outputs unknown after reset, in Icarus: unknown_ou
 make flow        # the controller through the stock OpenROAD flow into build/flow, on 2 threads
 python3 tools/area_estimate.py NETLIST...  # area estimate of undrawn blocks from their netlists
 signoff sim signoff/tsense.toml front_x --corner ss_cold --samples 30  # spread of x at 0, 37 and 70 C
+signoff sim signoff/tsense.toml vref --corner tt --at fclk=3e6  # V_REF's drop after the reference phase
 ```
 
 `make reading` prints `d_counts` (D in cycles), `temp_c` (the master curve's
@@ -208,20 +212,22 @@ netlist that signoff extracts from build/layout/tsense_core.gds, capacitance
 only.
 
 CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
-the controller from source and runs `make test`. On a clean clone with an empty HOME
-it exited 0 with `SIGNOFF OPEN` for tsense (23 of 25 rows met, the two
-misses listed in signoff/pending, and all three planted faults caught) and
-`SIGNOFF PASS` for tsense_core, in 1139 s of wall time on 8 cores with the
-machine otherwise idle (commit 177ef0c; the commits after it change only
-docs, the plots' titles and the pending list; further clean-clone runs on
-commit 93c64c5 and on 0ab3a4d, the last before this text, gave the same
-figures in 1202 s and 1258 s, both ending `SIGNOFF PASS tsense_core` after
-`SIGNOFF OPEN tsense`). The rows took 902 s and the
-faults 205 s. A whole-circuit reading solves at reltol 1e-3 with the clock
+the controller from source and runs `make test`. On a clean clone with an
+empty HOME it exited 0 with `SIGNOFF PASS` for tsense (25 of 25 rows met and
+all three planted faults caught) and `SIGNOFF PASS` for tsense_core, in
+1314 s of wall time on 8 cores with the machine otherwise idle (commit
+5651818; the plots come from that run). A second clean-clone run on
+de884a8, after the front end, mirror and comparator schematics were drawn
+with wires and their netlists kept line for line, gave the same figures and
+verdicts in 1337 s; the commits after it change only docs and the pending list. The rows
+took 1016 s and 1030 s, the faults 255 s and 269 s. signoff/pending
+still lists the mismatch row at the crossings and the supply shift under
+mismatch, which have not been run on transistors.
+A whole-circuit reading solves at reltol 1e-3 with the clock
 pin unloaded, and the model's block runs convert in both swap states after
 one operating point that starts from the corner's nodeset; what each change
 saved and moved is in doc/notes/ci-time.md. The benches lvlup,
-mirror_dc and mirror_steer have no row and are run only by hand while
+mirror_dc, mirror_steer and vref have no row and are run only by hand while
 designing.
 
 The controller goes through the stock OpenROAD flow for ihp-sg13g2

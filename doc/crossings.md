@@ -18,22 +18,26 @@ the 3 and 5 MHz clocks are covered through the V_REF they give.
 ## Results
 
 Each line is one `signoff sim benches/crossings.toml BENCH --corner CROSSING`
-run on the committed circuit, with the core extracted from its layout (the
-front end, mirror and level shifter are schematic). Where a row has two
-figures they are at 0 and 70 C.
+run (`make crossings`), with the core extracted from its layout and the
+front end, mirror and level shifter schematic, on the front end with the
+pair at twice its current (doc/notes/fe-startup-tail.md) and the sinks
+copying 0.82 (doc/notes/vref-drop.md). Where a row has two figures they are
+at 0 and 70 C.
 
 | block | bench | crossing | figure | limit | met |
 |---|---|---|---|---|---|
-| front end | startup | ss_cold_typ | 49.3 / 54.3 us | 50 us | no, at 70 C |
-| front end | startup | ff_hot_low | 46.2 / 44.3 us | 50 us | yes |
-| front end | startup | ss_bcs | 49.7 / 42.4 us | 50 us | yes |
-| front end | startup | ff_wcs | 53.2 / 57.4 us | 50 us | no |
-| front end | startup residual | every crossing | at most 0.0008 nA | 0.1 nA | yes |
-| front end | loop | ss_cold_typ | 81.2 / 77.8 deg | 45 deg | yes |
-| front end | loop | ff_hot_low | 76.3 / 74.0 deg | 45 deg | yes |
-| front end | loop | ss_bcs | 77.1 / 74.5 deg | 45 deg | yes |
-| front end | loop | ff_wcs | 84.5 / 80.4 deg | 45 deg | yes |
-| mirror | mirror_dc | every crossing | smallest margin 91 mV, x error at most 0.0013% | margin above 0 | yes |
+| front end | startup | ss_cold_typ | 35.6 / 33.8 us | 50 us | yes |
+| front end | startup | ff_hot_low | 31.7 / 23.1 us | 50 us | yes |
+| front end | startup | ss_bcs | 35.3 / 26.9 us | 50 us | yes |
+| front end | startup | ff_wcs | 29.1 / 36.4 us | 50 us | yes |
+| front end | startup, I_pt peak | every crossing | at most 3.19 times final (ff_wcs, 0 C) | about 5 times | yes |
+| front end | startup, col1's minimum | every crossing | at least 99.5 mV (ff_wcs, 0 C) | out of saturation | yes |
+| front end | startup residual | every crossing | at most 0.0011 nA | 0.1 nA | yes |
+| front end | loop | ss_cold_typ | 81.4 / 80.4 deg | 45 deg | yes |
+| front end | loop | ff_hot_low | 78.5 / 76.8 deg | 45 deg | yes |
+| front end | loop | ss_bcs | 79.1 / 76.9 deg | 45 deg | yes |
+| front end | loop | ff_wcs | 82.1 / 83.3 deg | 45 deg | yes |
+| mirror | mirror_dc | every crossing | smallest margin 91.3 mV, x error at most 0.0033% | margin above 0 | yes |
 | comparators | cmp_ramp, V_REF 0.4 V down | ss_cold_typ | delay up to 433 ns, difference -8.7 to +9.6 ns | 600 ns, 80 ns | yes |
 | comparators | cmp_ramp, V_REF 0.4 V down | ff_hot_low | 536 ns, -10.1 to -4.6 ns | 600 ns, 80 ns | yes |
 | comparators | cmp_ramp, V_REF 0.4 V down | ss_bcs | 433 ns, -9.0 to +9.4 ns | 600 ns, 80 ns | yes |
@@ -42,46 +46,71 @@ figures they are at 0 and 70 C.
 | comparators | cmp_ramp, V_REF 0.25 and 0.75 V down | ff_hot_low | 564 ns, -12.4 to -4.3 ns | 600 ns, 80 ns | yes |
 | comparators | cmp_ramp, V_REF 0.25 and 0.75 V down | ss_bcs | 513 ns, -10.4 to +13.6 ns | 600 ns, 80 ns | yes |
 | comparators | cmp_ramp, V_REF 0.25 and 0.75 V down | ff_wcs | 543 ns, -11.7 to -5.7 ns | 600 ns, 80 ns | yes |
-| all stacks | margins, comparators at VDDA - 0.55 V | ss_cold_typ | 65.1 / 59.8 mV | 0 mV | yes |
-| all stacks | margins, comparators at VDDA - 0.55 V | ff_hot_low | 96.0 / 130.9 mV | 0 mV | yes |
-| all stacks | margins, comparators at VDDA - 0.55 V | ss_bcs | 62.4 / 29.6 mV | 0 mV | yes |
-| all stacks | margins, comparators at VDDA - 0.55 V | ff_wcs | 87.5 / 119.8 mV | 0 mV | yes |
-| all stacks | margins, comparators at VDDA - 0.75 V | ss_cold_typ | -73.9 / -45.0 mV | 0 mV | no, comparator tail |
-| all stacks | margins, comparators at VDDA - 0.75 V | ff_hot_low | -17.9 / 20.0 mV | 0 mV | no, at 0 C |
-| all stacks | margins, comparators at VDDA - 0.75 V | ss_bcs | -75.4 / -47.9 mV | 0 mV | no, comparator tail |
-| all stacks | margins, comparators at VDDA - 0.75 V | ff_wcs | 87.5 / 119.8 mV | 0 mV | yes |
+| all stacks | margins, comparators at VDDA - 0.55 V | ss_cold_typ | 65.3 / 50.8 mV | 0 mV | yes |
+| all stacks | margins, comparators at VDDA - 0.55 V | ff_hot_low | 98.1 / 126.2 mV | 0 mV | yes |
+| all stacks | margins, comparators at VDDA - 0.55 V | ss_bcs | 62.6 / 20.4 mV | 0 mV | yes, 20.4 mV on MPO1_cas |
+| all stacks | margins, comparators at VDDA - 0.55 V | ff_wcs | 89.5 / 119.8 mV | 0 mV | yes |
+| all stacks | margins, comparators at VDDA - 0.54 V | ss_cold_typ | 73.0 / 50.8 mV | 0 mV | yes |
+| all stacks | margins, comparators at VDDA - 0.54 V | ff_hot_low | 98.1 / 126.2 mV | 0 mV | yes |
+| all stacks | margins, comparators at VDDA - 0.54 V | ss_bcs | 70.3 / 20.4 mV | 0 mV | yes |
+| all stacks | margins, comparators at VDDA - 0.54 V | ff_wcs | 89.5 / 119.8 mV | 0 mV | yes |
 | level shifter | lvlup (no row) | every crossing | delay at most 9.9 ns, static current at most 0.03 nA, full swing | none | runs |
+
+The margins bench at ff_hot_low, 0 C first gave no value: its second
+operating point, with the sinks steered to C_ref, found no solution once the
+sinks were no longer exact copies of the inputs. The bench now reaches that
+state by a transient from its first operating point (benches/margins.sp), and
+the figures above come from that version at every crossing.
+
+## V_REF's drop
+
+The vref bench (benches/vref.sp) discharges C_ref for 128 cycles from the
+front end through the mirror and reads the held V_REF. The largest drop that
+the clock and passive ranges allow is at slow transistors with fast passives
+and a 3 MHz clock: `signoff sim benches/crossings.toml vref --corner ss_bcs --at temp=0 --at fclk=3e6`
+gives 0.508 V at 0 C and 0.509 V at 70 C (ff_hot_low, 0 C: 0.508 V). The
+nominal drop is 0.313 V (tt, 37 C, 4 MHz). The row stack_margin_range holds
+the comparator inputs at VDDA - 0.54 V, that largest drop plus 30 mV.
 
 ## Whole circuit at the crossings
 
 The whole-circuit rows that run at every corner were run at each crossing
-too (`signoff sim benches/crossings.toml accuracy --corner CROSSING`, and the
-same for supply), with the extracted core and the master curve of the
-typical corner, on commit e9f2d10 (readings at reltol 1e-3 with the clock pin
-unloaded, doc/notes/ci-time.md). A first run before those two changes gave
-the same verdicts, with figures within 0.008 C of these. Every reading converted 4 of 4. The reading error is the
-largest over the nine temperatures after the 37 C trim, and the supply shift
-the largest over 1.35 to 1.65 V at 0 and 70 C.
+too (`signoff sim benches/crossings.toml accuracy --corner CROSSING`, and
+`supply` at 0 and 70 C), with the extracted core and the master curve of the
+typical corner, on the same netlists as the block benches above. Every
+reading converted 4 of 4. The reading error is the largest over the nine
+temperatures after the 37 C trim, and the supply shift the largest over
+1.35 to 1.65 V at 0 and 70 C.
 
 | crossing | reading error | limit | supply shift | limit | met |
 |---|---|---|---|---|---|
-| ss_cold_typ | 0.138 C | 2.0 C | 0.382 C | 0.5 C | yes |
-| ff_hot_low | 0.373 C | 2.0 C | 0.371 C | 0.5 C | yes |
-| ss_bcs | 0.418 C | 2.0 C | 0.364 C | 0.5 C | yes |
-| ff_wcs | 0.655 C | 2.0 C | 0.421 C | 0.5 C | yes |
+| ss_cold_typ | 0.085 C | 2.0 C | 0.324 C | 0.5 C | yes |
+| ff_hot_low | 0.366 C | 2.0 C | 0.323 C | 0.5 C | yes |
+| ss_bcs | 0.444 C | 2.0 C | 0.311 C | 0.5 C | yes |
+| ff_wcs | 0.694 C | 2.0 C | 0.338 C | 0.5 C | yes |
 
-The clock and mismatch rows, which the specification sets at tt and ss_cold,
-were not run at the crossings.
+The first front end gave 0.138, 0.373, 0.418 and 0.655 C of reading error
+and 0.382, 0.371, 0.364 and 0.421 C of supply shift at the same crossings
+(commit e9f2d10).
+
+The clock row, which the specification sets at tt, 70 C, was run at each
+crossing at 0 and 70 C as well (`signoff sim benches/crossings.toml clock --corner CROSSING --at temp=0,70`,
+commit 13b3785, the same netlists): the largest reading change over 3, 4 and
+5 MHz, every reading 4 of 4 valid.
+
+| crossing | clock shift, 0 C | 70 C | limit | met |
+|---|---|---|---|---|
+| ss_cold_typ | 0.088 C | 0.092 C | 0.5 C | yes |
+| ff_hot_low | 0.046 C | 0.048 C | 0.5 C | yes |
+| ss_bcs | 0.078 C | 0.081 C | 0.5 C | yes |
+| ff_wcs | 0.047 C | 0.049 C | 0.5 C | yes |
+
+The mismatch row, which the specification sets at ss_cold, was not run at
+the crossings, and the supply shift was not run under mismatch.
 
 ## What the misses mean
 
-The start-up misses at ss_cold_typ (70 C) and ff_wcs are the same slow tail
-as the startup row's miss at ss_cold, 70 C: the pair mirror's gate line
-settles slowly after the kick (doc/notes/fe-startup-redesign.md). Both stay
-open under the startup row in signoff/pending.
-
-The comparator tail leaves saturation once its inputs go below about
-VDDA - 0.64 V at 0 C (doc/notes/cmp-tail-headroom.md). The comparator still
-switches there within its delay rows, as the cmp_ramp lines at 0.75 V show,
-but the stack margin is missed. The row stack_margin_range keeps this case at
-the ss_cold corner and stands in signoff/pending.
+No block misses a row at the crossings. The thinnest figures are the
+output cascode MPO1_cas at ss_bcs, 70 C (20.4 mV of margin, where the
+fast resistors raise the output currents) and col1's minimum at ff_wcs,
+0 C, where the kick lets go just before the ramp ends.

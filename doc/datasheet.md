@@ -1,13 +1,15 @@
 # tsense temperature sensor IP, IHP SG13G2
 
 tsense measures die temperature from 0 to 70 C for a body-temperature patch.
-It draws about 1.6 uA from the analog rail and gives a signed digital code
+It draws about 1.7 uA from the analog rail and gives a signed digital code
 whose value does not depend on the clock frequency, so the patch's ring
 oscillator can clock it directly. After a one-point trim at 37 C the reading
 is within 1.0 C at typical and 2.0 C at every corner of the specification.
 
 The sensor discharges a reference capacitor C_ref from VDDA by I_pt + I_ct
-for 128 clock cycles, which sets V_REF. Two equal capacitors are then
+for 128 clock cycles, which sets V_REF about 0.31 V below VDDA at 4 MHz
+(vref bench at tt, 37 C, schematic front end and mirror with the extracted
+core). Two equal capacitors are then
 discharged by the PTAT current I_pt and the CTAT current I_ct, and a
 comparator on each fires when its ramp crosses V_REF. The controller counts
 the clock cycles between the two edges. With C_ref = 2 C_pt = 2 C_ct that
@@ -48,17 +50,18 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 | clock frequency | 3 | 4 | 5 | MHz |
 | clock period jitter, white, standard deviation | | | 5.2 | % |
 | temperature | 0 | | 70 | C |
+| time from the start of a 10 us VDDA ramp to the first reading | 50 | | | us |
 
 ## Modes
 
 | mode | fine | conversions | reading time at 4 MHz | reading | LSB of the mean D | noise, 3 sigma at 70 C |
 |---|---|---|---|---|---|---|
 | fast | 0 | 4 | about 290 us | D = data / 4 | 0.25 cycle, about 0.3 C | not given (quantisation dominates) |
-| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.249 C (model, estimate) |
+| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.266 C (model, estimate) |
 
 A conversion is a 16-cycle reset, a 128-cycle reference phase and a measure
 phase that ends once both comparators have fired, about 290 cycles in all at
-37 C. D runs from about -33 cycles at 0 C to +28 cycles at 70 C at typical,
+37 C. D runs from about -30 cycles at 0 C to +28 cycles at 70 C at typical,
 so the count of one conversion fits easily in count_0 ... count_9 and the sum
 of 64 in data_0 ... data_15.
 
@@ -66,7 +69,7 @@ of 64 in data_0 ... data_15.
 
 D is turned into a temperature by the master curve
 
-    g(D) = a0 + a1 D + a2 D^2,   a0 = 38.1166849, a1 = 1.16257716, a2 = -0.000134913757
+    g(D) = a0 + a1 D + a2 D^2,   a0 = 36.4935923, a1 = 1.2010096, a2 = 2.4350682e-05
 
 which was fitted once at the typical corner (benches/mastercurve.inc, written
 by `make mastercurve`). Each part is trimmed once at one known temperature
@@ -78,10 +81,10 @@ near 37 C:
    offset = T_trim - g(D_trim) in the SoC's non-volatile memory.
 3. For every later reading, report T = g(D) + offset.
 
-For example, a part trimmed at 37.0 C in fine mode that gives data = -160
-has D_trim = -2.5, g(D_trim) = 35.209 C and offset = 1.791 C. A later fast
-reading with data = 80 has D = 20.0 and g(D) = 61.314 C, so the part reads
-63.10 C.
+For example, a part trimmed at 37.0 C in fine mode that gives data = -32
+has D_trim = -0.5, g(D_trim) = 35.893 C and offset = 1.107 C. A later fast
+reading with data = 80 has D = 20.0 and g(D) = 60.524 C, so the part reads
+61.63 C.
 
 ## Electrical characteristics
 
@@ -94,28 +97,38 @@ bcs passives) and the temperatures each row runs at.
 
 | parameter | condition | limit | value | source | bench |
 |---|---|---|---|---|---|
-| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.171 C | transistors, extracted core | accuracy |
-| reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.561 C | transistors, extracted core | accuracy |
-| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.326 C | model fed by block runs | mismatch |
-| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.046 C | transistors, extracted core | clock |
-| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.406 C | transistors, extracted core | supply |
-| analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.567 uA | transistors, extracted core | current |
-| start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 62.95 us at ss_cold, 70 C (missed) | schematic | startup |
-| model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
-| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.249 C | model, noise estimate | model |
-| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.311 C | model | model |
+| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.136 C | transistors, extracted core | accuracy |
+| reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.556 C | transistors, extracted core | accuracy |
+| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.277 C | model fed by block runs | mismatch |
+| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.057 C | transistors, extracted core | clock |
+| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.336 C | transistors, extracted core | supply |
+| analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.713 uA | transistors, extracted core | current |
+| start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 38.3 us | schematic | startup |
+| model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.011 C | model and transistors | model |
+| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.266 C | model, noise estimate | model |
+| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.209 C | model | model |
 
-The start-up misses its limit at the slow corner and 70 C. Take the first
-reading at least 100 us after VDDA has settled, as the benches do. The last
-two rows are stretch figures. The fine-mode noise comes from 30 fine readings
+The front end settles within 50 us of the start of a 10 us VDDA ramp at
+every corner and at the crossings of the ranges (doc/crossings.md), so a
+reading may start 50 us after VDDA starts to rise. The last two rows are
+stretch figures. The fine-mode noise comes from 30 fine readings
 of the model with white clock-period jitter and the noise of the sinks and
 comparators estimated from `.noise`, since ngspice's devices are silent in a
 transient. The fine-mode error is limited by the residual of the quadratic
-master curve (0.17 C at typical in fast mode) and by one reading's noise.
+master curve (0.14 C at typical in fast mode) and by one reading's noise.
 
 ![D and the trimmed error against temperature at each corner](plots/accuracy.png)
 
 ![Fine-mode readings at 70 C, model with clock jitter](plots/fine_noise.png)
+
+## Schematics
+
+The front end and the comparator as drawn in xschem (xschem/tsense_fe.sch and
+xschem/tsense_cmp.sch). The pictures are made by `make schematic-png`.
+
+![Front end: PTAT pair, base driver, output bank and start-up](plots/tsense_fe_sch.png)
+
+![Comparator: swap switches, NMOS pair with cross-coupled load, output stage and VDDD inverter](plots/tsense_cmp_sch.png)
 
 ## Area
 
@@ -123,10 +136,10 @@ master curve (0.17 C at typical in fast mode) and by one reading's noise.
 |---|---|---|
 | core: integrator array and both comparators | 62636 um2 (287.4 x 218.0 um) | drawn, `signoff run signoff/tsense_core.toml` |
 | controller | 17781 um2 core, 682 cells | stock OpenROAD flow (flow bench of the same CI run) |
-| front end, mirror and four level shifters | about 58500 um2 | estimate, `python3 tools/area_estimate.py` on their schematic netlists |
+| front end, mirror and four level shifters | about 41700 um2 | estimate, `python3 tools/area_estimate.py` on their schematic netlists |
 
 The estimate sums device footprints from the schematic netlists and adds
-half again for wiring, so the IP comes to about 0.14 mm2.
+half again for wiring, so the IP comes to about 0.12 mm2.
 
 ![The drawn core](plots/tsense_core.png)
 
