@@ -7,7 +7,7 @@ CELLS := tsense_fe tsense_mirror tsense_integ tsense_cmp tsense_core tsense_lvlu
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/tsense_fe_loop.spice \
   build/xschem/tsense_cmp_dc.spice
 
-.PHONY: all netlists layout layout-png schematic-png rtl flow test reading mastercurve chain-nodeset crossings mismatch-pooled clean
+.PHONY: all netlists layout layout-png schematic-png rtl flow test reading mastercurve chain-nodeset crossings mismatch-pooled mismatch-crossing clean
 
 all: netlists layout rtl
 
@@ -101,8 +101,12 @@ crossings: netlists layout rtl
 	  grep -E "^row |^$$bench " build/crossings/$$bench.$$corner.log || exit 1; \
 	done; done
 
-# mismatch row over five seed sets of 30 samples, outside CI
+# mismatch row over five seed sets of 30 samples, outside CI, then the same
+# seed sets at 0 C, where the spread is largest, with one device group at a
+# time carrying mismatch (tools/mismatch_groups.py)
 SEEDS := 1 2 3 4 5
+MISMATCH_GROUPS := fe_pair fe_resistors fe_bank fe_rest mirror cmp_pt_pair cmp_ct_pair \
+  cmp_loads capacitors rest
 mismatch-pooled: netlists layout rtl
 	@mkdir -p build/pooled
 	@for seed in $(SEEDS); do \
@@ -111,7 +115,33 @@ mismatch-pooled: netlists layout rtl
 	    --out build/pooled/seed_$$seed > build/pooled/seed_$$seed.log 2>&1 || exit 1; \
 	  grep '^row ' build/pooled/seed_$$seed.log; \
 	done
-	$(PYTHON) tools/pooled_sigma.py $(SEEDS:%=build/pooled/seed_%/spec/values.csv)
+	@for group in $(MISMATCH_GROUPS); do for seed in $(SEEDS); do \
+	  echo "== $$group, seed set $$seed"; \
+	  mkdir -p build/pooled/$$group; \
+	  TSENSE_MM_ONLY=$$group signoff sim signoff/tsense.toml mismatch --corner ss_cold \
+	    --samples 30 --seed $$seed --at temp=0 --out build/pooled/$$group/seed_$$seed \
+	    > build/pooled/$$group/seed_$$seed.log 2>&1 || exit 1; \
+	  grep '^row ' build/pooled/$$group/seed_$$seed.log; \
+	done; done
+	$(PYTHON) tools/pooled_sigma.py $(SEEDS:%=build/pooled/seed_%/spec/values.csv) \
+	  $(foreach group,$(MISMATCH_GROUPS),$(foreach seed,$(SEEDS),\
+	    $(group)=build/pooled/$(group)/seed_$(seed)/spec/values.csv))
+
+# the whole circuit under mismatch on transistors, outside CI: the mismatch
+# row's own samples (ss_cold, 0 C, 4 MHz) beside the model on each sample's
+# draw, the ss_bcs crossing at 1.35 V and 3 MHz, and the supply shift of the
+# row's first five samples
+mismatch-crossing: netlists layout rtl
+	@mkdir -p build/mismatch_crossing
+	signoff sim benches/crossings.toml mismatch_reading --corner ss_cold --samples 30 \
+	  --at temp=0 --out build/mismatch_crossing/ss_cold > build/mismatch_crossing/ss_cold.log 2>&1
+	signoff sim benches/crossings.toml mismatch_reading --corner ss_bcs --samples 10 \
+	  --at temp=0 --at fclk=3e6 --out build/mismatch_crossing/ss_bcs \
+	  > build/mismatch_crossing/ss_bcs.log 2>&1
+	signoff sim signoff/tsense.toml supply --corner ss_cold --samples 5 --at temp=0,70 \
+	  --out build/mismatch_crossing/supply > build/mismatch_crossing/supply.log 2>&1
+	grep -v '^#' build/mismatch_crossing/supply.log
+	$(PYTHON) tools/mismatch_table.py build/mismatch_crossing/ss_cold build/mismatch_crossing/ss_bcs
 
 # one fast-mode reading of the whole circuit at typical, 37 C: D, temperature, rail current
 reading: netlists layout rtl

@@ -30,3 +30,51 @@ def test_sample_error_at_another_temperature():
     # 0 C with D 28 cycles below the trim reading: T_read = 37 - 35 = 2 C
     at_zero = (-28.0, -28.0)
     assert mismatch.sample_error(CURVE, at_zero, (0.0, 0.0), 0.0) == pytest.approx(2.0, rel=1e-9)
+
+
+CELLS = Path(__file__).resolve().parent / "cases" / "mismatch_groups" / "one_of_each.spice"
+
+
+@pytest.fixture
+def sample(tmp_path, monkeypatch):
+    """A sample's environment whose block runs stop at once, each recording its netlist."""
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.read_text())
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_TEMP", 0.0),
+                        ("SIGNOFF_VDD", 1.35), ("SIGNOFF_VDIG", 1.08)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("TSENSE_MM_ONLY", raising=False)
+    used = []
+
+    def stop(folder, header, netlist, *args, **kwargs):
+        used.append(Path(netlist))
+        raise mismatch.blocks.BlockError("stopped by the test")
+
+    monkeypatch.setattr(mismatch.blocks, "run_chain", stop)
+    return netlist, used
+
+
+def test_without_a_group_the_blocks_read_the_netlist(sample):
+    netlist, used = sample
+    assert mismatch.main() == 1
+    assert used == [netlist.resolve()]
+
+
+def test_with_a_group_the_blocks_read_its_copy(sample, monkeypatch):
+    netlist, used = sample
+    monkeypatch.setenv("TSENSE_MM_ONLY", "cmp_loads")
+    assert mismatch.main() == 1
+    copy = netlist.parent.resolve() / "cells_only_cmp_loads.spice"
+    assert used == [copy]
+    assert copy.read_text().count("mm_ok=0") == 11
+
+
+def test_unknown_group_fails_before_the_block_runs(sample, monkeypatch, capsys):
+    _, used = sample
+    monkeypatch.setenv("TSENSE_MM_ONLY", "loads")
+    assert mismatch.main() == 1
+    assert used == []
+    assert "unknown group 'loads'" in capsys.readouterr().err

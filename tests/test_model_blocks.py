@@ -142,9 +142,14 @@ def test_chain_deck_converts_in_both_swap_states_at_each_temperature(tmp_path):
     assert "m_edge_pt_trim_1 when v(out_pt)=$half_v td=0.000122 fall=1" in deck
     assert "let edge_pt_trim_1 = m_edge_pt_trim_1 - 8.6e-05" in deck
     assert "m_i_pt_row_1 avg i(Vsnk_pt) from=0.000125 to=0.000137" in deck
-    # swap low in the first conversion, high from the second one's reset on
-    assert "Vswap swap_src 0 pwl(0 0 8.6e-05 0 8.6002e-05 {vdd} 0.000172 {vdd}" in deck
-    assert "Vswapb swapb_src 0 pwl(0 {vdd} 8.6e-05 {vdd} 8.6002e-05 0)" in deck
+    # swap low in the first conversion, high from the second one's reset on,
+    # at VDDD levels with the output bridges' 100 ps edges
+    assert "Vswap swap_src 0 pwl(0 0 8.6e-05 0 8.60001e-05 {vdig} 0.000172 {vdig}" in deck
+    # reset until each reference phase, 16 cycles in
+    assert ("Vrst rst_src 0 pwl(0 {vdig} 4e-06 {vdig} 4.0001e-06 0 8.6e-05 0 "
+            "8.60001e-05 {vdig} 9e-05 {vdig} 9.00001e-05 0)") in deck
+    # edges 100 ps apart stay apart in the printed times
+    assert "0.000122 {vdig} 0.0001220001 0" in deck
     assert "tsense_analog_loads" in deck
     assert "set vdd_v = 1.35" in deck and "set half_v = 0.54" in deck
 
@@ -213,8 +218,7 @@ def test_chain_deck_one_swap_state(tmp_path):
                              (1.5, 1.2), swaps=(1,))
     assert deck.count("tran 10n 8.6e-05 0 100n") == 1
     assert "m_edge_pt_row_1 when" in deck and "m_edge_pt_row_0 when" not in deck
-    assert "Vswap swap_src 0 pwl(0 {vdd} 8.6e-05 {vdd}" in deck
-    assert "Vswapb swapb_src 0 dc 0" in deck
+    assert "Vswap swap_src 0 pwl(0 {vdig} 8.6e-05 {vdig}" in deck
 
 
 def test_control_pwl_known_answer():
@@ -268,4 +272,49 @@ def test_chain_deck_starts_from_the_corners_nodeset_and_its_deck_has_none(tmp_pa
     assert ".nodeset" not in op and "chain_nodeset" not in op
     assert "\noption temp=37\nop\nprint all\n" in op
     # reset state, swap low
-    assert "Vrstb rstb_src 0 dc 0" in op and "Vswapb swapb_src 0 dc {vdd}" in op
+    assert "Vrst rst_src 0 dc {vdig}" in op and "Vswap swap_src 0 dc 0" in op
+
+
+def kit_instances(text, subckt=None):
+    """Cell names of the X lines of a netlist text, in order, inside subckt
+    or at the top level when subckt is None."""
+    cells, inside, current = [], subckt is None, None
+    for line in text.splitlines() + [""]:
+        if line.startswith("+") and current is not None:
+            current += " " + line[1:]
+            continue
+        if current is not None:
+            words = [word for word in current.split() if "=" not in word]
+            cells.append(words[-1])
+            current = None
+        lower = line.lower()
+        if subckt is not None and lower.startswith(".subckt "):
+            inside = lower.split()[1] == subckt
+        elif subckt is not None and lower.startswith(".ends"):
+            inside = False
+        elif inside and line[:1] in ("X", "x"):
+            current = line
+    return cells
+
+
+def test_chain_keeps_the_whole_circuits_instance_order(tmp_path):
+    # ngspice draws mismatch instance by instance, so the block runs draw a
+    # whole-circuit reading's values only in the whole circuit's order
+    spice = blocks.ROOT / "spice"
+    top = kit_instances((spice / "tsense.spice").read_text(), "tsense")
+    analog = kit_instances((spice / "tsense_analog.spice").read_text(), "tsense_analog")
+    whole_order = []
+    for cell in top:
+        whole_order += analog if cell == "tsense_analog" else [cell]
+    deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice", [("row", 0.0)],
+                             (1.5, 1.2))
+    assert kit_instances(deck) == whole_order
+    assert whole_order.count("sg13g2_buf_1") == 6 and whole_order.count("tsense_lvlup") == 4
+    # the front end and mirror swapped, or a load buffer moved to the top, are seen
+    lines = deck.splitlines()
+    fe = next(i for i, line in enumerate(lines) if line.startswith("Xfe "))
+    lines[fe], lines[fe + 1] = lines[fe + 1], lines[fe]
+    assert kit_instances("\n".join(lines)) != whole_order
+    load = "Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1\n"
+    moved = load + deck.replace(load, "", 1)
+    assert kit_instances(moved) != whole_order

@@ -6,6 +6,9 @@ the row's temperature and at the trim temperature (tools/model_blocks.py);
 their currents, capacitances, ramp starts and comparator delays set the
 model's parameters, and the model's fast-mode reading at each temperature
 gives D as the mean edge-time difference, as a transistor reading does.
+
+With TSENSE_MM_ONLY set to a device group of tools/mismatch_groups.py, the
+block runs read a copy of the netlist in which only that group draws mismatch.
 """
 
 import os
@@ -13,6 +16,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch_groups as groups  # noqa: E402
 import model_blocks as blocks  # noqa: E402
 import tsense_meas as meas  # noqa: E402
 import whole  # noqa: E402
@@ -43,6 +47,32 @@ def swap_split(reading, fclk=blocks.FCLK):
     return ((d[0] + d[2]) / 2, (d[1] + d[3]) / 2)
 
 
+def model_swap_means(folder, header, netlist, temp, rails, corner, fclk=blocks.FCLK,
+                     trim_fclk=blocks.FCLK):
+    """{"row": (swap 0, swap 1), "trim": (swap 0, swap 1)} mean D of the
+    model's fast readings at temp (clock fclk) and at the trim temperature
+    (clock trim_fclk), each fed by the block runs of this sample."""
+    if fclk == trim_fclk:
+        runs = [(fclk, [("row", temp), ("trim", meas.TRIM_TEMP)])]
+    else:
+        runs = [(fclk, [("row", temp)]), (trim_fclk, [("trim", meas.TRIM_TEMP)])]
+    split = {}
+    for clock, temps in runs:
+        text = blocks.run_chain(folder, header, netlist, temps, rails, whole.core_slot,
+                                fclk=clock, corner=corner)
+        labels = [label for label, _ in temps]
+        values = blocks.parse_printed(text, labels)
+        for label in labels:
+            params, _ = blocks.model_parameters(values, label, blocks.Timing(clock))
+            params["FREQ"] = clock
+            vvp = blocks.compile_model(folder / f"model_{label}", params)
+            reading = blocks.run_model(vvp, folder / f"model_{label}")[0]
+            if not reading.valid:
+                raise blocks.BlockError(f"{label}: the model reading is not valid")
+            split[label] = swap_split(reading, clock)
+    return split
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -53,26 +83,22 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"mismatch: environment: {error}", file=sys.stderr)
         return 1
+    only = os.environ.get("TSENSE_MM_ONLY", "")
     try:
+        # one device group alone draws mismatch
+        if only:
+            netlist, kept, total = groups.write_restricted(netlist, only, folder)
         coefficients, _ = meas.read_master_curve(MASTER_CURVE)
-        temps = [("row", temp), ("trim", meas.TRIM_TEMP)]
-        text = blocks.run_chain(folder, header, netlist, temps, rails, whole.core_slot,
-                                corner=os.environ.get("SIGNOFF_CORNER"))
-        values = blocks.parse_printed(text, ("row", "trim"))
-        split = {}
-        for label, _ in temps:
-            params, _ = blocks.model_parameters(values, label)
-            vvp = blocks.compile_model(folder / f"model_{label}", params)
-            reading = blocks.run_model(vvp, folder / f"model_{label}")[0]
-            if not reading.valid:
-                raise blocks.BlockError(f"{label}: the model reading is not valid")
-            split[label] = swap_split(reading)
+        split = model_swap_means(folder, header, netlist, temp, rails,
+                                 os.environ.get("SIGNOFF_CORNER"))
         error = sample_error(coefficients, split["row"], split["trim"], temp)
-    except (blocks.BlockError, meas.MeasurementError, OSError) as error:
+    except (groups.GroupError, blocks.BlockError, meas.MeasurementError, OSError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
 
     row = split["row"]
+    if only:
+        print(f"# mismatch only in {only}: {kept} of {total} kit devices draw ({netlist.name})")
     print(f"# {temp:g} C: model D = {row[0]:.3f} (swap 0), {row[1]:.3f} (swap 1)")
     print(f"swap_split_cycles = {(row[0] - row[1]) / 2:.4f}")
     print(f"error_c = {error:.4f}")

@@ -1,11 +1,14 @@
 """Block runs that give the sensor model its parameters, and the model runs themselves.
 
-The front end, mirror and core of one sample run with bench controls at VDDA
-levels, one ngspice process a temperature: two conversions back to back, swap
-low then high, as the controller runs them, after one operating point. Keeping
-the three blocks in one process keeps one mismatch draw for every device. From each conversion we take the sink currents, the
-effective node capacitances, the start of each ramp and each comparator's
-delay, which is what rtl/tsense_model.sv needs.
+The front end, mirror and core of one sample run with bench controls that
+reach them through the control buffers and level shifters, as the
+controller's do, one ngspice process a temperature: two conversions back to
+back, swap low then high, as the controller runs them, after one operating
+point. Keeping the blocks in one process keeps one mismatch draw for every
+device, and keeping the whole circuit's instance order makes it the draw of a
+whole-circuit reading of the same seed. From each conversion we take the sink
+currents, the effective node capacitances, the start of each ramp and each
+comparator's delay, which is what rtl/tsense_model.sv needs.
 """
 
 import math
@@ -82,12 +85,13 @@ def nodeset_path(corner):
     return path if path.is_file() else None
 
 
-def chain_circuit(header, netlist, rstb="dc 0", ref="dc 0", meas="dc 0",
-                  swap_high="dc 0", swap_low="dc {vdd}", nodeset=None):
-    """Front end, mirror and core with their loads and bench controls, given
-    as the sources' waveforms; the defaults hold the reset state of a
-    conversion with swap low. nodeset, when not None, is the include whose
-    voltages the operating point starts from."""
+def chain_circuit(header, netlist, rst="dc {vdig}", ref="dc 0", meas="dc 0",
+                  swap="dc 0", nodeset=None):
+    """Front end, mirror and core with their loads, level shifters and
+    control buffers, driven by bench controls at VDDD levels, given as the
+    sources' waveforms; the defaults hold the reset state of a conversion
+    with swap low. nodeset, when not None, is the include whose voltages the
+    operating point starts from."""
     start = "" if nodeset is None else f"""
 * From zero volts the operating point with the rails at full value takes gmin
 * stepping, 4 s of a 7 s run; from the corner's operating point at 37 C
@@ -105,11 +109,25 @@ def chain_circuit(header, netlist, rstb="dc 0", ref="dc 0", meas="dc 0",
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdig}}
 
+* Every kit device below comes in the order of the whole circuit
+* (spice/tsense.spice, then tsense_analog), because ngspice draws mismatch
+* instance by instance: a sample of a seed then carries the very values that
+* a whole-circuit reading of that seed draws.
+Xbuf_rst rst_d rst_src vddd 0 sg13g2_buf_1
+Xbuf_ref ref_d ref_src vddd 0 sg13g2_buf_1
+Xbuf_meas meas_d meas_src vddd 0 sg13g2_buf_1
+Xbuf_swap swap_d swap_src vddd 0 sg13g2_buf_1
+
+Xlv_rst vdda vddd 0 rst_d rst_a rstb tsense_lvlup
+Xlv_ref vdda vddd 0 ref_d ref_a ref_b tsense_lvlup
+Xlv_meas vdda vddd 0 meas_d meas_a meas_b tsense_lvlup
+Xlv_swap vdda vddd 0 swap_d swap swapb tsense_lvlup
 Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_a meas_a tsense_mirror
 Xcore vdda vddd 0 vpt vct vref rstb swap swapb icmp1 icmp2 out_pt out_ct tsense_core
 Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap swapb out_pt out_ct
 + tsense_analog_loads
+
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 
@@ -118,17 +136,11 @@ Vsnk_pt vpt snk_pt 0
 Vsnk_ct vct snk_ct 0
 Vsnk_ref vref snk_ref 0
 
-* controls at VDDA levels through 1 kohm, as the level shifters give them
-Vrstb rstb_src 0 {rstb}
-Rrstb rstb_src rstb 1k
+* controls as the controller's output bridges give them
+Vrst rst_src 0 {rst}
 Vref ref_src 0 {ref}
-Rref ref_src ref_a 1k
 Vmeas meas_src 0 {meas}
-Rmeas meas_src meas_a 1k
-Vswap swap_src 0 {swap_high}
-Rswap swap_src swap 1k
-Vswapb swapb_src 0 {swap_low}
-Rswapb swapb_src swapb 1k
+Vswap swap_src 0 {swap}
 """
 
 
@@ -153,7 +165,7 @@ def control_pwl(schedule, period, high, edge):
         kept.append((time, level))
     if len(kept) == 1:
         return f"dc {kept[0][1]}"
-    return "pwl(" + " ".join(f"{time:g} {level}" for time, level in kept) + ")"
+    return "pwl(" + " ".join(f"{time:.10g} {level}" for time, level in kept) + ")"
 
 
 def chain_deck(header, netlist, temps, rails, fclk=FCLK, swaps=(0, 1), corner=None):
@@ -211,19 +223,17 @@ print pt_slope_{name} pt_mid_{name} ct_slope_{name} ct_mid_{name}
 print cross_pt_{name} cross_ct_{name} edge_pt_{name} edge_ct_{name}""")
         steps.append("destroy all")
     body = "\n".join(steps)
-    edge = 2e-9
+    # the output bridges' edge
+    edge = 100e-12
     t_ref, t_meas = timing.reference, timing.measure
     # reset until the reference phase, reference until the measure phase,
     # measure until the next conversion's reset; swap set from its reset on
-    rstb = control_pwl([[(t_ref, period)]] * len(swaps), period, "{vdd}", edge)
-    ref = control_pwl([[(t_ref, t_meas)]] * len(swaps), period, "{vdd}", edge)
-    meas = control_pwl([[(t_meas, period)]] * len(swaps), period, "{vdd}", edge)
-    swap_high = control_pwl([[(0.0, period)] if swap else [] for swap in swaps],
-                            period, "{vdd}", edge)
-    swap_low = control_pwl([[] if swap else [(0.0, period)] for swap in swaps],
-                           period, "{vdd}", edge)
-    circuit = chain_circuit(header, netlist, rstb, ref, meas, swap_high, swap_low,
-                            nodeset_path(corner))
+    rst = control_pwl([[(0.0, t_ref)]] * len(swaps), period, "{vdig}", edge)
+    ref = control_pwl([[(t_ref, t_meas)]] * len(swaps), period, "{vdig}", edge)
+    meas = control_pwl([[(t_meas, period)]] * len(swaps), period, "{vdig}", edge)
+    swap = control_pwl([[(0.0, period)] if swap else [] for swap in swaps],
+                       period, "{vdig}", edge)
+    circuit = chain_circuit(header, netlist, rst, ref, meas, swap, nodeset_path(corner))
     return f"""{circuit}
 .control
 set num_threads=1
