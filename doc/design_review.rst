@@ -278,9 +278,9 @@ Review of the next phase
 The plan for the next phase (start-up with margin, the comparator window,
 self-test, power-down and the range below 0 C) was read against the built
 netlists with short block decks, before any of it was built. The rows below
-are the findings that the start-up and the comparator window take up.
-Findings 22 to 25, 27 and 29 concern the self-test, power-down, the range
-below 0 C and the mismatch runs on transistors, which are not built yet. The
+are the findings that the start-up, the comparator window and the mismatch
+runs on transistors take up. Findings 22, 23, 25 and 27 concern the
+self-test, power-down and the range below 0 C, which are not built yet. The
 figures below come from the front end and mirror as schematics with the
 core extracted from its layout, in the clean-clone CI run on 5651818 unless
 they name another bench.
@@ -336,3 +336,30 @@ they name another bench.
        crossing, 3 MHz, 1.35 V. Row stack_margin_range holds the
        comparator inputs at that drop plus 30 mV (VDDA - 0.54 V): 75.4 mV
        at ss_cold, 0 C. Not yet run at -30 C.
+   * - 24
+     - Channel exchange: the sum of a straight and an exchanged conversion
+       cancels only constant channel terms, which the 37 C trim already
+       removes; the slope-dependent delay mismatch survives both.
+     - the planned mismatch gain does not exist
+     - No exchange. The pooled samples' trimmed error is split by device
+       group, and the largest group would be resized if the pool missed
+       0.35 C.
+     - ``make mismatch-pooled`` with the split (tools/mismatch_groups.py,
+       outside CI): pooled 0.338 C at 0 C over 150 samples at ss_cold; the
+       front-end pair carries 47.5% of the variance, the comparator loads
+       24.9% and the NMOS mirror 15.6%, the input pairs almost none
+       (doc/crossings.md). Within 0.35 C, so nothing was resized.
+   * - 29
+     - Mismatch at the row's own point on transistors gave sigma 0.427 C
+       against the model's 0.326 C, but the two runs drew different
+       mismatch, so they could not be compared sample by sample.
+     - the signed-off mismatch margin may be a third smaller than it reads
+     - The block runs instantiate every kit device in the whole circuit's
+       order, with the real control buffers and level shifters, so a seed
+       draws the same values in both (doc/notes/mismatch-draw-order.md).
+     - ``make mismatch-crossing`` (outside CI): the row's 30 samples on the
+       whole circuit, ss_cold, 0 C, 4 MHz, sigma 0.385 C against the row's
+       model figure of 0.386 C on the same draws, each sample within
+       0.04 C; 10 samples at ss_bcs, 3 MHz, sigma 0.467 C; supply shift of
+       five samples at most 0.477 C (doc/crossings.md). A test compares the
+       block runs' instance order with spice/tsense.spice.

@@ -99,7 +99,7 @@ the corners and temperatures that the row runs at.
 | conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | transistors | accuracy |
 | reading error after the 37 C trim, tt | 1.0 C | 0.136 C | transistors | accuracy |
 | reading error after the 37 C trim, every corner | 2.0 C | 0.556 C (ss_cold) | transistors | accuracy |
-| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.277 C (0.192 C at 70 C) | model fed by block runs | mismatch |
+| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.386 C (0.256 C at 70 C); the whole circuit on the same 30 draws, 0 C: 0.385 C | model fed by block runs; transistors outside CI (`make mismatch-crossing`) | mismatch |
 | reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.057 C (0.056 C) | transistors | clock |
 | reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.336 C | transistors | supply |
 | start-up to 1% of I_pt after a 10 us ramp | 50 us | 38.3 us at ss_cold, 70 C; 24.4 us at best | transistors | startup |
@@ -131,12 +131,16 @@ temperature, and the sink currents, effective capacitances, ramp starts and
 comparator delays come from those runs (tools/model_blocks.py). The noise of
 the sinks and of a comparator enters the fine-mode runs as estimates from
 `.noise`. The mismatch row reads each sample through the same block runs
-and the model. The pooled mismatch sigma over five seed sets of 30 samples
-at ss_cold (`make mismatch-pooled` on commit 5651818, outside CI, the same
-model bench) is 0.305 C at 0 C and 0.227 C at 70 C, each set at most
-0.371 C against the row's 0.5 C and the pool within the plan's 0.35 C (on
-the first front end it was 0.370 C at 0 C). The crossings are in
-doc/crossings.md. All
+and the model. The block runs keep the whole circuit's instance order, so a
+sample draws the same mismatch in both, and `make mismatch-crossing`
+(outside CI) reads the row's 30 samples on the whole circuit as well: sigma
+0.385 C against the model's 0.386 C, each sample within 0.04 C of the model
+(doc/crossings.md). The pooled mismatch sigma over five further seed sets of
+30 samples at ss_cold (`make mismatch-pooled`, outside CI, the same model
+bench) is 0.338 C at 0 C and 0.246 C at 70 C, each set at most 0.420 C
+against the row's 0.5 C, and the pool within the plan's 0.35 C. The same
+target splits the spread by device group (doc/crossings.md). The crossings
+are in doc/crossings.md. All
 whole-circuit figures come from one fast-mode reading (4 conversions) with
 the controller acting in d_cosim, and each reading stops three cycles after
 done.
@@ -165,7 +169,8 @@ make chain-nodeset  # the block runs' operating point at each corner; rewrites b
 make layout      # the drawn core, build/layout/tsense_core.gds
 make schematic-png  # doc/plots/tsense_fe_sch.png and tsense_cmp_sch.png from the schematics (needs rsvg-convert)
 make crossings   # each block's shortest bench at the crossings (doc/crossings.md)
-make mismatch-pooled  # the mismatch row over five seed sets of 30 samples
+make mismatch-pooled  # the mismatch row over five seed sets of 30 samples, and split by device group
+make mismatch-crossing  # the whole circuit under mismatch on transistors beside the model on the same draws
 make logic-bench # self-checking bench of the controller inside the model: failures = N
 make reset-test  # controller outputs unknown after reset, in Icarus: unknown_outputs = N
 make flow        # the controller through the stock OpenROAD flow into build/flow, on 2 threads

@@ -95,7 +95,7 @@ and 0.382, 0.371, 0.364 and 0.421 C of supply shift at the same crossings
 
 The clock row, which the specification sets at tt, 70 C, was run at each
 crossing at 0 and 70 C as well (`signoff sim benches/crossings.toml clock --corner CROSSING --at temp=0,70`,
-commit 13b3785, the same netlists): the largest reading change over 3, 4 and
+on the netlists and whole-circuit benches of commit e08354c): the largest reading change over 3, 4 and
 5 MHz, every reading 4 of 4 valid.
 
 | crossing | clock shift, 0 C | 70 C | limit | met |
@@ -105,8 +105,78 @@ commit 13b3785, the same netlists): the largest reading change over 3, 4 and
 | ss_bcs | 0.078 C | 0.081 C | 0.5 C | yes |
 | ff_wcs | 0.047 C | 0.049 C | 0.5 C | yes |
 
-The mismatch row, which the specification sets at ss_cold, was not run at
-the crossings, and the supply shift was not run under mismatch.
+## Mismatch on transistors
+
+The mismatch row reads each sample through the sensor model fed by the
+sample's block runs. `make mismatch-crossing` reads the same samples on the
+whole circuit instead, each trimmed at 37 C and 4 MHz with its own sample,
+and runs the model on the very same draw beside it (tools/mismatch_crossing.py,
+the mismatch_reading bench of benches/crossings.toml). The block runs keep
+the whole circuit's instance order, so ngspice draws the same values for
+every device (doc/notes/mismatch-draw-order.md), and the samples at ss_cold
+are the mismatch row's own 30. Every conversion of every reading was valid.
+`python3 tools/mismatch_table.py build/mismatch_crossing/ss_cold` prints each
+sample's error, the model's error and the swap split.
+
+| point | samples | transistors, sigma | mean | worst | model, sigma | model less transistors |
+|---|---|---|---|---|---|---|
+| ss_cold, 0 C, 1.35 V, 4 MHz | 30 | 0.385 C | +0.389 C | +1.143 C | 0.386 C | -0.015 to +0.037 C |
+| ss_bcs, 0 C, 1.35 V, 3 MHz | 10 | 0.467 C | -0.509 C | -1.435 C | 0.470 C | -0.010 to +0.014 C |
+
+The model reproduces each transistor sample within 0.04 C, and its sigma at
+the row's point equals the row's figure on the same draws (0.386 C), so the
+model-based row is not more optimistic than the transistors. The spread of
+the swap split (PTAT less CTAT edge time, halved) is 5.7 cycles at ss_cold,
+from the comparators' offsets, and the swap mean removes it. The ss_bcs
+sigma rests on 10 samples (about 24% standard error) and has no row of its
+own. A likely part of its larger spread is the clock: the trim runs at
+4 MHz and the reading at 3 MHz, so a constant delay mismatch left after the
+swap, which the trim removes at one clock, comes back at the other.
+
+The supply shift of the row's first five samples (`signoff sim
+signoff/tsense.toml supply --corner ss_cold --samples 5 --at temp=0,70`,
+the same draws) is below, against 0.336 C and 0.318 C without mismatch.
+
+| sample | 1 | 2 | 3 | 4 | 5 | limit |
+|---|---|---|---|---|---|---|
+| supply shift at 0 C | 0.199 C | 0.181 C | 0.477 C | 0.332 C | 0.403 C | 0.5 C |
+| supply shift at 70 C | 0.168 C | 0.211 C | 0.383 C | 0.313 C | 0.352 C | 0.5 C |
+
+All five stay within the row's 0.5 C, but the spread (sigma 0.13 C at 0 C
+about the mismatch-free 0.34 C) means that a larger run at ss_cold, 0 C
+would likely find parts above it. The supply shift is the sensor's thinnest margin
+under mismatch.
+
+## What sets the spread
+
+`make mismatch-pooled` runs the mismatch row over five further seed sets of
+30 samples at ss_cold (seed sets 1 to 5). The pooled sigma is 0.338 C at
+0 C and 0.246 C at 70 C, with sets from 0.285 to 0.420 C at 0 C. The target
+then repeats the five sets at 0 C with one device group at a time carrying
+mismatch (mm_ok=0 on every other device, tools/mismatch_groups.py). A device
+with mm_ok=0 also skips its random numbers, so the groups draw other values
+than the full samples, and the split is statistical rather than sample by
+sample.
+
+| group | devices | pooled sigma at 0 C | share of the variance |
+|---|---|---|---|
+| front-end pair (Q1, Q2, MP1, MP2) | 38 | 0.214 C | 47.5% |
+| comparator loads and output mirrors | 16 | 0.155 C | 24.9% |
+| NMOS mirror and sinks | 36 | 0.123 C | 15.6% |
+| front-end PMOS output bank | 10 | 0.091 C | 8.6% |
+| rest of the front end (sense stage, driver, start-up) | 21 | 0.052 C | 2.8% |
+| switches, tails, inverters, level shifters, buffers | 58 | 0.019 C | 0.4% |
+| integrator capacitors | 36 | 0.008 C | 0.1% |
+| PTAT comparator input pair | 4 | 0.007 C | 0.0% |
+| CTAT comparator input pair | 4 | 0.007 C | 0.0% |
+| R_PT, R_B, R_CT | 3 | 0.003 C | 0.0% |
+
+The groups add up to 0.311 C root-sum-square against the full 0.338 C. The
+pair sets about half of the variance, through x. The comparator input
+pairs' offsets are removed by the swap, while the loads' mismatch changes
+each channel's delay with its slope and survives both the swap and the trim
+(doc/notes/cmp-delay-mismatch.md). The pooled sigma is within the plan's
+0.35 C, so no group was resized.
 
 ## What the misses mean
 

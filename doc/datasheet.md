@@ -99,7 +99,8 @@ bcs passives) and the temperatures each row runs at.
 |---|---|---|---|---|---|
 | reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.136 C | transistors, extracted core | accuracy |
 | reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.556 C | transistors, extracted core | accuracy |
-| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.277 C | model fed by block runs | mismatch |
+| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.386 C | model fed by block runs | mismatch |
+| the same samples, whole circuit | ss_cold, 0 C, 30 samples | | 0.385 C | transistors, extracted core, outside CI | `make mismatch-crossing` |
 | reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.057 C | transistors, extracted core | clock |
 | reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.336 C | transistors, extracted core | supply |
 | analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.713 uA | transistors, extracted core | current |
@@ -107,6 +108,10 @@ bcs passives) and the temperatures each row runs at.
 | model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.011 C | model and transistors | model |
 | fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.266 C | model, noise estimate | model |
 | fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.209 C | model | model |
+
+The supply shift above is that of a part without mismatch. Five mismatch
+samples at ss_cold (doc/crossings.md, outside CI) shifted by 0.18 to 0.48 C
+at 0 C, so a part can come close to the 0.5 C limit there.
 
 The front end settles within 50 us of the start of a 10 us VDDA ramp at
 every corner and at the crossings of the ranges (doc/crossings.md), so a
