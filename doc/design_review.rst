@@ -28,9 +28,10 @@ First review
        (tsense_mirror steers both sinks onto C_ref). The NMOS half is in
        strong inversion.
      - mismatch bench at ss_cold, 0 and 70 C, 30 samples, in the
-       clean-clone CI run on 5651818: sigma 0.277 C against 0.5 C (model fed
-       by block runs, extracted core); pooled over five seed sets 0.305 C
-       at 0 C on the model bench (finding 14). The front_x bench prints x at
+       clean-clone CI run on 633115c: sigma 0.386 C against 0.5 C (model fed
+       by block runs, extracted core), 0.385 C on the whole circuit with the
+       same draws; pooled over five seed sets 0.338 C at 0 C on the model
+       bench (finding 14). The front_x bench prints x at
        0, 37 and 70 C: with 30 samples at ss_cold its sigma is 1.9%, 1.85%
        and 1.75% of x (schematic), mostly a gain that the trim removes.
    * - 2
@@ -209,11 +210,12 @@ layout unless they say schematic.
        master curve was refitted.
      - mismatch row (30 fixed-seed samples) and ``make mismatch-pooled``,
        on the model fed by block runs of two conversions from the corner's
-       nodeset (commit 5651818): pooled sigma 0.305 C at 0 C and 0.227 C at
-       70 C over five seed sets of 30 at ss_cold, each set at most 0.371 C,
-       within the plan's 0.35 C. On the first front end (commit e9f2d10)
-       the pool gave 0.370 C and 0.256 C. The CI row gives 0.277 C at 0 C
-       at its own seed.
+       nodeset, in the whole circuit's instance order (commit 633115c):
+       pooled sigma 0.338 C at 0 C and 0.246 C at 70 C over five seed sets
+       of 30 at ss_cold, each set at most 0.420 C, within the plan's
+       0.35 C. On the first front end (commit e9f2d10) the pool gave
+       0.370 C and 0.256 C. The CI row gives 0.386 C at 0 C at its own
+       seed.
    * - 15
      - The mismatch bench took the comparators as DC trip points with an
        ideal bias, so the dynamic delay mismatch between the two channels,
@@ -282,7 +284,7 @@ are the findings that the start-up, the comparator window and the mismatch
 runs on transistors take up. Findings 22, 23, 25 and 27 concern the
 self-test, power-down and the range below 0 C, which are not built yet. The
 figures below come from the front end and mirror as schematics with the
-core extracted from its layout, in the clean-clone CI run on 5651818 unless
+core extracted from its layout, in the clean-clone CI run on 633115c unless
 they name another bench.
 
 .. list-table::

@@ -107,9 +107,9 @@ the corners and temperatures that the row runs at.
 | I_pt peak and col1's lowest point during start-up | none (budget: 5 times final, Q1 out of saturation) | 2.07 times (ss_cold, 0 C), 262 mV (ff_hot, 70 C) | transistors | startup |
 | analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.713 uA (at most 1.729 uA) | transistors | current |
 | phase margin of the base-node loop | 45 deg | 76.8 deg | transistors | loop |
-| model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.011 C | model and transistors | model |
-| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.266 C | model, noise estimate | model |
-| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.209 C | model | model |
+| model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
+| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.265 C | model, noise estimate | model |
+| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.247 C | model | model |
 | failed checks of the logic bench | 0 | 0 | controller RTL in the model, Icarus | logic |
 | controller outputs unknown after reset | 0 | 0 | controller RTL, Icarus | reset |
 | worst setup slack, routed controller, slow and fast corners, 5% derate | 0 ns | 67.9 ns | stock OpenROAD flow | flow |
@@ -220,14 +220,13 @@ CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
 the controller from source and runs `make test`. On a clean clone with an
 empty HOME it exited 0 with `SIGNOFF PASS` for tsense (25 of 25 rows met and
 all three planted faults caught) and `SIGNOFF PASS` for tsense_core, in
-1314 s of wall time on 8 cores with the machine otherwise idle (commit
-5651818; the plots come from that run). A second clean-clone run on
-de884a8, after the front end, mirror and comparator schematics were drawn
-with wires and their netlists kept line for line, gave the same figures and
-verdicts in 1337 s; the commits after it change only docs and the pending list. The rows
-took 1016 s and 1030 s, the faults 255 s and 269 s. signoff/pending
-still lists the mismatch row at the crossings and the supply shift under
-mismatch, which have not been run on transistors.
+1402 s of wall time on 8 cores with the machine otherwise idle (commit
+633115c; the table and plots come from that run, and the commits after it
+change only docs and plots). The rows took 1028 s and the faults 335 s.
+signoff/pending is empty. Against the run before the block runs took the
+whole circuit's instance order, only the model's figures moved: the
+mismatch row reads other samples (0.386 C at 0 C against 0.277 C), and
+model_agreement, fine_noise and fine_error moved by at most 0.04 C.
 A whole-circuit reading solves at reltol 1e-3 with the clock
 pin unloaded, and the model's block runs convert in both swap states after
 one operating point that starts from the corner's nodeset; what each change

@@ -114,7 +114,8 @@ and runs the model on the very same draw beside it (tools/mismatch_crossing.py,
 the mismatch_reading bench of benches/crossings.toml). The block runs keep
 the whole circuit's instance order, so ngspice draws the same values for
 every device (doc/notes/mismatch-draw-order.md), and the samples at ss_cold
-are the mismatch row's own 30. Every conversion of every reading was valid.
+are the mismatch row's own 30. The runs below were made on the netlists and
+tools of commit d08cdb1. Every conversion of every reading was valid.
 `python3 tools/mismatch_table.py build/mismatch_crossing/ss_cold` prints each
 sample's error, the model's error and the swap split.
 

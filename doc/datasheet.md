@@ -57,7 +57,7 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 | mode | fine | conversions | reading time at 4 MHz | reading | LSB of the mean D | noise, 3 sigma at 70 C |
 |---|---|---|---|---|---|---|
 | fast | 0 | 4 | about 290 us | D = data / 4 | 0.25 cycle, about 0.3 C | not given (quantisation dominates) |
-| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.266 C (model, estimate) |
+| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.265 C (model, estimate) |
 
 A conversion is a 16-cycle reset, a 128-cycle reference phase and a measure
 phase that ends once both comparators have fired, about 290 cycles in all at
@@ -105,9 +105,9 @@ bcs passives) and the temperatures each row runs at.
 | reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.336 C | transistors, extracted core | supply |
 | analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.713 uA | transistors, extracted core | current |
 | start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 38.3 us | schematic | startup |
-| model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.011 C | model and transistors | model |
-| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.266 C | model, noise estimate | model |
-| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.209 C | model | model |
+| model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
+| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.265 C | model, noise estimate | model |
+| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.247 C | model | model |
 
 The supply shift above is that of a part without mismatch. Five mismatch
 samples at ss_cold (doc/crossings.md, outside CI) shifted by 0.18 to 0.48 C
