@@ -10,10 +10,13 @@ module reading_checker #(
     input logic        clk,
     input logic        rst_n,
     input logic        fine,
+    input logic        test,
+    input logic        pd,
     input logic        cmp_pt,
     input logic        cmp_ct,
     input logic        rst,
-    input logic        ref_phase,
+    input logic        ref_pt,
+    input logic        ref_ct,
     input logic        meas,
     input logic        swap,
     input logic        busy,
@@ -28,6 +31,12 @@ module reading_checker #(
   localparam integer ReferenceCycles = 128;
   localparam integer MeasureCycles = 512;
   localparam integer Never = 1 << 30;
+  localparam integer KnownLow = 129;
+  localparam integer KnownHigh = 145;
+  localparam integer SumLow = -340;
+  localparam integer SumHigh = 220;
+
+  wire ref_phase = ref_pt | ref_ct;
 
   // an edge closer than this to a clock edge has no defined count
   localparam real Resolution = 0.001;
@@ -42,6 +51,14 @@ module reading_checker #(
   logic reading_open = 1'b0;
   logic swap_expected = 1'b0;
 
+  // self-test and power-down
+  logic test_mode = 1'b0;
+  logic cut = 1'b0;
+  integer cut_readings = 0;
+  integer tests = 0;
+  integer pt_answers, ct_answers;
+  logic pt_failed, ct_failed;
+
   real clock_edges[$];
   real pt_edge_ns, ct_edge_ns;
   logic pt_armed, ct_armed;
@@ -53,14 +70,38 @@ module reading_checker #(
     $display("%s FAILED at %0.3f ns, conversion %0d: %s", NAME, $realtime, conversion, reason);
   endtask
 
-  // reading start: the mode is taken with start
-  always @(posedge busy) begin
-    reading_open = 1'b1;
-    conversion = 0;
-    conversions = fine ? 64 : 4;
-    expected_sum = '0;
-    expected_err = 1'b0;
-  end
+  // Reading start, at its first reset phase, as busy also covers a wake-up.
+  // The bench holds the mode from start to done.
+  always @(posedge rst)
+    if (pd !== 1'b1 && !reading_open) begin
+      reading_open = 1'b1;
+      cut = 1'b0;
+      conversion = 0;
+      test_mode = test;
+      conversions = test ? 8 : fine ? 64 : 4;
+      expected_sum = '0;
+      expected_err = 1'b0;
+      pt_answers = 0;
+      ct_answers = 0;
+      pt_failed = 1'b0;
+      ct_failed = 1'b0;
+    end
+
+  always @(posedge pd) cut = 1'b1;
+
+  function automatic logic known();
+    return test_mode && conversion < 4;
+  endfunction
+
+  // reference switches: one sink in a known-answer conversion, both otherwise
+  always @(posedge clk)
+    if (reading_open && pd === 1'b0 && ref_phase === 1'b1) begin
+      if (known() && {ref_pt, ref_ct} !== (conversion[1] ? 2'b01 : 2'b10))
+        fail($sformatf("ref_pt %b ref_ct %b in known-answer conversion %0d", ref_pt, ref_ct,
+                       conversion));
+      if (!known() && {ref_pt, ref_ct} !== 2'b11)
+        fail($sformatf("ref_pt %b ref_ct %b in an ordinary conversion", ref_pt, ref_ct));
+    end
 
   always @(negedge rst_n) reading_open = 1'b0;
 
@@ -75,11 +116,11 @@ module reading_checker #(
   always @(posedge ref_phase) ref_cycles = 0;
 
   always @(negedge rst)
-    if (rst_n === 1'b1 && rst_cycles != ResetCycles)
+    if (rst_n === 1'b1 && !cut && rst_cycles != ResetCycles)
       fail($sformatf("reset phase of %0d cycles, not %0d", rst_cycles, ResetCycles));
 
   always @(negedge ref_phase)
-    if (rst_n === 1'b1 && ref_cycles != ReferenceCycles)
+    if (rst_n === 1'b1 && !cut && ref_cycles != ReferenceCycles)
       fail($sformatf("reference phase of %0d cycles, not %0d", ref_cycles, ReferenceCycles));
 
   // Measure phase: clock edge 0 is the one that raised meas. The first rise
@@ -124,8 +165,8 @@ module reading_checker #(
   // Each edge is seen two clock edges after the first flop takes it, so the
   // latency cancels in the count but sets the end of the phase.
   always @(negedge meas)
-    if (rst_n === 1'b1) begin
-      integer k_pt, k_ct, seen_pt, seen_ct, end_edge, first;
+    if (rst_n === 1'b1 && !cut) begin
+      integer k_pt, k_ct, seen_pt, seen_ct, end_edge, first, seen;
       logic timeout;
       ambiguous = 1'b0;
       k_pt = first_clock_after(pt_edge_ns);
@@ -155,29 +196,70 @@ module reading_checker #(
       if (clock_edges.size() - 1 != end_edge)
         fail($sformatf("measure phase ended at clock edge %0d, expected %0d (edges seen at %0d and %0d)",
                        clock_edges.size() - 1, end_edge, seen_pt, seen_ct));
-      if ($signed(count) != expected_count)
+      if (!(test_mode && conversion == conversions - 1) && $signed(count) != expected_count)
         fail($sformatf("count %0d, expected %0d from edges at %0.3f and %0.3f ns",
                        $signed(count), expected_count, pt_edge_ns, ct_edge_ns));
-      expected_sum = expected_sum + 16'(expected_count);
-      expected_err = expected_err | timeout;
+
+      // a known answer is the phase count in the cycle its edge is seen
+      if (known()) begin
+        seen = conversion[1] ? seen_ct : seen_pt;
+        if (seen > MeasureCycles) begin
+          if (conversion[1]) ct_failed = 1'b1;
+          else pt_failed = 1'b1;
+        end else if (conversion[1]) ct_answers += seen - 1;
+        else pt_answers += seen - 1;
+      end else begin
+        expected_sum = expected_sum + 16'(expected_count);
+        expected_err = expected_err | timeout;
+      end
       conversion++;
     end
 
-  // reading end
+  // Reading end, after the last count is in: meas passes through a gate and
+  // falls a delta after done rises.
   always @(posedge done) begin
-    #1;
+    #2;
     if (!reading_open) fail("done outside a reading");
-    if (conversion != conversions)
-      fail($sformatf("reading of %0d conversions, expected %0d", conversion, conversions));
-    if (data !== expected_sum)
-      fail($sformatf("data %0d, expected %0d", $signed(data), $signed(expected_sum)));
-    if (err !== expected_err) fail($sformatf("err %b, expected %b", err, expected_err));
-    if (valid !== !expected_err) fail($sformatf("valid %b, expected %b", valid, !expected_err));
-    if (busy !== 1'b0) fail("busy still high at done");
-    $display("%s: reading of %0d conversions, data %0d, valid %b, err %b", NAME, conversion,
-             $signed(data), valid, err);
-    reading_open = 1'b0;
-    readings++;
+    if (cut) begin
+      if (data !== '0 || err !== 1'b1 || valid !== 1'b0 || busy !== 1'b0)
+        fail($sformatf("reading cut by pd: data %0d err %b valid %b busy %b", data, err, valid,
+                       busy));
+      $display("%s: reading cut by pd after %0d conversions", NAME, conversion);
+      reading_open = 1'b0;
+      cut_readings++;
+    end else if (test_mode) begin
+      logic [15:0] expected;
+      logic late, out_of_range;
+      if (pt_answers < KnownLow || pt_answers > KnownHigh) pt_failed = 1'b1;
+      if (ct_answers < KnownLow || ct_answers > KnownHigh) ct_failed = 1'b1;
+      late = expected_err;
+      out_of_range = $signed(expected_sum) < SumLow || $signed(expected_sum) > SumHigh;
+      expected = {9'(pt_answers > 511 ? 511 : pt_answers), 2'b00, out_of_range, late, ct_failed,
+                  pt_failed, !(pt_failed || ct_failed || late || out_of_range)};
+      if (conversion != conversions)
+        fail($sformatf("self-test of %0d conversions, expected %0d", conversion, conversions));
+      if (data !== expected) fail($sformatf("self-test data %b, expected %b", data, expected));
+      if (count !== 10'(ct_answers > 1023 ? 1023 : ct_answers))
+        fail($sformatf("self-test count %0d, expected %0d", count, ct_answers));
+      if (valid !== 1'b1 || err !== 1'b0 || busy !== 1'b0)
+        fail($sformatf("self-test done with valid %b err %b busy %b", valid, err, busy));
+      $display("%s: self-test of %0d conversions, known answers %0d and %0d, sum %0d, data %b",
+               NAME, conversion, pt_answers, ct_answers, $signed(expected_sum), data);
+      reading_open = 1'b0;
+      tests++;
+    end else begin
+      if (conversion != conversions)
+        fail($sformatf("reading of %0d conversions, expected %0d", conversion, conversions));
+      if (data !== expected_sum)
+        fail($sformatf("data %0d, expected %0d", $signed(data), $signed(expected_sum)));
+      if (err !== expected_err) fail($sformatf("err %b, expected %b", err, expected_err));
+      if (valid !== !expected_err) fail($sformatf("valid %b, expected %b", valid, !expected_err));
+      if (busy !== 1'b0) fail("busy still high at done");
+      $display("%s: reading of %0d conversions, data %0d, valid %b, err %b", NAME, conversion,
+               $signed(data), valid, err);
+      reading_open = 1'b0;
+      readings++;
+    end
   end
 
 endmodule
@@ -204,6 +286,8 @@ module logic_tb;
   logic forced_rst_n;
   logic forced_start = 1'b0;
   logic forced_fine = 1'b0;
+  logic forced_test = 1'b0;
+  logic forced_pd = 1'b0;
   logic forced_busy, forced_done, forced_valid, forced_err;
   logic [9:0] forced_count;
   logic [15:0] forced_data;
@@ -220,17 +304,22 @@ module logic_tb;
       .valid(forced_valid),
       .err(forced_err),
       .count(forced_count),
-      .data(forced_data)
+      .data(forced_data),
+      .pd(forced_pd),
+      .test(forced_test)
   );
 
   reading_checker #(.NAME("forced")) forced_checker (
       .clk(steady_clk),
       .rst_n(forced_rst_n),
       .fine(forced_fine),
+      .test(forced_test),
+      .pd(forced_pd),
       .cmp_pt(forced.cmp_pt),
       .cmp_ct(forced.cmp_ct),
       .rst(forced.rst),
-      .ref_phase(forced.ref_phase),
+      .ref_pt(forced.ref_pt),
+      .ref_ct(forced.ref_ct),
       .meas(forced.meas),
       .swap(forced.swap),
       .busy(forced_busy),
@@ -343,7 +432,7 @@ module logic_tb;
     end
 
   always @(negedge forced.meas)
-    if (forced_rst_n === 1'b1) begin
+    if (forced_rst_n === 1'b1 && forced_pd !== 1'b1) begin
       #2;
       if (forced_checker.expected_count != now_intended)
         fail($sformatf("case '%s' works out to %0d, not the intended %0d", now_name,
@@ -359,6 +448,45 @@ module logic_tb;
     forced_start = 1'b1;
     wait (forced_busy);
     @(negedge steady_clk) forced_start = 1'b0;
+  endtask
+
+  // pd from a falling clock edge: the switches at once, the reading's end
+  // once pd is through its synchroniser
+  task automatic power_down(input string when);
+    @(negedge steady_clk) forced_pd = 1'b1;
+    #1;
+    if (forced.rst !== 1'b1 || forced.ref_pt !== 1'b0 || forced.ref_ct !== 1'b0
+        || forced.meas !== 1'b0)
+      fail($sformatf("pd in %s: switches not forced at once", when));
+    repeat (4) @(posedge steady_clk);
+    #1;
+    if (forced_done !== 1'b1 || forced_valid !== 1'b0 || forced_err !== 1'b1
+        || forced_busy !== 1'b0 || forced_data !== '0)
+      fail($sformatf("pd in %s: done %b valid %b err %b busy %b data %0d", when, forced_done,
+                     forced_valid, forced_err, forced_busy, forced_data));
+  endtask
+
+  // Wake-up after pd falls, with a one-cycle start start_at cycles into it,
+  // or a start raised with pd's fall (0), or none (negative). busy must stay
+  // high for exactly 256 cycles before the reset phase or idle.
+  task automatic wake_up(input integer start_at, input string when);
+    integer cycles;
+    @(negedge steady_clk);
+    forced_pd = 1'b0;
+    if (start_at == 0) forced_start = 1'b1;
+    @(posedge forced_busy);
+    cycles = 0;
+    while (forced.rst !== 1'b1 && forced_busy === 1'b1 && cycles < 300) begin
+      @(negedge steady_clk);
+      if (start_at == 0 || cycles == start_at + 1) forced_start = 1'b0;
+      else if (cycles == start_at) forced_start = 1'b1;
+      @(posedge steady_clk);
+      #1 cycles++;
+    end
+    if (cycles != 256)
+      fail($sformatf("%s: wake-up of %0d cycles, expected 256", when, cycles));
+    if ((start_at >= 0) !== (forced.rst === 1'b1) || (start_at >= 0) !== (forced_busy === 1'b1))
+      fail($sformatf("%s: after the wake-up rst %b busy %b", when, forced.rst, forced_busy));
   endtask
 
   // outputs of the controller in the forced model after a reset
@@ -464,6 +592,76 @@ module logic_tb;
       fail($sformatf("%0d forced readings ended, expected 7", forced_checker.readings));
     if (case_name.size() != 0) fail($sformatf("%0d edge cases never ran", case_name.size()));
 
+    // pd in the reset phase, a start ignored in power-down, a wake-up alone
+    forced_reading(1'b0);
+    repeat (5) @(posedge steady_clk);
+    power_down("the reset phase");
+    @(negedge steady_clk) forced_start = 1'b1;
+    repeat (10) @(posedge steady_clk);
+    #1;
+    if (forced_busy !== 1'b0 || forced.rst !== 1'b1 || forced.ref_pt !== 1'b0 || forced.meas !== 1'b0)
+      fail("a start in power-down was not ignored");
+    @(negedge steady_clk) forced_start = 1'b0;
+    repeat (10) @(posedge steady_clk);
+    wake_up(-1, "wake-up without a start");
+    repeat (10) @(posedge steady_clk);
+
+    // pd in the reference phase, a start in the cycle pd falls
+    forced_reading(1'b0);
+    wait (forced.ref_pt);
+    repeat (30) @(posedge steady_clk);
+    power_down("the reference phase");
+    repeat (20) @(posedge steady_clk);
+    pair("after a wake-up", 100.3, 104.4, 4);
+    pair("after a wake-up", 104.4, 100.3, -4);
+    pair("after a wake-up", 100.3, 101.4, 1);
+    pair("after a wake-up", 101.4, 100.3, -1);
+    wake_up(0, "start with pd's fall");
+    wait (forced_done);
+    #5;
+    if (forced_valid !== 1'b1) fail("the reading after a wake-up is not valid");
+
+    // pd in the measure phase, a start halfway through the wake-up
+    pair("cut by pd", 100.3, 120.6, 20);
+    forced_reading(1'b0);
+    wait (forced.meas);
+    repeat (50) @(posedge steady_clk);
+    power_down("the measure phase");
+    repeat (20) @(posedge steady_clk);
+    pair("after a wake-up", 100.3, 110.4, 10);
+    pair("after a wake-up", 110.4, 100.3, -10);
+    pair("after a wake-up", 100.3, 100.4, 0);
+    pair("after a wake-up", 100.4, 100.3, 0);
+    wake_up(100, "start during the wake-up");
+    wait (forced_done);
+    #5;
+    if (forced_valid !== 1'b1) fail("the reading after a wake-up is not valid");
+    if (forced_checker.readings != 9 || forced_checker.cut_readings != 3)
+      fail($sformatf("%0d readings and %0d cut by pd, expected 9 and 3", forced_checker.readings,
+                     forced_checker.cut_readings));
+    if (case_name.size() != 0) fail($sformatf("%0d edge cases never ran", case_name.size()));
+
+    // self-test with a PTAT known answer timed out, and an ordinary part
+    // timed out and out of range
+    pair("known answer, PTAT never fires", -1.0, 100.3, -410);
+    pair("known answer, PTAT swapped", 66.3, 66.3, 0);
+    pair("known answer, CTAT", 66.3, 66.3, 0);
+    pair("known answer, CTAT swapped", 66.3, 66.3, 0);
+    pair("ordinary, CTAT never fires", 100.3, -1.0, 410);
+    pair("ordinary", 100.3, 103.6, 3);
+    pair("ordinary", 100.3, 103.6, 3);
+    pair("ordinary", 100.3, 103.6, 3);
+    forced_test = 1'b1;
+    forced_reading(1'b0);
+    wait (forced_done);
+    #5;
+    forced_test = 1'b0;
+    if (forced_checker.tests != 1) fail("the forced self-test did not end");
+    if (forced_data[4:0] !== 5'b11010 || forced_valid !== 1'b1 || forced_err !== 1'b0)
+      fail($sformatf("forced self-test: flags %b valid %b err %b", forced_data[4:0], forced_valid,
+                     forced_err));
+    if (case_name.size() != 0) fail($sformatf("%0d edge cases never ran", case_name.size()));
+
     forced_done_all = 1'b1;
   end
 
@@ -474,6 +672,8 @@ module logic_tb;
   logic warm_rst_n;
   logic warm_start = 1'b0;
   logic warm_fine = 1'b0;
+  logic warm_test = 1'b0;
+  logic warm_pd = 1'b0;
   logic warm_busy, warm_done, warm_valid, warm_err;
   logic [9:0] warm_count;
   logic [15:0] warm_data;
@@ -507,17 +707,22 @@ module logic_tb;
       .valid(warm_valid),
       .err(warm_err),
       .count(warm_count),
-      .data(warm_data)
+      .data(warm_data),
+      .pd(warm_pd),
+      .test(warm_test)
   );
 
   reading_checker #(.NAME("warm")) warm_checker (
       .clk(warm_clk),
       .rst_n(warm_rst_n),
       .fine(warm_fine),
+      .test(warm_test),
+      .pd(warm_pd),
       .cmp_pt(warm.cmp_pt),
       .cmp_ct(warm.cmp_ct),
       .rst(warm.rst),
-      .ref_phase(warm.ref_phase),
+      .ref_pt(warm.ref_pt),
+      .ref_ct(warm.ref_ct),
       .meas(warm.meas),
       .swap(warm.swap),
       .busy(warm_busy),
@@ -533,6 +738,8 @@ module logic_tb;
   logic cold_rst_n;
   logic cold_start = 1'b0;
   logic cold_fine = 1'b0;
+  logic cold_test = 1'b0;
+  logic cold_pd = 1'b0;
   logic cold_busy, cold_done, cold_valid, cold_err;
   logic [9:0] cold_count;
   logic [15:0] cold_data;
@@ -570,17 +777,22 @@ module logic_tb;
       .valid(cold_valid),
       .err(cold_err),
       .count(cold_count),
-      .data(cold_data)
+      .data(cold_data),
+      .pd(cold_pd),
+      .test(cold_test)
   );
 
   reading_checker #(.NAME("cold")) cold_checker (
       .clk(cold_clk),
       .rst_n(cold_rst_n),
       .fine(cold_fine),
+      .test(cold_test),
+      .pd(cold_pd),
       .cmp_pt(cold.cmp_pt),
       .cmp_ct(cold.cmp_ct),
       .rst(cold.rst),
-      .ref_phase(cold.ref_phase),
+      .ref_pt(cold.ref_pt),
+      .ref_ct(cold.ref_ct),
       .meas(cold.meas),
       .swap(cold.swap),
       .busy(cold_busy),
@@ -589,6 +801,105 @@ module logic_tb;
       .err(cold_err),
       .count(cold_count),
       .data(cold_data)
+  );
+
+  // self-test of a sound sensor: known answers near 64 cycles plus the
+  // comparator delay and the synchroniser, inside the window
+  logic sound_clk;
+  logic sound_rst_n;
+  logic sound_start = 1'b0;
+  logic sound_fine = 1'b0;
+  logic sound_test = 1'b0;
+  logic sound_pd = 1'b0;
+  logic sound_busy, sound_done, sound_valid, sound_err;
+  logic [9:0] sound_count;
+  logic [15:0] sound_data;
+
+  tsense_model_clock #(.JITTER(0.052), .SEED(17)) sound_clock (.clk(sound_clk));
+
+  tsense_model sound (
+      .clk(sound_clk),
+      .rst_n(sound_rst_n),
+      .start(sound_start),
+      .fine(sound_fine),
+      .busy(sound_busy),
+      .done(sound_done),
+      .valid(sound_valid),
+      .err(sound_err),
+      .count(sound_count),
+      .data(sound_data),
+      .pd(sound_pd),
+      .test(sound_test)
+  );
+
+  reading_checker #(.NAME("sound")) sound_checker (
+      .clk(sound_clk),
+      .rst_n(sound_rst_n),
+      .fine(sound_fine),
+      .test(sound_test),
+      .pd(sound_pd),
+      .cmp_pt(sound.cmp_pt),
+      .cmp_ct(sound.cmp_ct),
+      .rst(sound.rst),
+      .ref_pt(sound.ref_pt),
+      .ref_ct(sound.ref_ct),
+      .meas(sound.meas),
+      .swap(sound.swap),
+      .busy(sound_busy),
+      .done(sound_done),
+      .valid(sound_valid),
+      .err(sound_err),
+      .count(sound_count),
+      .data(sound_data)
+  );
+
+  // self-test with C_PT one unit out, so the PTAT known answer is long
+  logic faulty_clk;
+  logic faulty_rst_n;
+  logic faulty_start = 1'b0;
+  logic faulty_fine = 1'b0;
+  logic faulty_test = 1'b0;
+  logic faulty_pd = 1'b0;
+  logic faulty_busy, faulty_done, faulty_valid, faulty_err;
+  logic [9:0] faulty_count;
+  logic [15:0] faulty_data;
+
+  tsense_model_clock #(.JITTER(0.052), .SEED(23)) faulty_clock (.clk(faulty_clk));
+
+  tsense_model #(.C_PT(5e-12)) faulty (
+      .clk(faulty_clk),
+      .rst_n(faulty_rst_n),
+      .start(faulty_start),
+      .fine(faulty_fine),
+      .busy(faulty_busy),
+      .done(faulty_done),
+      .valid(faulty_valid),
+      .err(faulty_err),
+      .count(faulty_count),
+      .data(faulty_data),
+      .pd(faulty_pd),
+      .test(faulty_test)
+  );
+
+  reading_checker #(.NAME("faulty")) faulty_checker (
+      .clk(faulty_clk),
+      .rst_n(faulty_rst_n),
+      .fine(faulty_fine),
+      .test(faulty_test),
+      .pd(faulty_pd),
+      .cmp_pt(faulty.cmp_pt),
+      .cmp_ct(faulty.cmp_ct),
+      .rst(faulty.rst),
+      .ref_pt(faulty.ref_pt),
+      .ref_ct(faulty.ref_ct),
+      .meas(faulty.meas),
+      .swap(faulty.swap),
+      .busy(faulty_busy),
+      .done(faulty_done),
+      .valid(faulty_valid),
+      .err(faulty_err),
+      .count(faulty_count),
+      .data(faulty_data)
   );
 
   // The cold model's held drop and edge times against its equations, with
@@ -657,7 +968,32 @@ module logic_tb;
         @(negedge cold_clk) cold_start = 1'b0;
         wait (cold_done);
       end
+      begin
+        #(3 * Period) sound_rst_n = 1'b1;
+        @(negedge sound_clk) sound_fine = 1'b1;
+        sound_test = 1'b1;
+        sound_start = 1'b1;
+        wait (sound_busy);
+        @(negedge sound_clk) sound_start = 1'b0;
+        wait (sound_done);
+      end
+      begin
+        #(3 * Period) faulty_rst_n = 1'b1;
+        @(negedge faulty_clk) faulty_test = 1'b1;
+        faulty_start = 1'b1;
+        wait (faulty_busy);
+        @(negedge faulty_clk) faulty_start = 1'b0;
+        wait (faulty_done);
+      end
     join
+    #10;
+    if (sound_checker.tests != 1 || faulty_checker.tests != 1)
+      fail("a self-test reading did not end");
+    if (sound_data[4:0] !== 5'b00001)
+      fail($sformatf("sound: self-test flags %b, expected a pass", sound_data[4:0]));
+    if (faulty_data[4:0] !== 5'b00010)
+      fail($sformatf("faulty: self-test flags %b, expected the PTAT known answer failed",
+                     faulty_data[4:0]));
     #10;
     if (warm_checker.readings != 2 || cold_checker.readings != 2)
       fail("a model reading on its own ramps did not end");
@@ -676,6 +1012,8 @@ module logic_tb;
     forced_rst_n = 1'b0;
     warm_rst_n = 1'b0;
     cold_rst_n = 1'b0;
+    sound_rst_n = 1'b0;
+    faulty_rst_n = 1'b0;
   end
 
 
@@ -689,7 +1027,8 @@ module logic_tb;
       end
     join_any
     $display("failures = %0d",
-             failures + forced_checker.failures + warm_checker.failures + cold_checker.failures);
+             failures + forced_checker.failures + warm_checker.failures + cold_checker.failures
+             + sound_checker.failures + faulty_checker.failures);
     $finish;
   end
 

@@ -6,7 +6,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdig}
 
 * front end with the loop probe between MPB and the base node
-Xdut vdda 0 ipt ict icmp1 icmp2 tsense_fe_loop
+Xdut vdda 0 0 vdda ipt ict icmp1 icmp2 tsense_fe_loop
 
 * next stages: the mirror idling and the core held in reset
 Xmirror vdda 0 ipt ict vpt vct vref 0 0 tsense_mirror

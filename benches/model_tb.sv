@@ -56,7 +56,7 @@ module model_tb #(
       .START_PT(START_PT), .START_CT(START_CT), .START_REF(START_REF),
       .NOISE_CMP(NOISE_CMP), .NOISE_I(NOISE_I), .SEED(SEED)
   ) dut (
-      .clk, .rst_n, .start, .fine, .busy, .done, .valid, .err, .count, .data
+      .clk, .rst_n, .start, .fine, .busy, .done, .valid, .err, .count, .data, .pd(1'b0), .test(1'b0)
   );
 
   // one line a conversion, once its count is out

@@ -5,8 +5,8 @@ module reset_tb;
 
   localparam real Period = 250.0;
 
-  logic clk, rst_n, start, fine, cmp_pt, cmp_ct;
-  logic rst, ref_phase, meas, swap, busy, done, valid, err;
+  logic clk, rst_n, start, fine, test, pd, cmp_pt, cmp_ct;
+  logic rst, ref_pt, ref_ct, meas, swap, busy, done, valid, err;
   logic [9:0] count;
   logic [15:0] data;
 
@@ -15,10 +15,13 @@ module reset_tb;
       .rst_n,
       .start,
       .fine,
+      .test,
+      .pd,
       .cmp_pt,
       .cmp_ct,
       .rst,
-      .ref_phase,
+      .ref_pt,
+      .ref_ct,
       .meas,
       .swap,
       .busy,
@@ -60,9 +63,9 @@ module reset_tb;
   integer unknown_outputs = 0;
 
   function automatic integer unknown_bits();
-    logic [33:0] outputs;
+    logic [34:0] outputs;
     integer n;
-    outputs = {rst, ref_phase, meas, swap, busy, done, valid, err, count, data};
+    outputs = {rst, ref_pt, ref_ct, meas, swap, busy, done, valid, err, count, data};
     n = 0;
     for (int i = 0; i < $bits(outputs); i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) n++;
     return n;
@@ -87,9 +90,10 @@ module reset_tb;
     #1 check({"after reset in ", when});
   endtask
 
-  task automatic start_reading(input logic fine_mode);
+  task automatic start_reading(input logic fine_mode, input logic test_mode = 1'b0);
     @(negedge clk);
     fine = fine_mode;
+    test = test_mode;
     start = 1'b1;
     wait (busy);
     @(negedge clk) start = 1'b0;
@@ -99,6 +103,8 @@ module reset_tb;
     rst_n = 1'bx;
     start = 1'bx;
     fine = 1'bx;
+    test = 1'bx;
+    pd = 1'bx;
     cmp_pt = 1'bx;
     cmp_ct = 1'bx;
 
@@ -109,12 +115,15 @@ module reset_tb;
       $display("reset test: outputs known before the first reset, the test sees no X");
       $finish;
     end
+    // pd drives rst without the clock, so it is known with the reset
     #(Period * 0.3) rst_n = 1'b0;
+    pd = 1'b0;
     #1 check("at the first reset");
     repeat (3) @(posedge clk);
     #1 check("with the first reset held");
     start = 1'b0;
     fine = 1'b0;
+    test = 1'b0;
     comparators_on = 1'b1;
     #(Period * 0.3) rst_n = 1'b1;
     repeat (2) @(posedge clk);
@@ -131,7 +140,7 @@ module reset_tb;
     pulse_reset("the reset phase");
 
     start_reading(1'b0);
-    wait (ref_phase);
+    wait (ref_pt);
     repeat (40) @(posedge clk);
     pulse_reset("the reference phase");
 
@@ -161,6 +170,34 @@ module reset_tb;
     start_reading(1'b1);
     repeat (3) @(negedge meas);
     pulse_reset("a fine-mode reading");
+
+    // self-test, in a known-answer and in an ordinary conversion
+    start_reading(1'b0, 1'b1);
+    repeat (2) @(negedge meas);
+    pulse_reset("a known-answer conversion");
+    start_reading(1'b0, 1'b1);
+    repeat (5) @(negedge meas);
+    pulse_reset("the ordinary part of a self-test");
+    test = 1'b0;
+
+    // power-down in a reading, then in the wake-up with a start waiting
+    start_reading(1'b0);
+    wait (ref_pt);
+    repeat (20) @(posedge clk);
+    @(negedge clk) pd = 1'b1;
+    repeat (10) @(posedge clk);
+    #1 check("in power-down");
+    pulse_reset("power-down");
+    pd = 1'b0;
+    repeat (40) @(posedge clk);
+    @(negedge clk) pd = 1'b1;
+    repeat (10) @(posedge clk);
+    @(negedge clk) pd = 1'b0;
+    repeat (20) @(posedge clk);
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    repeat (50) @(posedge clk);
+    pulse_reset("the wake-up with a start waiting");
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -7,7 +7,7 @@ Vddd vddd_src 0 dc 0 pwl(0 0 10u {vdig})
 Rddd vddd_src vddd 100
 
 * front end with ammeters on its outputs
-Xdut vdda 0 ipt_out ict_out icmp1 icmp2 tsense_fe
+Xdut vdda 0 0 vdda ipt_out ict_out icmp1 icmp2 tsense_fe
 Vipt ipt_out ipt 0
 Vict ict_out ict 0
 

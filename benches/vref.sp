@@ -14,7 +14,7 @@ Vddd vddd 0 {vdig}
 Vfclk fclk_v 0 {fclk}
 
 * front end with ammeters on its outputs into the mirror
-Xfe vdda 0 ipt_fe ict_fe icmp1 icmp2 tsense_fe
+Xfe vdda 0 0 vdda ipt_fe ict_fe icmp1 icmp2 tsense_fe
 Vipt ipt_fe ipt 0
 Vict ict_fe ict 0
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_a meas_a tsense_mirror

@@ -20,15 +20,22 @@ module tsense_cosim (
     output logic [15:0] data
 );
 
+  logic ref_pt, ref_ct;
+
+  assign ref_phase = ref_pt | ref_ct;
+
   tsense_ctrl controller (
       .clk,
       .rst_n,
       .start,
       .fine,
+      .test(1'b0),
+      .pd(1'b0),
       .cmp_pt,
       .cmp_ct,
       .rst,
-      .ref_phase,
+      .ref_pt,
+      .ref_ct,
       .meas,
       .swap,
       .busy,

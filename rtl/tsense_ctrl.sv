@@ -8,7 +8,9 @@
 // conversion (positive when the PTAT ramp crosses first, 0 on a tie), and
 // data is the signed sum of the reading's counts, so fine mode carries six
 // fractional bits of the mean. swap alternates the comparator inputs from one
-// conversion to the next, and the comparator polarity is undone with it.
+// conversion to the next, and the comparator polarity is undone with it. pd
+// powers the sensor down, and test (sampled with fine, and winning over it)
+// asks for a self-test reading instead of a measurement.
 //
 // Defined behaviour outside the normal sequence:
 // - start is looked at only while idle, so a start during a reading is
@@ -19,16 +21,33 @@
 //   the count saturated at the cycles seen, raises err and leaves the reading
 //   invalid (valid stays low at done);
 // - rst_n is asynchronous and returns every register to idle, with the
-//   reset switches open and data, count, valid, err and done cleared.
+//   reset switches open and data, count, valid, err and done cleared;
+// - pd forces rst high and ref_pt, ref_ct and meas low at once, clock or
+//   not; once synchronised it ends a reading with done, err high, valid low
+//   and data 0, and holds the controller idle with start ignored;
+// - after pd falls, busy stays high for a 256-cycle wake-up, and a start seen
+//   in it (from the cycle the synchronised pd falls) is kept with its fine and
+//   test values and begins its reading when the wake-up ends;
+// - a self-test reading runs four known-answer conversions (PTAT sink, then
+//   CTAT sink, each in both swap states) with only that sink's reference
+//   switch on, then an ordinary fast reading. Each known answer is the
+//   measure-phase cycle in which its sink's edge is seen; the two swap states
+//   of each sink are summed. It always ends valid, with data[0] pass,
+//   data[1] PTAT and data[2] CTAT known answer failed, data[3] ordinary
+//   reading timed out, data[4] its sum out of range, data[15:7] the PTAT
+//   sum and count the CTAT sum, both saturating.
 module tsense_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        fine,
+    input  logic        test,
+    input  logic        pd,
     input  logic        cmp_pt,
     input  logic        cmp_ct,
     output logic        rst,
-    output logic        ref_phase,
+    output logic        ref_pt,
+    output logic        ref_ct,
     output logic        meas,
     output logic        swap,
     output logic        busy,
@@ -44,13 +63,25 @@ module tsense_ctrl (
   localparam logic [9:0] MeasureCycles = 10'd512;
   localparam logic [6:0] FastConversions = 7'd4;
   localparam logic [6:0] FineConversions = 7'd64;
+  localparam logic [6:0] TestConversions = 7'd8;
+  localparam logic [9:0] WakeCycles = 10'd256;
+
+  // Provisional window until the analog self-test runs are made.
+  localparam logic [9:0] KnownLow = 10'd129;
+  localparam logic [9:0] KnownHigh = 10'd145;
+
+  // D of -85 to +55 cycles: -40 to 85 C with room for the corners
+  localparam logic signed [15:0] SumLow = -16'sd340;
+  localparam logic signed [15:0] SumHigh = 16'sd220;
 
   typedef enum logic [2:0] {
     IDLE,
     RESET,
     REFERENCE,
     MEASURE,
-    RELEASE
+    RELEASE,
+    POWER_DOWN,
+    WAKE
   } state_t;
 
   state_t state;
@@ -62,6 +93,25 @@ module tsense_ctrl (
   logic pt_seen, ct_seen, pt_lead;
   logic [9:0] span;
   logic [15:0] sum;
+  logic rst_q, ref_pt_q, ref_ct_q, meas_q;
+  logic [1:0] pd_sync;
+  logic test_mode, pending;
+  logic [9:0] answer;
+  logic answered;
+  logic [9:0] pt_answers, ct_answers;
+  logic pt_failed, ct_failed, late;
+
+  // pd acts on the switches without a clock
+  assign rst = rst_q | pd;
+  assign ref_pt = ref_pt_q & ~pd;
+  assign ref_ct = ref_ct_q & ~pd;
+  assign meas = meas_q & ~pd;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) pd_sync <= '0;
+    else pd_sync <= {pd_sync[0], pd};
+
+  wire powered_down = pd_sync[1];
 
   // comparator synchronisers, polarity undone with swap
   wire pt_fired = pt_sync[1] ^ swap;
@@ -92,6 +142,34 @@ module tsense_ctrl (
   wire [15:0] sum_next = sum + {{6{count_next[9]}}, count_next};
   wire last = (conversion == conversions - 7'd1);
 
+  // known answers
+  wire known = test_mode && conversion < 7'd4;
+  wire known_ct = conversion[1];
+  wire known_edge = known_ct ? ct_next & ~ct_seen : pt_next & ~pt_seen;
+  wire answered_next = answered | known_edge;
+  wire [9:0] answer_next = (known_edge && !answered) ? phase : answer;
+  wire [10:0] pt_total = {1'b0, pt_answers} + {1'b0, answer_next};
+  wire [10:0] ct_total = {1'b0, ct_answers} + {1'b0, answer_next};
+  wire [9:0] pt_answers_next = (known && !known_ct && answered_next)
+      ? (pt_total[10] ? 10'd1023 : pt_total[9:0]) : pt_answers;
+  wire [9:0] ct_answers_next = (known && known_ct && answered_next)
+      ? (ct_total[10] ? 10'd1023 : ct_total[9:0]) : ct_answers;
+  wire pt_failed_next = pt_failed | (known && !known_ct && !answered_next)
+      | (last && (pt_answers_next < KnownLow || pt_answers_next > KnownHigh));
+  wire ct_failed_next = ct_failed | (known && known_ct && !answered_next)
+      | (last && (ct_answers_next < KnownLow || ct_answers_next > KnownHigh));
+  wire late_next = late | (expired && !known);
+  wire [15:0] ordinary_sum = known ? sum : sum_next;
+  wire out_of_range = $signed(ordinary_sum) < SumLow || $signed(ordinary_sum) > SumHigh;
+  wire [8:0] pt_field = pt_answers_next[9] ? 9'd511 : pt_answers_next[8:0];
+  wire passed = !(pt_failed_next || ct_failed_next || late_next || out_of_range);
+
+  // reading start, from idle or at the end of the wake-up
+  wire mode_taken = start && !powered_down
+      && (state == IDLE || ((state == WAKE || state == POWER_DOWN) && !pending));
+  wire launch = (state == IDLE && start && !powered_down)
+      || (state == WAKE && phase == WakeCycles - 10'd1 && (pending || start) && !powered_down);
+
   // sequence
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -99,9 +177,12 @@ module tsense_ctrl (
       phase <= '0;
       conversion <= '0;
       conversions <= FastConversions;
-      rst <= 1'b0;
-      ref_phase <= 1'b0;
-      meas <= 1'b0;
+      test_mode <= 1'b0;
+      pending <= 1'b0;
+      rst_q <= 1'b0;
+      ref_pt_q <= 1'b0;
+      ref_ct_q <= 1'b0;
+      meas_q <= 1'b0;
       swap <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
@@ -114,23 +195,24 @@ module tsense_ctrl (
       ct_seen <= 1'b0;
       pt_lead <= 1'b0;
       span <= '0;
+      answer <= '0;
+      answered <= 1'b0;
+      pt_answers <= '0;
+      ct_answers <= '0;
+      pt_failed <= 1'b0;
+      ct_failed <= 1'b0;
+      late <= 1'b0;
     end else begin
       phase <= phase + 10'd1;
 
+      if (mode_taken) begin
+        conversions <= test ? TestConversions : fine ? FineConversions : FastConversions;
+        test_mode <= test;
+      end
+
       case (state)
         IDLE:
-          if (start) begin
-            state <= RESET;
-            phase <= '0;
-            conversion <= '0;
-            conversions <= fine ? FineConversions : FastConversions;
-            rst <= 1'b1;
-            busy <= 1'b1;
-            done <= 1'b0;
-            valid <= 1'b0;
-            err <= 1'b0;
-            sum <= '0;
-          end
+          if (powered_down) state <= POWER_DOWN;
 
         // Swap moves halfway through the reset, so it is settled well
         // before the reference phase and never changes outside rst.
@@ -139,8 +221,9 @@ module tsense_ctrl (
           if (phase == ResetCycles - 10'd1) begin
             state <= REFERENCE;
             phase <= '0;
-            rst <= 1'b0;
-            ref_phase <= 1'b1;
+            rst_q <= 1'b0;
+            ref_pt_q <= !known || !known_ct;
+            ref_ct_q <= !known || known_ct;
           end
         end
 
@@ -148,12 +231,15 @@ module tsense_ctrl (
           if (phase == ReferenceCycles - 10'd1) begin
             state <= MEASURE;
             phase <= '0;
-            ref_phase <= 1'b0;
-            meas <= 1'b1;
+            ref_pt_q <= 1'b0;
+            ref_ct_q <= 1'b0;
+            meas_q <= 1'b1;
             pt_seen <= 1'b0;
             ct_seen <= 1'b0;
             pt_lead <= 1'b0;
             span <= '0;
+            answer <= '0;
+            answered <= 1'b0;
           end
 
         MEASURE: begin
@@ -161,12 +247,19 @@ module tsense_ctrl (
           ct_seen <= ct_next;
           pt_lead <= lead_next;
           span <= span_next;
+          answer <= answer_next;
+          answered <= answered_next;
           if (both || expired) begin
             count <= count_next;
-            sum <= sum_next;
-            err <= err | expired;
+            sum <= ordinary_sum;
+            err <= err | (expired && !test_mode);
+            pt_answers <= pt_answers_next;
+            ct_answers <= ct_answers_next;
+            pt_failed <= pt_failed_next;
+            ct_failed <= ct_failed_next;
+            late <= late_next;
             conversion <= conversion + 7'd1;
-            meas <= 1'b0;
+            meas_q <= 1'b0;
             phase <= '0;
             if (last) begin
               // Waiting for start to fall only when it is still high lets a
@@ -175,11 +268,19 @@ module tsense_ctrl (
               else state <= IDLE;
               busy <= 1'b0;
               done <= 1'b1;
-              valid <= !(err | expired);
-              data <= sum_next;
+              if (test_mode) begin
+                valid <= 1'b1;
+                err <= 1'b0;
+                data <= {pt_field, 2'b00, out_of_range, late_next, ct_failed_next,
+                         pt_failed_next, passed};
+                count <= ct_answers_next;
+              end else begin
+                valid <= !(err | expired);
+                data <= sum_next;
+              end
             end else begin
               state <= RESET;
-              rst <= 1'b1;
+              rst_q <= 1'b1;
             end
           end
         end
@@ -187,8 +288,60 @@ module tsense_ctrl (
         RELEASE:
           if (!start) state <= IDLE;
 
+        // The wake-up counts from the cycle the synchronised pd falls.
+        POWER_DOWN:
+          if (!powered_down) begin
+            state <= WAKE;
+            phase <= '0;
+            busy <= 1'b1;
+            pending <= start;
+          end
+
+        WAKE: begin
+          if (start) pending <= 1'b1;
+          if (phase == WakeCycles - 10'd1 && !pending && !start) begin
+            state <= IDLE;
+            busy <= 1'b0;
+          end
+        end
+
         default: state <= IDLE;
       endcase
+
+      if (launch) begin
+        state <= RESET;
+        phase <= '0;
+        conversion <= '0;
+        pending <= 1'b0;
+        rst_q <= 1'b1;
+        busy <= 1'b1;
+        done <= 1'b0;
+        valid <= 1'b0;
+        err <= 1'b0;
+        sum <= '0;
+        pt_answers <= '0;
+        ct_answers <= '0;
+        pt_failed <= 1'b0;
+        ct_failed <= 1'b0;
+        late <= 1'b0;
+      end
+
+      // A reading cut by pd ends at once and reads as failed.
+      if (powered_down && state != IDLE && state != POWER_DOWN) begin
+        state <= POWER_DOWN;
+        pending <= 1'b0;
+        rst_q <= 1'b0;
+        ref_pt_q <= 1'b0;
+        ref_ct_q <= 1'b0;
+        meas_q <= 1'b0;
+        busy <= 1'b0;
+        if (state != WAKE && state != RELEASE) begin
+          done <= 1'b1;
+          valid <= 1'b0;
+          err <= 1'b1;
+          data <= '0;
+        end
+      end
     end
 
 endmodule

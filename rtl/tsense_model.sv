@@ -5,7 +5,8 @@
 // voltages are computed at events only (reset, the ends of the reference
 // phase, the start of the measure phase), and each comparator edge is
 // scheduled as a real delay, so a fine-mode reading takes well under a second.
-// Parameters are in SI units.
+// Parameters are in SI units. pd holds the ramps as the controller does; the
+// analog wake-up transient is not modelled.
 module tsense_model #(
     parameter real VDDA = 1.5,
     parameter real I_PT = 50e-9,
@@ -48,10 +49,13 @@ module tsense_model #(
     output logic        valid,
     output logic        err,
     output logic [9:0]  count,
-    output logic [15:0] data
+    output logic [15:0] data,
+    input  logic        pd,
+    input  logic        test
 );
 
-  logic rst, ref_phase, meas, swap;
+  logic rst, ref_pt, ref_ct, meas, swap;
+  wire ref_phase = ref_pt | ref_ct;
   wire cmp_pt, cmp_ct;
 
   tsense_ctrl controller (
@@ -59,10 +63,13 @@ module tsense_model #(
       .rst_n,
       .start,
       .fine,
+      .test,
+      .pd,
       .cmp_pt,
       .cmp_ct,
       .rst,
-      .ref_phase,
+      .ref_pt,
+      .ref_ct,
       .meas,
       .swap,
       .busy,
@@ -147,16 +154,23 @@ module tsense_model #(
   end
 
   // reference: V_REF falls at I_ref/C_ref for the real length of the phase,
-  // so the clock's jitter enters through it
+  // so the clock's jitter enters through it. A known-answer conversion has a
+  // single sink's switch on, and V_REF falls with that sink's current.
   always @(posedge ref_phase) begin
     ref_start_ns = $realtime;
-    i_ref = I_REF * (1.0 + NOISE_I * gauss());
+    // one delta for the other switch to settle
+    #0;
+    if (ref_pt && !ref_ct) i_ref = I_PT * (1.0 + NOISE_I * gauss());
+    else if (ref_ct && !ref_pt) i_ref = I_CT * (1.0 + NOISE_I * gauss());
+    else i_ref = I_REF * (1.0 + NOISE_I * gauss());
   end
 
-  always @(negedge ref_phase) begin
+  task automatic hold_vref();
     vref_drop = START_REF + i_ref * ($realtime - ref_start_ns) * 1.0e-9 / C_REF;
     vref = VDDA - vref_drop;
-  end
+  endtask
+
+  always @(negedge ref_phase) hold_vref();
 
   // Each edge waits in its own thread, tagged with its ramp; the sinks leave
   // the capacitors when meas falls, so a crossing still pending then never
@@ -178,8 +192,10 @@ module tsense_model #(
   endtask
 
   // measure: each ramp falls from its start at I/C and its comparator fires
-  // one delay after the crossing
+  // one delay after the crossing. meas can rise a delta before the reference
+  // switches fall, so we hold the drop here as well.
   always @(posedge meas) begin
+    hold_vref();
     meas_start_ns = $realtime;
     pt_edge_ns = -1.0;
     ct_edge_ns = -1.0;

@@ -1,15 +1,16 @@
 * tsense analog top: front end, mirror, core and the control level shifters
 
-.subckt tsense_analog VDDA VDDD VSS rst ref meas swap out_pt out_ct
+.subckt tsense_analog VDDA VDDD VSS rst ref meas swap pd out_pt out_ct
 
 * controls up to VDDA
 Xlv_rst VDDA VDDD VSS rst rst_a rstb tsense_lvlup
 Xlv_ref VDDA VDDD VSS ref ref_a ref_b tsense_lvlup
 Xlv_meas VDDA VDDD VSS meas meas_a meas_b tsense_lvlup
 Xlv_swap VDDA VDDD VSS swap swap_a swap_b tsense_lvlup
+Xlv_pd VDDA VDDD VSS pd pd_a pd_b tsense_lvlup
 
 * current chain
-Xfe VDDA VSS ipt ict icmp1 icmp2 tsense_fe
+Xfe VDDA VSS pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
 Xmirror VDDA VSS ipt ict vpt vct vref ref_a meas_a tsense_mirror
 
 * integrators and comparators

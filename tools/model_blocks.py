@@ -122,7 +122,8 @@ Xlv_rst vdda vddd 0 rst_d rst_a rstb tsense_lvlup
 Xlv_ref vdda vddd 0 ref_d ref_a ref_b tsense_lvlup
 Xlv_meas vdda vddd 0 meas_d meas_a meas_b tsense_lvlup
 Xlv_swap vdda vddd 0 swap_d swap swapb tsense_lvlup
-Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
+Xlv_pd vdda vddd 0 0 pd_a pd_b tsense_lvlup
+Xfe vdda 0 pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_a meas_a tsense_mirror
 Xcore vdda vddd 0 vpt vct vref rstb swap swapb icmp1 icmp2 out_pt out_ct tsense_core
 Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap swapb out_pt out_ct
@@ -305,7 +306,7 @@ Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vdig}}
 
 * sinks in the measure state, each held through a noiseless sense resistor
-Xfe vdda 0 ipt ict icmp1 icmp2 tsense_fe
+Xfe vdda 0 0 vdda ipt ict icmp1 icmp2 tsense_fe
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref 0 vdda tsense_mirror
 Rsense_pt snk_pt hold {SENSE_OHMS:g} noisy=0
 Rsense_ct snk_ct hold {SENSE_OHMS:g} noisy=0

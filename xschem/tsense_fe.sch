@@ -980,8 +980,8 @@ N 2120 1120 2130 1120 {lab=VDDA}
 N 2130 1120 2130 1000 {lab=VDDA}
 N 2120 1240 2130 1240 {lab=VDDA}
 N 2130 1240 2130 1120 {lab=VDDA}
-N 2080 1120 2050 1120 {lab=VSS}
-N 2050 1120 2050 1240 {lab=VSS}
+N 2080 1120 2020 1120 {lab=pd}
+C {lab_pin.sym} 2020 1120 0 0 {name=l40 sig_type=std_logic lab=pd}
 N 2080 1240 2050 1240 {lab=VSS}
 N 2050 1240 2050 1480 {lab=VSS}
 N 2120 1150 2120 1210 {lab=pullup}
@@ -1200,3 +1200,88 @@ N 900 1970 980 1970 {lab=start}
 N 1020 2000 1020 2050 {lab=VSS}
 N 1020 1970 1030 1970 {lab=VSS}
 N 1030 1970 1030 2050 {lab=VSS}
+
+C {ipin.sym} 300 2340 0 0 {name=p7 lab=pdb}
+C {ipin.sym} 800 2340 0 0 {name=p8 lab=pd}
+T {power-down: both gate lines to VDDA, the base, col1, start and kc to VSS} 300 2120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2250 0 0 {name=MPDpg
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2220 0 1 {name=lMPDpg_t sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 420 2280 0 1 {name=lMPDpg_b sig_type=std_logic lab=pg}
+N 420 2250 440 2250 {lab=VDDA}
+C {lab_pin.sym} 440 2250 0 1 {name=lMPDpg_w sig_type=std_logic lab=VDDA}
+N 380 2250 380 2340 {lab=pdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2250 0 0 {name=MPDgdrv
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2220 0 1 {name=lMPDgdrv_t sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 620 2280 0 1 {name=lMPDgdrv_b sig_type=std_logic lab=gdrv}
+N 620 2250 640 2250 {lab=VDDA}
+C {lab_pin.sym} 640 2250 0 1 {name=lMPDgdrv_w sig_type=std_logic lab=VDDA}
+N 580 2250 580 2340 {lab=pdb}
+N 300 2340 580 2340 {lab=pdb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MNDbase
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2220 0 1 {name=lMNDbase_t sig_type=std_logic lab=base}
+C {lab_pin.sym} 920 2280 0 1 {name=lMNDbase_b sig_type=std_logic lab=VSS}
+N 920 2250 940 2250 {lab=VSS}
+C {lab_pin.sym} 940 2250 0 1 {name=lMNDbase_w sig_type=std_logic lab=VSS}
+N 880 2250 880 2340 {lab=pd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2250 0 0 {name=MNDcol1
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 2220 0 1 {name=lMNDcol1_t sig_type=std_logic lab=col1}
+C {lab_pin.sym} 1120 2280 0 1 {name=lMNDcol1_b sig_type=std_logic lab=VSS}
+N 1120 2250 1140 2250 {lab=VSS}
+C {lab_pin.sym} 1140 2250 0 1 {name=lMNDcol1_w sig_type=std_logic lab=VSS}
+N 1080 2250 1080 2340 {lab=pd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2250 0 0 {name=MNDstart
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 2220 0 1 {name=lMNDstart_t sig_type=std_logic lab=start}
+C {lab_pin.sym} 1320 2280 0 1 {name=lMNDstart_b sig_type=std_logic lab=VSS}
+N 1320 2250 1340 2250 {lab=VSS}
+C {lab_pin.sym} 1340 2250 0 1 {name=lMNDstart_w sig_type=std_logic lab=VSS}
+N 1280 2250 1280 2340 {lab=pd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2250 0 0 {name=MNDkc
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 2220 0 1 {name=lMNDkc_t sig_type=std_logic lab=kc}
+C {lab_pin.sym} 1520 2280 0 1 {name=lMNDkc_b sig_type=std_logic lab=VSS}
+N 1520 2250 1540 2250 {lab=VSS}
+C {lab_pin.sym} 1540 2250 0 1 {name=lMNDkc_w sig_type=std_logic lab=VSS}
+N 1480 2250 1480 2340 {lab=pd}
+N 800 2340 1480 2340 {lab=pd}
+T {0.5u/1u: off, they leak pA into the running nodes} 300 2400 0 0 0.2 0.2 {}
