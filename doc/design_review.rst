@@ -281,8 +281,9 @@ The plan for the next phase (start-up with margin, the comparator window,
 self-test, power-down and the range below 0 C) was read against the built
 netlists with short block decks, before any of it was built. The rows below
 are the findings that the start-up, the comparator window and the mismatch
-runs on transistors take up. Findings 22, 23, 25 and 27 concern the
-self-test, power-down and the range below 0 C, which are not built yet. The
+runs on transistors take up, and what power-down and the self-test have
+taken up so far (findings 23, 25 and 27). Finding 22 concerns the range below
+0 C, which is not built yet. The
 figures below come from the front end and mirror as schematics with the
 core extracted from its layout, in the clean-clone CI run on 633115c unless
 they name another bench.
@@ -365,3 +366,33 @@ they name another bench.
        0.04 C; 10 samples at ss_bcs, 3 MHz, sigma 0.467 C; supply shift of
        five samples at most 0.477 C (doc/crossings.md). A test compares the
        block runs' instance order with spice/tsense.spice.
+   * - 25
+     - Power-down: holding start low draws 17.2 to 24.8 nA through MU1 and
+       MU2; a start just after pd falls runs its reference phase on an
+       unsettled front end; a reading that pd interrupts never raises done.
+     - breaks the standby row and gives a wrong valid reading
+     - MU1's gate on pd and start held low by a small NMOS, with the gate
+       lines to VDDA and the base, col1 and kc to VSS. The controller keeps
+       busy high for 256 cycles after pd falls and starts a waiting reading
+       only then; an interrupted reading ends with done, valid low and err.
+     - standby_current row at every corner, 0 and 70 C (README). Logic bench
+       cases for pd in each phase, start during the wake-up and in the cycle
+       pd falls. The wake-up from pd's fall is not met yet
+       (doc/notes/fe-wake-convergence.md, signoff/pending).
+   * - 23
+     - Self-test known answer at 5 MHz: one conversion in one swap state
+       carries the comparator offset (2.8 cycles sigma), so a window that
+       passes good parts passes a capacitor one unit out.
+     - self-test fails good parts or tests nothing
+     - Each known answer taken in both swap states and their sum checked.
+     - The controller's self-test reading in the logic bench: a sound model
+       passes, C_pt one unit out fails at a sum of 166 against the window of
+       129 to 145. The windows are provisional, and the row on transistors
+       waits for the mirror's per-sink reference gates (signoff/pending).
+   * - 27
+     - CI: rows at -30 and -15 C and the self-test add about 30 whole-circuit
+       readings, about 1800 s on 8 cores.
+     - CI past 30 min
+     - -15 C through the model; the new power-down row is a block bench, and
+       the wake-up runs outside CI until it converges.
+     - CI wall time in the README.

@@ -79,6 +79,11 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 | count_0 ... count_9 | output | VDDD | signed count of the last conversion (two's complement, count_0 the LSB), loaded as each conversion ends |
 | data_0 ... data_15 | output | VDDD | signed sum of the reading's counts (two's complement, data_0 the LSB), loaded at done; D is data/4 in fast mode and data/64 in fine mode |
 
+The controller also has a power-down input pd and a self-test input test
+(doc/datasheet.md, Modes), and the front end powers down through its own
+level shifter, but the top cell holds both low until the mirror and the
+comparators carry their parts (signoff/pending).
+
 The whole-circuit decks read each reading from these pins as an integrator's
 deck would. The count pins are sampled 100 ns after each conversion ends, and
 data and valid 100 ns after done. The decks check each count against the
@@ -97,23 +102,24 @@ the corners and temperatures that the row runs at.
 | figure | limit | result | source | bench |
 |---|---|---|---|---|
 | conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | transistors | accuracy |
-| reading error after the 37 C trim, tt | 1.0 C | 0.136 C | transistors | accuracy |
-| reading error after the 37 C trim, every corner | 2.0 C | 0.556 C (ss_cold) | transistors | accuracy |
-| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.386 C (0.256 C at 70 C); the whole circuit on the same 30 draws, 0 C: 0.385 C | model fed by block runs; transistors outside CI (`make mismatch-crossing`) | mismatch |
-| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.057 C (0.056 C) | transistors | clock |
-| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.336 C | transistors | supply |
+| reading error after the 37 C trim, tt | 1.0 C | 0.132 C | transistors | accuracy |
+| reading error after the 37 C trim, every corner | 2.0 C | 0.553 C (ss_cold) | transistors | accuracy |
+| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.354 C (0.263 C at 70 C); before the power-down devices moved the draws, 0.386 C, and the whole circuit on those 30 draws, 0 C: 0.385 C | model fed by block runs; transistors outside CI (`make mismatch-crossing`) | mismatch |
+| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.056 C (0.059 C) | transistors | clock |
+| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.342 C | transistors | supply |
 | start-up to 1% of I_pt after a 10 us ramp | 50 us | 38.3 us at ss_cold, 70 C; 24.4 us at best | transistors | startup |
 | start-up leg residual once running | 0.1 nA | 0.0010 nA | transistors | startup |
 | I_pt peak and col1's lowest point during start-up | none (budget: 5 times final, Q1 out of saturation) | 2.07 times (ss_cold, 0 C), 262 mV (ff_hot, 70 C) | transistors | startup |
 | analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.713 uA (at most 1.729 uA) | transistors | current |
+| analog rail current in power-down, every corner, 0 and 70 C | 10 nA | 6.47 nA (ss_cold, 70 C); VDDD at most 12.7 nA (ff_hot, 70 C, schematic run outside CI) | transistors | standby |
 | phase margin of the base-node loop | 45 deg | 76.8 deg | transistors | loop |
-| model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
+| model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.015 C | model and transistors | model |
 | fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.265 C | model, noise estimate | model |
 | fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.247 C | model | model |
 | failed checks of the logic bench | 0 | 0 | controller RTL in the model, Icarus | logic |
 | controller outputs unknown after reset | 0 | 0 | controller RTL, Icarus | reset |
-| worst setup slack, routed controller, slow and fast corners, 5% derate | 0 ns | 67.9 ns | stock OpenROAD flow | flow |
-| worst hold slack, the same | 0 ns | 0.121 ns | stock OpenROAD flow | flow |
+| worst setup slack, routed controller, slow and fast corners, 5% derate | 0 ns | 39.5 ns | stock OpenROAD flow | flow |
+| worst hold slack, the same | 0 ns | 0.117 ns | stock OpenROAD flow | flow |
 | routing violations of the controller | 0 | 0 | stock OpenROAD flow | flow |
 | comparator delay at 12.5 mV/us, V_REF 0.4 V below VDDA | 600 ns | 524.5 ns | transistors | cmp_ramp |
 | the same, V_REF 0.25 and 0.75 V below VDDA | 600 ns | 543.9 ns | transistors | cmp_ramp |
@@ -122,7 +128,7 @@ the corners and temperatures that the row runs at.
 | the same, comparators at VDDA - 0.54 V, the largest V_REF drop measured (0.509 V) plus 30 mV | 0 mV | 75.4 mV | transistors | margins |
 | core area, drawn | | 62636 um2 (287.4 x 218.0 um) | layout | `signoff run signoff/tsense_core.toml` |
 | comparator delay, extracted core alone | 600 ns | 524.5 ns | transistors | tsense_core.toml, cmp_ramp |
-| controller area | | 17781 um2 core, 682 cells | stock OpenROAD flow | flow |
+| controller area | | 33356 um2 core, 1467 cells (with pd, the wake-up and the self-test) | stock OpenROAD flow | flow |
 
 The model (rtl/tsense_model.sv) takes its parameters from block runs that
 the model bench makes at the same corner: the front end, mirror and core of
@@ -135,7 +141,8 @@ and the model. The block runs keep the whole circuit's instance order, so a
 sample draws the same mismatch in both, and `make mismatch-crossing`
 (outside CI) reads the row's 30 samples on the whole circuit as well: sigma
 0.385 C against the model's 0.386 C, each sample within 0.04 C of the model
-(doc/crossings.md). The pooled mismatch sigma over five further seed sets of
+(doc/crossings.md, on the draws before the power-down devices were added;
+it was not run again). The pooled mismatch sigma over five further seed sets of
 30 samples at ss_cold (`make mismatch-pooled`, outside CI, the same model
 bench) is 0.338 C at 0 C and 0.246 C at 70 C, each set at most 0.420 C
 against the row's 0.5 C, and the pool within the plan's 0.35 C. The same
@@ -177,6 +184,7 @@ make flow        # the controller through the stock OpenROAD flow into build/flo
 python3 tools/area_estimate.py NETLIST...  # area estimate of undrawn blocks from their netlists
 signoff sim signoff/tsense.toml front_x --corner ss_cold --samples 30  # spread of x at 0, 37 and 70 C
 signoff sim signoff/tsense.toml vref --corner tt --at fclk=3e6  # V_REF's drop after the reference phase
+signoff sim benches/crossings.toml wake --corner tt --at temp=0  # I_pt back to 1% after pd falls
 ```
 
 `make reading` prints `d_counts` (D in cycles), `temp_c` (the master curve's
@@ -218,15 +226,18 @@ only.
 
 CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
 the controller from source and runs `make test`. On a clean clone with an
-empty HOME it exited 0 with `SIGNOFF PASS` for tsense (25 of 25 rows met and
+empty HOME it exited 0 with `SIGNOFF PASS` for tsense (26 of 26 rows met and
 all three planted faults caught) and `SIGNOFF PASS` for tsense_core, in
-1402 s of wall time on 8 cores with the machine otherwise idle (commit
-633115c; the table and plots come from that run, and the commits after it
-change only docs and plots). The rows took 1028 s and the faults 335 s.
-signoff/pending is empty. Against the run before the block runs took the
-whole circuit's instance order, only the model's figures moved: the
-mismatch row reads other samples (0.386 C at 0 C against 0.277 C), and
-model_agreement, fine_noise and fine_error moved by at most 0.04 C.
+1997 s of wall time on 8 cores (commit f0a8e53; the table comes from that
+run, and the commit after it changes only docs and a schematic plot). The
+rows took 1420 s and the faults 526 s. That is past the 30 minutes that CI
+aims at, against 1402 s for the run before. The first seven minutes shared
+the machine with a flow run on two threads, and the flow itself now routes
+twice the cells, but how much of the rise each explains was not measured.
+signoff/pending lists the power-down and self-test parts that are not built
+or not met. The power-down devices and the pd level shifter moved the
+mismatch draws, so the mismatch row reads other samples (0.354 C at 0 C
+against 0.386 C).
 A whole-circuit reading solves at reltol 1e-3 with the clock
 pin unloaded, and the model's block runs convert in both swap states after
 one operating point that starts from the corner's nodeset; what each change

@@ -59,6 +59,15 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 | fast | 0 | 4 | about 290 us | D = data / 4 | 0.25 cycle, about 0.3 C | not given (quantisation dominates) |
 | fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.265 C (model, estimate) |
 
+Power-down and self-test are in the controller (rtl/tsense_ctrl.sv, inputs
+pd and test) and in the front end, but the top cell does not bring pd and
+test out yet: it holds both low. What is built and what is open:
+
+| mode | controller | circuit | status |
+|---|---|---|---|
+| power-down | pd holds rst high and the steering low at once, ends a running reading with done, err high and valid low, and keeps busy high for a 256-cycle wake-up (64 us at 4 MHz) after pd falls; a start seen in the wake-up begins when it ends | front end off through its own level shifter (gate lines to VDDA, base, col1, start and kc to VSS) | standby current at most 6.47 nA on VDDA (transistors, standby bench of the CI run on f0a8e53); wake-up from pd not met yet |
+| self-test | test is sampled at start and wins over fine; four known-answer conversions (each sink alone on C_ref, both swap states) and a fast reading; valid set, data_0 pass, data_1 and data_2 the PTAT and CTAT known answers out of their window, data_3 the fast reading timed out, data_4 its sum outside -340 to 220, data_7 ... data_15 the PTAT known-answer sum and count the CTAT sum | the mirror still has one reference gate for both sinks | logic bench only; windows of 129 to 145 cycles (sum of both swap states) are provisional |
+
 A conversion is a 16-cycle reset, a 128-cycle reference phase and a measure
 phase that ends once both comparators have fired, about 290 cycles in all at
 37 C. D runs from about -30 cycles at 0 C to +28 cycles at 70 C at typical,
@@ -88,7 +97,7 @@ reading with data = 80 has D = 20.0 and g(D) = 60.524 C, so the part reads
 
 ## Electrical characteristics
 
-All figures come from one `.ci/run` on a clean clone, which runs
+All figures come from one `.ci/run` on a clean clone (commit f0a8e53), which runs
 `signoff run signoff/tsense.toml`. The source column says whether a figure
 comes from transistors with the core extracted from its layout, from the
 schematic, or from the model. The table gives the worst value over the
@@ -97,15 +106,15 @@ bcs passives) and the temperatures each row runs at.
 
 | parameter | condition | limit | value | source | bench |
 |---|---|---|---|---|---|
-| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.136 C | transistors, extracted core | accuracy |
-| reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.556 C | transistors, extracted core | accuracy |
-| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.386 C | model fed by block runs | mismatch |
+| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.132 C | transistors, extracted core | accuracy |
+| reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.553 C | transistors, extracted core | accuracy |
+| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.354 C | model fed by block runs | mismatch |
 | the same samples, whole circuit | ss_cold, 0 C, 30 samples | | 0.385 C | transistors, extracted core, outside CI | `make mismatch-crossing` |
-| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.057 C | transistors, extracted core | clock |
-| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.336 C | transistors, extracted core | supply |
+| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.056 C | transistors, extracted core | clock |
+| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.342 C | transistors, extracted core | supply |
 | analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.713 uA | transistors, extracted core | current |
 | start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 38.3 us | schematic | startup |
-| model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.017 C | model and transistors | model |
+| model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.015 C | model and transistors | model |
 | fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.265 C | model, noise estimate | model |
 | fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.247 C | model | model |
 
@@ -140,7 +149,7 @@ xschem/tsense_cmp.sch). The pictures are made by `make schematic-png`.
 | part | area | source |
 |---|---|---|
 | core: integrator array and both comparators | 62636 um2 (287.4 x 218.0 um) | drawn, `signoff run signoff/tsense_core.toml` |
-| controller | 17781 um2 core, 682 cells | stock OpenROAD flow (flow bench of the same CI run) |
+| controller | 33356 um2 core, 1467 cells | stock OpenROAD flow (flow bench of the same CI run) |
 | front end, mirror and four level shifters | about 41700 um2 | estimate, `python3 tools/area_estimate.py` on their schematic netlists |
 
 The estimate sums device footprints from the schematic netlists and adds
