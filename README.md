@@ -111,7 +111,7 @@ the corners and temperatures that the row runs at.
 | start-up leg residual once running | 0.1 nA | 0.0010 nA | transistors | startup |
 | I_pt peak and col1's lowest point during start-up | none (budget: 5 times final, Q1 out of saturation) | 2.07 times (ss_cold, 0 C), 262 mV (ff_hot, 70 C) | transistors | startup |
 | analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.713 uA (at most 1.729 uA) | transistors | current |
-| analog rail current in power-down, every corner, 0 and 70 C | 10 nA | 6.47 nA (ss_cold, 70 C); VDDD at most 12.7 nA (ff_hot, 70 C, schematic run outside CI) | transistors | standby |
+| analog rail current in power-down, every corner, 0 and 70 C | 10 nA | 6.47 nA (ss_cold, 70 C); at three of the eight crossing points the bench does not converge (doc/crossings.md) | transistors | standby |
 | phase margin of the base-node loop | 45 deg | 76.8 deg | transistors | loop |
 | model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.015 C | model and transistors | model |
 | fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.265 C | model, noise estimate | model |

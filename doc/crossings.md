@@ -179,9 +179,29 @@ each channel's delay with its slope and survives both the swap and the trim
 (doc/notes/cmp-delay-mismatch.md). The pooled sigma is within the plan's
 0.35 C, so no group was resized.
 
+## Standby current at the crossings
+
+The standby bench (benches/standby.sp, the analog blocks with pd raised at
+5 us) was run once at the crossings on the tree of commit a81114c:
+`signoff sim benches/crossings.toml standby --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --at temp=0,70`
+(schematic front end, mirror and level shifters, extracted core).
+
+| crossing | 0 C | 70 C |
+|---|---|---|
+| ss_cold_typ | 5.00 nA | 6.26 nA |
+| ff_hot_low | stops at 5.02 us | stops at 5.02 us |
+| ss_bcs | 4.82 nA | 6.04 nA |
+| ff_wcs | stops at 5.04 us | 6.44 nA |
+
+Where it runs, the VDDA current is within 10 nA. At three points the run
+stops with "timestep too small" in Q1a as pd rises, the same failure as the
+wake-up bench at pd's edges (doc/notes/fe-wake-convergence.md), so the
+standby current is not shown at ff_hot_low or at ff_wcs, 0 C. This stands in
+signoff/pending.
+
 ## What the misses mean
 
-No block misses a row at the crossings. The thinnest figures are the
+No block misses a row at the crossings, except that the standby bench does not converge at three of its eight crossing points (above). The thinnest figures are the
 output cascode MPO1_cas at ss_bcs, 70 C (20.4 mV of margin, where the
 fast resistors raise the output currents) and col1's minimum at ff_wcs,
 0 C, where the kick lets go just before the ramp ends.

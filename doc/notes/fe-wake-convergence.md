@@ -22,6 +22,10 @@ A first version started in power-down from the operating point. That point
 did not converge at five of the six corners, and at tt, 0 C it gave 45.0 us
 with a peak of 67 times final.
 
+The standby bench stops the same way as pd rises at three of its eight
+crossing points (ff_hot_low at 0 and 70 C, ff_wcs at 0 C, doc/crossings.md),
+though it converges at the three corners of the CI row.
+
 ## Cause
 
 Every stop is "timestep too small" in Q1a's npn13G2 instance, at one of pd's
