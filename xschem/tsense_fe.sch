@@ -90,7 +90,8 @@ N 1370 550 1370 480 {lab=col1}
 N 1460 550 1460 480 {lab=col1}
 N 1550 550 1550 480 {lab=col1}
 N 500 480 750 480 {lab=col1}
-N 750 480 1280 480 {lab=col1}
+N 750 480 1210 480 {lab=col1}
+N 1210 480 1280 480 {lab=col1}
 N 1280 480 1370 480 {lab=col1}
 N 1370 480 1460 480 {lab=col1}
 N 1460 480 1550 480 {lab=col1}
@@ -631,7 +632,8 @@ Q1 at four units (half the first
 that V_BE gains at twice the
 current)} 410 560 0 0 0.2 0.2 {}
 N 620 150 620 240 {lab=base}
-N 620 240 750 240 {lab=base}
+N 620 240 705 240 {lab=base}
+N 705 240 750 240 {lab=base}
 N 750 240 1100 240 {lab=base}
 N 1100 240 1960 240 {lab=base}
 N 620 240 620 620 {lab=base}
@@ -965,8 +967,9 @@ l=10u
 m=1
 spiceprefix=X
 }
-T {lifts start with
-the supply ramp} 2740 1140 0 0 0.2 0.2 {}
+T {on pdb: lifts start with the
+supply ramp, and again when
+pd falls without a ramp} 2740 1140 0 0 0.2 0.2 {}
 N 2060 1000 2120 1000 {lab=VDDA}
 N 2120 1000 2130 1000 {lab=VDDA}
 N 2130 1000 2650 1000 {lab=VDDA}
@@ -986,14 +989,16 @@ N 2080 1240 2050 1240 {lab=VSS}
 N 2050 1240 2050 1480 {lab=VSS}
 N 2120 1150 2120 1210 {lab=pullup}
 C {lab_wire.sym} 2120 1190 0 0 {name=l16 sig_type=std_logic lab=pullup}
-N 2650 1120 2650 1000 {lab=VDDA}
+N 2650 1120 2650 1060 {lab=pdb}
+C {lab_pin.sym} 2650 1060 0 1 {name=l41 sig_type=std_logic lab=pdb}
 N 2120 1270 2120 1300 {lab=start}
 N 2650 1180 2650 1300 {lab=start}
 N 2120 1300 2550 1300 {lab=start}
 N 2550 1300 2650 1300 {lab=start}
 N 2650 1300 2800 1300 {lab=start}
 N 2550 1300 2550 1710 {lab=start}
-N 900 1710 2550 1710 {lab=start}
+N 900 1710 1320 1710 {lab=start}
+N 1320 1710 2550 1710 {lab=start}
 C {lab_wire.sym} 2300 1300 0 0 {name=l17 sig_type=std_logic lab=start}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2420 1850 0 1 {name=MS1
@@ -1191,7 +1196,8 @@ N 1800 1750 1760 1750 {lab=gdrv}
 C {lab_pin.sym} 1760 1750 0 0 {name=l25 sig_type=std_logic lab=gdrv}
 N 1020 1940 1020 1890 {lab=kc}
 N 1020 1890 1350 1890 {lab=kc}
-N 1350 1890 1800 1890 {lab=kc}
+N 1350 1890 1600 1890 {lab=kc}
+N 1600 1890 1800 1890 {lab=kc}
 N 1350 1830 1350 1890 {lab=kc}
 N 1800 1830 1800 1890 {lab=kc}
 C {lab_wire.sym} 1600 1890 0 0 {name=l26 sig_type=std_logic lab=kc}
@@ -1202,8 +1208,8 @@ N 1020 1970 1030 1970 {lab=VSS}
 N 1030 1970 1030 2050 {lab=VSS}
 
 C {ipin.sym} 300 2340 0 0 {name=p7 lab=pdb}
-C {ipin.sym} 800 2340 0 0 {name=p8 lab=pd}
-T {power-down: both gate lines to VDDA, the base, col1, start and kc to VSS} 300 2120 0 0 0.3 0.3 {}
+C {ipin.sym} 800 2480 0 0 {name=p8 lab=pd}
+T {power-down: both gate lines and kc to VDDA, the base, col1 and start to VSS} 300 2080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2250 0 0 {name=MPDpg
 l=1u
 w=0.5u
@@ -1231,6 +1237,7 @@ N 620 2250 640 2250 {lab=VDDA}
 C {lab_pin.sym} 640 2250 0 1 {name=lMPDgdrv_w sig_type=std_logic lab=VDDA}
 N 580 2250 580 2340 {lab=pdb}
 N 300 2340 580 2340 {lab=pdb}
+
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MNDbase
 l=1u
 w=0.5u
@@ -1239,11 +1246,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 2220 0 1 {name=lMNDbase_t sig_type=std_logic lab=base}
+N 920 2220 920 2190 {lab=base}
+N 920 2190 705 2190 {lab=base}
+N 705 2190 705 240 {lab=base}
 C {lab_pin.sym} 920 2280 0 1 {name=lMNDbase_b sig_type=std_logic lab=VSS}
 N 920 2250 940 2250 {lab=VSS}
 C {lab_pin.sym} 940 2250 0 1 {name=lMNDbase_w sig_type=std_logic lab=VSS}
-N 880 2250 880 2340 {lab=pd}
+N 880 2250 880 2340 {lab=pdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2250 0 0 {name=MNDcol1
 l=1u
 w=0.5u
@@ -1252,11 +1261,64 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 2220 0 1 {name=lMNDcol1_t sig_type=std_logic lab=col1}
-C {lab_pin.sym} 1120 2280 0 1 {name=lMNDcol1_b sig_type=std_logic lab=VSS}
+N 1120 2220 1120 2190 {lab=col1}
+N 1120 2190 1210 2190 {lab=col1}
+N 1210 2190 1210 480 {lab=col1}
 N 1120 2250 1140 2250 {lab=VSS}
 C {lab_pin.sym} 1140 2250 0 1 {name=lMNDcol1_w sig_type=std_logic lab=VSS}
-N 1080 2250 1080 2340 {lab=pd}
+N 1080 2250 1080 2340 {lab=pdd}
+N 1120 2280 1120 2300 {lab=col1_off}
+N 1120 2300 1440 2300 {lab=col1_off}
+N 1440 2300 1440 2550 {lab=col1_off}
+N 1440 2550 1480 2550 {lab=col1_off}
+C {lab_wire.sym} 1360 2300 0 0 {name=l42 sig_type=std_logic lab=col1_off}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2580 0 0 {name=MNDclamp
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1480 2550 1520 2550 {lab=col1_off}
+N 1480 2580 1480 2550 {lab=col1_off}
+C {lab_pin.sym} 1520 2610 0 1 {name=lMNDclamp_b sig_type=std_logic lab=VSS}
+N 1520 2580 1540 2580 {lab=VSS}
+C {lab_pin.sym} 1540 2580 0 1 {name=lMNDclamp_w sig_type=std_logic lab=VSS}
+T {diode under MNDcol1: col1 rests on
+leakage a few tens of mV above VSS,
+so Q1 never sits at zero bias, where
+the kit's npn13G2 stalls the solver} 1600 2540 0 0 0.2 0.2 {}
+
+N 880 2340 1000 2340 {lab=pdd}
+N 1000 2340 1080 2340 {lab=pdd}
+N 1080 2340 1180 2340 {lab=pdd}
+C {lab_wire.sym} 960 2340 0 0 {name=l43 sig_type=std_logic lab=pdd}
+C {sg13g2_pr/cap_cmim.sym} 1000 2410 0 0 {name=Cpdd
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X
+}
+N 1000 2340 1000 2380 {lab=pdd}
+N 1000 2440 1000 2460 {lab=VSS}
+C {lab_pin.sym} 1000 2460 0 0 {name=lCpdd_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1180 2410 0 0 {name=Rpdd
+w=0.5u
+l=2.1m
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 1180 2340 1180 2380 {lab=pdd}
+N 1180 2440 1180 2480 {lab=pd}
+T {1 MOhm into 0.15 pF: the base and col1
+clamps switch about 150 ns after the
+gate lines, on and off} 560 2620 0 0 0.2 0.2 {}
+
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2250 0 0 {name=MNDstart
 l=1u
 w=0.5u
@@ -1265,23 +1327,30 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 2220 0 1 {name=lMNDstart_t sig_type=std_logic lab=start}
+N 1320 2220 1320 1710 {lab=start}
 C {lab_pin.sym} 1320 2280 0 1 {name=lMNDstart_b sig_type=std_logic lab=VSS}
 N 1320 2250 1340 2250 {lab=VSS}
 C {lab_pin.sym} 1340 2250 0 1 {name=lMNDstart_w sig_type=std_logic lab=VSS}
-N 1280 2250 1280 2340 {lab=pd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2250 0 0 {name=MNDkc
+N 1280 2250 1280 2480 {lab=pd}
+N 800 2480 1180 2480 {lab=pd}
+N 1180 2480 1280 2480 {lab=pd}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2250 0 0 {name=MPDkc
 l=1u
 w=0.5u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 2220 0 1 {name=lMNDkc_t sig_type=std_logic lab=kc}
-C {lab_pin.sym} 1520 2280 0 1 {name=lMNDkc_b sig_type=std_logic lab=VSS}
-N 1520 2250 1540 2250 {lab=VSS}
-C {lab_pin.sym} 1540 2250 0 1 {name=lMNDkc_w sig_type=std_logic lab=VSS}
-N 1480 2250 1480 2340 {lab=pd}
-N 800 2340 1480 2340 {lab=pd}
-T {0.5u/1u: off, they leak pA into the running nodes} 300 2400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 2220 0 1 {name=lMPDkc_t sig_type=std_logic lab=VDDA}
+N 1520 2280 1520 2300 {lab=kc}
+N 1520 2300 1600 2300 {lab=kc}
+N 1600 2300 1600 1890 {lab=kc}
+N 1520 2250 1540 2250 {lab=VDDA}
+C {lab_pin.sym} 1540 2250 0 1 {name=lMPDkc_w sig_type=std_logic lab=VDDA}
+N 1480 2250 1480 2340 {lab=pdb}
+C {lab_pin.sym} 1480 2340 0 0 {name=lMPDkc_g sig_type=std_logic lab=pdb}
+T {kc rests at VDDA, so Ck and Ck2 hold no charge
+and MSk pulling kc down gives a bounded kick} 1660 2220 0 0 0.2 0.2 {}
+T {0.5u/1u: off, they leak pA into the running nodes} 300 2700 0 0 0.2 0.2 {}
