@@ -1,8 +1,11 @@
 tsense whole circuit: one fast-mode reading and the analog rail current
 
 .param fclk=4e6
+.param run_cycles=1450
 .include $ROOT/benches/whole.inc
-.save i(Vdda) v(busy) v(done) v(done_late) v(clk) v(xdut.rst_d) v(xdut.ref_d) v(xdut.meas_d) v(xdut.swap_d) v(xdut.cmp_pt) v(xdut.cmp_ct)
+Vtest test 0 0
+Vpd pd 0 0
+.save i(Vdda) i(Vddd) v(vdda) v(vddd) v(busy) v(done) v(done_late) v(clk) v(xdut.rst_d) v(xdut.ref_pt_d) v(xdut.ref_ct_d) v(xdut.meas_d) v(xdut.swap_d) v(xdut.cmp_pt) v(xdut.cmp_ct)
 .save v(valid) v(count_0) v(count_1) v(count_2) v(count_3) v(count_4) v(count_5)
 + v(count_6) v(count_7) v(count_8) v(count_9) v(data_0) v(data_1) v(data_2) v(data_3)
 + v(data_4) v(data_5) v(data_6) v(data_7) v(data_8) v(data_9) v(data_10) v(data_11)
@@ -18,13 +21,24 @@ run
 meas tran t_begin when v(busy)=0.5 rise=1
 meas tran t_end when v(done)=0.5 rise=1
 meas tran charge integ i(Vdda) from=t_begin to=t_end
+meas tran charge_d integ i(Vddd) from=t_begin to=t_end
 let idd_ua = -charge / (t_end - t_begin) * 1e6
 let reading_us = (t_end - t_begin) * 1e6
 print idd_ua reading_us
 
+* Energy of the reading on both rails. VDDD carries the kit buffers and the
+* level shifters' input side here; the controller runs in d_cosim and draws
+* nothing, so its own share is not in this figure.
+meas tran vdda_mean avg v(vdda) from=t_begin to=t_end
+meas tran vddd_mean avg v(vddd) from=t_begin to=t_end
+let energy_a_nj = -charge * vdda_mean * 1e9
+let energy_d_nj = -charge_d * vddd_mean * 1e9
+print energy_a_nj energy_d_nj
+
 * waveforms for the reading's own figures
 let rst = v(xdut.rst_d)
-let ref = v(xdut.ref_d)
+let ref_pt = v(xdut.ref_pt_d)
+let ref_ct = v(xdut.ref_ct_d)
 let meas = v(xdut.meas_d)
 let swap = v(xdut.swap_d)
 let out_pt = v(xdut.cmp_pt)
@@ -33,7 +47,7 @@ let done = v(done)
 let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
-wrdata reading.txt clk rst ref meas swap out_pt out_ct done
+wrdata reading.txt clk rst ref_pt ref_ct meas swap out_pt out_ct done
 
 * Pins as an integrator reads them: count 100 ns after each conversion ends
 * (meas falls), data and valid 100 ns after done. A sample that cannot be

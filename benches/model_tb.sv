@@ -29,6 +29,7 @@ module model_tb #(
     parameter real JITTER = 0.0,
     parameter integer CLOCK_SEED = 1,
     parameter integer FINE = 0,
+    parameter integer TEST = 0,
     parameter integer READINGS = 1
 );
 
@@ -56,7 +57,7 @@ module model_tb #(
       .START_PT(START_PT), .START_CT(START_CT), .START_REF(START_REF),
       .NOISE_CMP(NOISE_CMP), .NOISE_I(NOISE_I), .SEED(SEED)
   ) dut (
-      .clk, .rst_n, .start, .fine, .busy, .done, .valid, .err, .count, .data, .pd(1'b0), .test(1'b0)
+      .clk, .rst_n, .start, .fine, .busy, .done, .valid, .err, .count, .data, .pd(1'b0), .test(TEST != 0)
   );
 
   // one line a conversion, once its count is out

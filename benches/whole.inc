@@ -1,4 +1,5 @@
-* whole circuit, one fast-mode reading after power-up
+* whole circuit, one reading after power-up; the including deck sets
+* run_cycles and drives test and pd
 .include $ROOT/spice/tsense_analog.spice
 .include $ROOT/spice/tsense.spice
 
@@ -10,7 +11,7 @@
 .option reltol=1e-3
 
 .param t_start=100u
-.param t_stop={t_start + 1450/fclk}
+.param t_stop={t_start + run_cycles/fclk}
 
 * rails ramp up in 10 us through a source resistance
 Vdda vdda_src 0 pwl(0 0 10u {vdd})
@@ -33,7 +34,7 @@ Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdig})
 Rstart start_src start 1k
 Vfine fine 0 0
 
-Xdut vdda vddd 0 clk rst_n start fine busy done err valid
+Xdut vdda vddd 0 clk rst_n start fine test pd busy done err valid
 + count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9
 + data_0 data_1 data_2 data_3 data_4 data_5 data_6 data_7 data_8 data_9
 + data_10 data_11 data_12 data_13 data_14 data_15 tsense

@@ -6,10 +6,13 @@ module tsense_cosim (
     input  logic        rst_n,
     input  logic        start,
     input  logic        fine,
+    input  logic        test,
+    input  logic        pd,
     input  logic        cmp_pt,
     input  logic        cmp_ct,
     output logic        rst,
-    output logic        ref_phase,
+    output logic        ref_pt,
+    output logic        ref_ct,
     output logic        meas,
     output logic        swap,
     output logic        busy,
@@ -20,17 +23,13 @@ module tsense_cosim (
     output logic [15:0] data
 );
 
-  logic ref_pt, ref_ct;
-
-  assign ref_phase = ref_pt | ref_ct;
-
   tsense_ctrl controller (
       .clk,
       .rst_n,
       .start,
       .fine,
-      .test(1'b0),
-      .pd(1'b0),
+      .test,
+      .pd,
       .cmp_pt,
       .cmp_ct,
       .rst,

@@ -1,6 +1,6 @@
 * tsense: analog blocks with the conversion controller in d_cosim (Icarus)
 
-.subckt tsense VDDA VDDD VSS clk rst_n start fine busy done err valid
+.subckt tsense VDDA VDDD VSS clk rst_n start fine test pd busy done err valid
 + count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9
 + data_0 data_1 data_2 data_3 data_4 data_5 data_6 data_7 data_8 data_9
 + data_10 data_11 data_12 data_13 data_14 data_15
@@ -10,13 +10,15 @@ Aclk [%vd(clk VSS)] [clk_dig] tsense_in
 Arst_n [%vd(rst_n VSS)] [rst_n_dig] tsense_in
 Astart [%vd(start VSS)] [start_dig] tsense_in
 Afine [%vd(fine VSS)] [fine_dig] tsense_in
+Atest [%vd(test VSS)] [test_dig] tsense_in
+Apd [%vd(pd VSS)] [pd_dig] tsense_in
 
 * controller
 * d_cosim with Icarus maps the wrapper's ports onto the lists below in the
 * order they are declared, and a vector port takes one node a bit with its
 * most significant bit first, so count[9] is count_9_dig.
-Actrl [clk_dig rst_n_dig start_dig fine_dig cmp_pt_dig cmp_ct_dig]
-+ [rst_dig ref_dig meas_dig swap_dig busy_dig done_dig err_dig valid_dig
+Actrl [clk_dig rst_n_dig start_dig fine_dig test_dig pd_dig cmp_pt_dig cmp_ct_dig]
++ [rst_dig ref_pt_dig ref_ct_dig meas_dig swap_dig busy_dig done_dig err_dig valid_dig
 + count_9_dig count_8_dig count_7_dig count_6_dig count_5_dig
 + count_4_dig count_3_dig count_2_dig count_1_dig count_0_dig
 + data_15_dig data_14_dig data_13_dig data_12_dig data_11_dig data_10_dig
@@ -25,16 +27,21 @@ Actrl [clk_dig rst_n_dig start_dig fine_dig cmp_pt_dig cmp_ct_dig]
 
 * controls to the analog blocks, each through a kit buffer on VDDD
 Arst [rst_dig] [rst_drv] tsense_out
-Aref [ref_dig] [ref_drv] tsense_out
+Aref_pt [ref_pt_dig] [ref_pt_drv] tsense_out
+Aref_ct [ref_ct_dig] [ref_ct_drv] tsense_out
 Ameas [meas_dig] [meas_drv] tsense_out
 Aswap [swap_dig] [swap_drv] tsense_out
 Xbuf_rst rst_d rst_drv VDDD VSS sg13g2_buf_1
-Xbuf_ref ref_d ref_drv VDDD VSS sg13g2_buf_1
+Xbuf_ref_pt ref_pt_d ref_pt_drv VDDD VSS sg13g2_buf_1
+Xbuf_ref_ct ref_ct_d ref_ct_drv VDDD VSS sg13g2_buf_1
 Xbuf_meas meas_d meas_drv VDDD VSS sg13g2_buf_1
 Xbuf_swap swap_d swap_drv VDDD VSS sg13g2_buf_1
 
-* The power-down input is held low here; the controller has no pd pin yet.
-Xanalog VDDA VDDD VSS rst_d ref_d meas_d swap_d VSS out_pt out_ct tsense_analog
+* The pin's own buffer takes pd to the analog blocks, so they power down
+* even when the clock is stopped.
+Xbuf_pd pd_d pd VDDD VSS sg13g2_buf_1
+
+Xanalog VDDA VDDD VSS rst_d ref_pt_d ref_ct_d meas_d swap_d pd_d out_pt out_ct tsense_analog
 
 * comparator outputs back to the controller
 Xbuf_pt cmp_pt out_pt VDDD VSS sg13g2_buf_1

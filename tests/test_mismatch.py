@@ -78,3 +78,38 @@ def test_unknown_group_fails_before_the_block_runs(sample, monkeypatch, capsys):
     assert mismatch.main() == 1
     assert used == []
     assert "unknown group 'loads'" in capsys.readouterr().err
+
+
+def ideal_params(**changes):
+    """Model parameters with 1:1:2 capacitors, equal sinks and a flat 500 ns delay."""
+    params = {"I_PT": 50e-9, "I_CT": 60e-9, "I_REF": 110e-9, "C_PT": 4e-12, "C_CT": 4e-12,
+              "C_REF": 8e-12, "FREQ": 4e6}
+    params.update(changes)
+    return params
+
+
+def test_known_answers_of_the_model(tmp_path):
+    # one sink alone on C_ref: its ramp crosses 128 * C_x / C_ref = 64 cycles
+    # after the measure phase opens, plus 500 ns (2 cycles at 4 MHz)
+    pt, ct, data = mismatch.known_answers(tmp_path / "nominal", ideal_params())
+    assert pt == pytest.approx(66.0, abs=0.02)
+    assert ct == pytest.approx(66.0, abs=0.02)
+    assert data & 1 == 1
+
+    # C_pt one eighth larger moves only the PTAT answer, by 8 cycles
+    pt, ct, _ = mismatch.known_answers(tmp_path / "cpt", ideal_params(C_PT=4.5e-12))
+    assert pt == pytest.approx(74.0, abs=0.02)
+    assert ct == pytest.approx(66.0, abs=0.02)
+    # and C_ct likewise, the other way round
+    pt, ct, _ = mismatch.known_answers(tmp_path / "cct", ideal_params(C_CT=3.5e-12))
+    assert pt == pytest.approx(66.0, abs=0.02)
+    assert ct == pytest.approx(58.0, abs=0.02)
+
+
+def test_known_answers_swap_mean(tmp_path):
+    # a delay that differs by swap state cancels in the mean of the two
+    params = ideal_params(DELAY_PT0_SLOW=300e-9, DELAY_PT0_FAST=300e-9,
+                          DELAY_PT1_SLOW=700e-9, DELAY_PT1_FAST=700e-9)
+    pt, ct, _ = mismatch.known_answers(tmp_path / "split", params)
+    assert pt == pytest.approx(66.0, abs=0.02)
+    assert ct == pytest.approx(66.0, abs=0.02)

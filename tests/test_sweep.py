@@ -36,3 +36,14 @@ def test_shift_of_a_sweep_in_both_orders():
     curve = (35.0, 1.25, 0.0)
     assert meas.shift(curve, [0.2, -0.6, 0.0]) == pytest.approx(1.0)
     assert meas.shift(curve, [-0.6, 0.2, 0.0]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("corner_vdd, rails", [
+    (1.35, [None, 1.5, 1.65]),
+    (1.65, [1.35, 1.5, None]),
+    (1.5, [1.35, None, 1.65]),
+])
+def test_supply_point_at_the_corner_rail_leaves_it_to_the_header(corner_vdd, rails):
+    points = sweep.points("supply", 0.0, corner_vdd)
+    assert [point.vdd for point in points] == rails
+    assert [point.label for point in points] == ["vdda_1.35", "vdda_1.5", "vdda_1.65"]

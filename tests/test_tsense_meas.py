@@ -30,9 +30,11 @@ def levels(initial, edges, stop):
     return points
 
 
-def conversion(pt, ct, swap=0, pt_extra=(), ct_extra=()):
-    """One conversion: comparator crossings pt and ct in cycles after the window opens."""
-    return {"pt": pt, "ct": ct, "swap": swap, "pt_extra": pt_extra, "ct_extra": ct_extra}
+def conversion(pt, ct, swap=0, pt_extra=(), ct_extra=(), ref=("pt", "ct")):
+    """One conversion: comparator crossings pt and ct in cycles after the window
+    opens, and the sinks whose reference switches close before it."""
+    return {"pt": pt, "ct": ct, "swap": swap, "pt_extra": pt_extra, "ct_extra": ct_extra,
+            "ref": ref}
 
 
 def build_reading(conversions, open_cycles=150):
@@ -64,7 +66,8 @@ def build_reading(conversions, open_cycles=150):
                 ct_level = final
 
         edges["rst"] += [base + 0.5 * PERIOD, base + 16.5 * PERIOD]
-        edges["ref"] += [base + 16.5 * PERIOD, opening]
+        for name in item["ref"]:
+            edges[f"ref_{name}"] += [base + 16.5 * PERIOD, opening]
         edges["meas"] += [opening + 0.3 * PERIOD, opening + open_cycles * PERIOD]
     edges["clk"] = [k * PERIOD / 2 for k in range(1, int(stop / PERIOD) * 2 - 1)]
     edges["done"] = [stop - 5 * PERIOD]

@@ -4,9 +4,18 @@ import sys
 from pathlib import Path
 
 import pytest
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import whole  # noqa: E402
+
+
+@pytest.fixture(autouse=True)
+def shared_store(tmp_path, monkeypatch):
+    """Runs are stored for sharing under the test's own folder."""
+    store = tmp_path / "readings"
+    monkeypatch.setattr(whole, "SHARED", store)
+    return store
 
 
 def project(tmp_path, kit):
@@ -52,8 +61,10 @@ def test_prepare_copies_and_links(tmp_path, monkeypatch):
     assert ".param fclk=4e+06" in deck
     assert "echo fclk_run = 4e+06" in deck
     assert "let out_ct = v(xdut.cmp_ct)" in deck
-    assert deck.index("wrdata reading.txt clk rst ref meas swap out_pt out_ct done") > \
+    assert deck.index("wrdata reading.txt clk rst ref_pt ref_ct meas swap out_pt out_ct done") > \
         deck.index("let done = v(done)")
+    assert ".param run_cycles=1450" in deck
+    assert "Vtest test 0 0" in deck and "Vpd pd 0 0" in deck
 
     body = (folder / "project" / "benches" / "whole.inc").read_text()
     top = folder / "project" / "spice" / "top.spice"
@@ -171,6 +182,23 @@ def test_deck_stops_after_done(tmp_path, monkeypatch):
     assert "v(done_late)" in save.split()
 
 
+def test_wake_deck_starts_as_pd_falls(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    root = project(tmp_path, kit)
+    folder = whole.prepare(environment(tmp_path), 37, root / "benches" / "whole.inc", root,
+                           label="wake", controls=whole.WAKE)
+    deck = (folder / "deck.sp").read_text().splitlines()
+    assert folder.name == "wake"
+    assert "started as pd falls" in deck[0]
+    assert ".param run_cycles=1750" in deck
+    assert "Vpd pd 0 0" not in deck
+    source = next(line for line in deck if line.startswith("Vpd pd_src"))
+    assert "{t_start} {vdig} {t_start + 2n} 0" in source
+    assert "Rpd pd_src pd 1k" in deck and "Vtest test 0 0" in deck
+    assert deck.index(".param run_cycles=1750") < deck.index(source)
+
+
 def test_deck_reads_the_pins(tmp_path, monkeypatch):
     kit = tmp_path / "kit"
     monkeypatch.setenv("PDK_ROOT", str(kit))
@@ -220,3 +248,103 @@ def test_core_slot_waits_for_a_free_one(tmp_path):
         order.append("second")
     thread.join()
     assert order == ["held", "released", "second"]
+
+
+# runs shared between benches
+
+COUNTING = ("echo run >> \"$RUNS\"\n"
+            "echo fclk_run = 4e6\n"
+            "sed -n 's/^.temp \\(.*\\)/Doing analysis at TEMP = \\1/p' deck.sp\n"
+            "echo \"time clk $$\" > reading.txt\ntouch pins.txt\n")
+
+
+def counting(tmp_path, monkeypatch, script=COUNTING):
+    runs = tmp_path / "runs.txt"
+    monkeypatch.setenv("RUNS", str(runs))
+    fake_ngspice(tmp_path, monkeypatch, script)
+    return lambda: len(runs.read_text().splitlines()) if runs.exists() else 0
+
+
+def bench_environment(tmp_path, bench, header_text):
+    folder = tmp_path / bench
+    folder.mkdir()
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text(f"* The cells of bench {bench}\n.subckt leaf a\n.ends\n")
+    return whole.Environment(header, netlist, folder / "run", 1.5, 1.2, "tt")
+
+
+HEADER = "* tt{}\n.lib /kit/models.lib mos_tt\n.temp {}\n.param vdd=1.5\n"
+
+
+def test_same_reading_in_two_benches_runs_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    root = project(tmp_path, tmp_path / "kit")
+    runs = counting(tmp_path, monkeypatch)
+    body = root / "benches" / "whole.inc"
+    # the headers differ in their title and .temp, which the deck sets again
+    first = whole.prepare(bench_environment(tmp_path, "accuracy", HEADER.format("", 37)),
+                          0, body, root)
+    second = whole.prepare(bench_environment(tmp_path, "supply", HEADER.format(" temp=0", 0)),
+                           0, body, root, label="vdda_1.5")
+    assert whole.run_key(first) == whole.run_key(second)
+
+    assert whole.simulate(first, 0)[1] == ""
+    text, failure = whole.simulate(second, 0)
+    assert failure == "" and runs() == 1
+    assert (second / "reading.txt").read_text() == (first / "reading.txt").read_text()
+    assert (second / "shared_from.txt").read_text().strip() == str(first.resolve())
+    assert "Doing analysis at TEMP = 0" in text
+
+
+@pytest.mark.parametrize("change", ["temp", "rail", "netlist", "body"])
+def test_a_different_reading_runs_again(tmp_path, monkeypatch, change):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    root = project(tmp_path, tmp_path / "kit")
+    runs = counting(tmp_path, monkeypatch)
+    body = root / "benches" / "whole.inc"
+    first = whole.prepare(bench_environment(tmp_path, "accuracy", HEADER.format("", 37)),
+                          0, body, root)
+    assert whole.simulate(first, 0)[1] == ""
+
+    env = bench_environment(tmp_path, "supply", HEADER.format("", 37))
+    temp, vdd = 0, None
+    if change == "temp":
+        temp = 70
+    elif change == "rail":
+        vdd = 1.35
+    elif change == "netlist":
+        env.netlist.write_text(env.netlist.read_text() + "R1 a 0 1k\n")
+    else:
+        (root / "spice" / "leaf.spice").write_text("* leaf\n.subckt leaf a b\n.ends\n")
+    second = whole.prepare(env, temp, body, root, vdd=vdd, label="other")
+    assert whole.run_key(first) != whole.run_key(second)
+    assert whole.simulate(second, temp)[1] == ""
+    assert runs() == 2
+    assert not (second / "shared_from.txt").exists()
+
+
+def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    root = project(tmp_path, tmp_path / "kit")
+    runs = counting(tmp_path, monkeypatch, COUNTING + "exit 1\n")
+    body = root / "benches" / "whole.inc"
+    folders = [whole.prepare(bench_environment(tmp_path, bench, HEADER.format("", 37)),
+                             0, body, root) for bench in ("accuracy", "supply")]
+    for folder in folders:
+        assert "exited with 1" in whole.simulate(folder, 0)[1]
+    assert runs() == 2
+
+
+def test_shared_runs_in_parallel_wait_for_the_first(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    root = project(tmp_path, tmp_path / "kit")
+    runs = counting(tmp_path, monkeypatch, "sleep 1\n" + COUNTING)
+    body = root / "benches" / "whole.inc"
+    folders = [whole.prepare(bench_environment(tmp_path, bench, HEADER.format("", 37)),
+                             0, body, root) for bench in ("accuracy", "supply", "clock")]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = list(pool.map(lambda folder: whole.simulate(folder, 0), folders))
+    assert [failure for _, failure in results] == ["", "", ""]
+    assert runs() == 1

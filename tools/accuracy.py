@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Reading error after the 37 C trim, whole circuit at nine temperatures (command bench)."""
+"""Reading error after the 37 C trim, whole circuit at nine temperatures, and one reading
+started as pd falls at the trim temperature (command bench)."""
 
 import math
 import sys
@@ -20,11 +21,16 @@ def main():
     try:
         env = whole.environment()
         coefficients, generated = meas.read_master_curve(MASTER_CURVE)
-        outcomes = whole.run_temperatures(env, meas.ERROR_TEMPS)
+        points = [whole.Point(f"temp_{temp:g}", temp) for temp in meas.ERROR_TEMPS]
+        points.append(whole.Point("wake", meas.TRIM_TEMP, controls=whole.WAKE))
+        outcomes = whole.run_points(env, points)
     except (whole.SimulationError, meas.MeasurementError, OSError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
 
+    # A failed wake run leaves out its own figures only, so its rows fail
+    # while the accuracy rows still read.
+    wake = outcomes.pop()
     if whole.report_failures("accuracy", outcomes, sys.stderr):
         return 1
 
@@ -44,11 +50,25 @@ def main():
             if not conversion.valid:
                 print(f"#          conversion {conversion.index}: {conversion.reason}")
 
-    times = [float((outcome.folder / "elapsed_s.txt").read_text()) for outcome in outcomes]
+    times = [float((outcome.folder / "elapsed_s.txt").read_text())
+             for outcome in outcomes + [wake] if not outcome.failure]
     print(f"# ngspice wall time a reading: {min(times):.0f} to {max(times):.0f} s, "
           f"{len(times)} readings, at most {whole.core_count()} ngspice at once")
     print(f"valid = {min(outcome.reading.valid for outcome in outcomes)}")
     print(f"error_c = {text(meas.worst_error(errors), 4)}")
+
+    if wake.failure:
+        whole.report_failures("accuracy: wake", [wake], sys.stderr)
+        print(f"# started as pd falls: no reading ({wake.failure})")
+        return 0
+    wake_read = meas.trimmed_temp(coefficients, wake.reading.d, d_trim)
+    print(f"# started as pd falls, {meas.TRIM_TEMP:g} C: D {text(wake.reading.d)}, "
+          f"T_read {text(wake_read)}, valid {wake.reading.valid}")
+    for conversion in wake.reading.conversions:
+        if not conversion.valid:
+            print(f"#          conversion {conversion.index}: {conversion.reason}")
+    print(f"wake_valid = {wake.reading.valid}")
+    print(f"wake_error_c = {text(abs(wake_read - meas.TRIM_TEMP), 4)}")
     return 0
 
 

@@ -48,10 +48,11 @@ def swap_split(reading, fclk=blocks.FCLK):
 
 
 def model_swap_means(folder, header, netlist, temp, rails, corner, fclk=blocks.FCLK,
-                     trim_fclk=blocks.FCLK):
+                     trim_fclk=blocks.FCLK, params_out=None):
     """{"row": (swap 0, swap 1), "trim": (swap 0, swap 1)} mean D of the
     model's fast readings at temp (clock fclk) and at the trim temperature
-    (clock trim_fclk), each fed by the block runs of this sample."""
+    (clock trim_fclk), each fed by the block runs of this sample. The model
+    parameters of each go into params_out when it is given."""
     if fclk == trim_fclk:
         runs = [(fclk, [("row", temp), ("trim", meas.TRIM_TEMP)])]
     else:
@@ -65,12 +66,30 @@ def model_swap_means(folder, header, netlist, temp, rails, corner, fclk=blocks.F
         for label in labels:
             params, _ = blocks.model_parameters(values, label, blocks.Timing(clock))
             params["FREQ"] = clock
+            if params_out is not None:
+                params_out[label] = dict(params)
             vvp = blocks.compile_model(folder / f"model_{label}", params)
             reading = blocks.run_model(vvp, folder / f"model_{label}")[0]
             if not reading.valid:
                 raise blocks.BlockError(f"{label}: the model reading is not valid")
             split[label] = swap_split(reading, clock)
     return split
+
+
+def known_answers(folder, params, fclk=blocks.FCLK):
+    """(PTAT, CTAT) known answers of the model's self-test reading in clock
+    cycles: each sink's comparator edge after the measure phase opens, the
+    mean of its two swap states."""
+    vvp = blocks.compile_model(folder, dict(params, TEST=1))
+    reading = blocks.run_model(vvp, folder, conversions=meas.TEST_CONVERSIONS)[0]
+    if reading.valid != 1:
+        raise blocks.BlockError("the model's self-test reading is not valid")
+    edges = reading.edges
+    if min(min(pair) for pair in edges[:4]) < 0:
+        raise blocks.BlockError("a known-answer conversion without its edge")
+    pt = (edges[0][0] + edges[1][0]) / 2 * fclk
+    ct = (edges[2][1] + edges[3][1]) / 2 * fclk
+    return pt, ct, reading.data
 
 
 def main():
@@ -89,9 +108,11 @@ def main():
         if only:
             netlist, kept, total = groups.write_restricted(netlist, only, folder)
         coefficients, _ = meas.read_master_curve(MASTER_CURVE)
+        params = {}
         split = model_swap_means(folder, header, netlist, temp, rails,
-                                 os.environ.get("SIGNOFF_CORNER"))
+                                 os.environ.get("SIGNOFF_CORNER"), params_out=params)
         error = sample_error(coefficients, split["row"], split["trim"], temp)
+        known_pt, known_ct, test_data = known_answers(folder / "model_test", params["row"])
     except (groups.GroupError, blocks.BlockError, meas.MeasurementError, OSError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
@@ -102,6 +123,9 @@ def main():
     print(f"# {temp:g} C: model D = {row[0]:.3f} (swap 0), {row[1]:.3f} (swap 1)")
     print(f"swap_split_cycles = {(row[0] - row[1]) / 2:.4f}")
     print(f"error_c = {error:.4f}")
+    print(f"# self-test data pins {test_data & 0xffff:#06x} (pass bit {test_data & 1})")
+    print(f"ka_pt_cycles = {known_pt:.4f}")
+    print(f"ka_ct_cycles = {known_ct:.4f}")
     return 0
 
 

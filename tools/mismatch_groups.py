@@ -98,6 +98,8 @@ RULES = (
     Rule("fe_rest", "tsense_fe", name=r"XMcas_diode|XMcas_sink"),
     # start-up and kick
     Rule("fe_rest", "tsense_fe", name=r"XMU[12]|XCst|XMS[13]|XRkick|XCk2?|XMSk"),
+    # power-down switches and their release delay
+    Rule("fe_rest", "tsense_fe", name=r"XMPD\w+|XMND\w+|XRpdd|XCpdd"),
 
     Rule("mirror", "tsense_mirror"),
 

@@ -11,7 +11,7 @@ import tsense_meas as meas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MASTER_CURVE = ROOT / "benches" / "mastercurve.inc"
-USAGE = "usage: post_reading.py single"
+USAGE = "usage: post_reading.py single|selftest"
 
 
 def environment():
@@ -57,11 +57,35 @@ def run_single(coefficients):
     print(f"valid = {reading.valid}")
 
 
+def run_selftest():
+    folder, vdig, text = environment()
+    clocks = meas.parse_fclk_lines(text)
+    if len(clocks) != 1:
+        raise meas.MeasurementError(f"{len(clocks)} fclk_run lines, expected 1")
+    waves = meas.read_waveform(folder / "reading.txt")
+    pins = meas.read_selftest_pins(folder / "pins.txt", vdig)
+    result = meas.evaluate_selftest(waves, pins, clocks[0], vdig)
+
+    edges = ", ".join(f"{edge:.2f}" for edge in result.edges)
+    print(f"# known-answer edges (pt s0, pt s1, ct s0, ct s1): {edges} cycles")
+    print(f"# swap means in the waveforms: pt {result.wave_pt:.2f}, ct {result.wave_ct:.2f}")
+    print(f"# pins: pt sum {pins.pt_sum}, ct sum {pins.ct_sum}, "
+          f"failed checks: {', '.join(pins.flags) or 'none'}")
+    print(f"# ordinary part: counts {list(pins.counts[4:])}")
+    print(f"pass = {pins.passed}")
+    print(f"ka_pt_cycles = {pins.pt_sum / 2:g}")
+    print(f"ka_ct_cycles = {pins.ct_sum / 2:g}")
+    print(f"d_counts = {format_value(result.d)}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "single":
+    if len(argv) != 2 or argv[1] not in ("single", "selftest"):
         print(USAGE, file=sys.stderr)
         return 2
     try:
+        if argv[1] == "selftest":
+            run_selftest()
+            return 0
         coefficients, _ = meas.read_master_curve(MASTER_CURVE)
         run_single(coefficients)
     except meas.MeasurementError as error:

@@ -16,9 +16,15 @@ CLOCKS = (3e6, 4e6, 5e6)
 USAGE = "usage: sweep.py supply|clock"
 
 
-def points(kind, temp):
+def points(kind, temp, corner_vdd=None):
+    """The sweep's readings. The one at the corner's own rail leaves the rail
+    to the header, so that its deck equals the accuracy bench's and the run
+    is shared."""
     if kind == "supply":
-        return [whole.Point(f"vdda_{vdd:g}", temp, vdd=vdd) for vdd in RAILS]
+        return [whole.Point(f"vdda_{vdd:g}", temp,
+                            vdd=None if corner_vdd is not None and abs(vdd - corner_vdd) < 1e-9
+                            else vdd)
+                for vdd in RAILS]
     return [whole.Point(f"fclk_{fclk / 1e6:g}", temp, fclk=fclk) for fclk in CLOCKS]
 
 
@@ -39,7 +45,7 @@ def main(argv):
     try:
         env = whole.environment()
         coefficients, _ = meas.read_master_curve(MASTER_CURVE)
-        sweep = points(kind, temp)
+        sweep = points(kind, temp, env.vdd)
         outcomes = whole.run_points(env, sweep)
     except (whole.SimulationError, meas.MeasurementError, OSError) as error:
         print(f"{kind}: {error}", file=sys.stderr)

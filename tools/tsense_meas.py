@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-SIGNALS = ("clk", "rst", "ref", "meas", "swap", "out_pt", "out_ct", "done")
+SIGNALS = ("clk", "rst", "ref_pt", "ref_ct", "meas", "swap", "out_pt", "out_ct", "done")
 CONVERSIONS = 4
 TRIM_TEMP = 37.0
 ERROR_TEMPS = (0, 10, 20, 30, 37, 45, 55, 63, 70)
@@ -363,6 +363,147 @@ def evaluate_reading(waves, pins, fclk, vdig, conversions=CONVERSIONS):
         d = math.nan
     return Reading(tuple(results), d, sum(conversion.valid for conversion in results),
                    pins.data, pins.valid)
+
+
+# self-test reading
+
+KNOWN_ORDER = (("pt", 0), ("pt", 1), ("ct", 0), ("ct", 1))
+TEST_CONVERSIONS = 8
+# The controller takes the measure-phase cycle in which its two-flop
+# synchroniser shows the edge, so its known answer lies 1 to 2 cycles after
+# the edge; the band allows for the buffers' delay on either side.
+ANSWER_LAG = (0.5, 2.5)
+
+
+@dataclass(frozen=True)
+class SelfTestPins:
+    counts: tuple
+    valid: int
+    bits: tuple
+    ct_sum: int
+    done_time: float
+
+    @property
+    def passed(self):
+        return self.bits[0]
+
+    @property
+    def flags(self):
+        """The failed checks as the data pins give them."""
+        names = ("pt known answer", "ct known answer", "time-out", "sum out of range")
+        return [name for bit, name in zip(self.bits[1:5], names) if bit]
+
+    @property
+    def pt_sum(self):
+        return sum(bit << position for position, bit in enumerate(self.bits[7:16]))
+
+
+@dataclass(frozen=True)
+class SelfTest:
+    pins: SelfTestPins
+    edges: tuple
+    wave_pt: float
+    wave_ct: float
+    d: float
+
+
+def read_selftest_pins(path, vdig):
+    """Pins of a self-test reading: the count pins at the end of each of its
+    eight conversions, and valid, data and count at done."""
+    if not vdig > 0:
+        raise MeasurementError(f"logic supply {vdig} V")
+    samples = read_pin_samples(path)
+    if "done" not in samples:
+        raise MeasurementError(f"{path}: no sample at done")
+    done_time, done_levels = samples.pop("done")
+    if sorted(samples) != sorted(str(k) for k in range(1, TEST_CONVERSIONS + 1)):
+        raise MeasurementError(f"{path}: samples {sorted(samples)} are not 1 to "
+                               f"{TEST_CONVERSIONS}")
+    counts = []
+    for number in range(1, TEST_CONVERSIONS + 1):
+        _, levels = samples[str(number)]
+        try:
+            counts.append(decode_bus(levels, COUNT_PINS, vdig))
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: conversion {number}: {error}") from error
+
+    expected = {"valid", *DATA_PINS, *COUNT_PINS}
+    if set(done_levels) != expected:
+        wrong = sorted(set(done_levels) ^ expected)
+        raise MeasurementError(f"{path}: at done: pins {', '.join(wrong)} missing or extra")
+    try:
+        valid = pin_bit("valid", done_levels["valid"], vdig)
+        bits = tuple(pin_bit(name, done_levels[name], vdig) for name in DATA_PINS)
+        ct_bits = [pin_bit(name, done_levels[name], vdig) for name in COUNT_PINS]
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: at done: {error}") from error
+    ct_sum = sum(bit << position for position, bit in enumerate(ct_bits))
+    return SelfTestPins(tuple(counts), valid, bits, ct_sum, done_time)
+
+
+def reference_sinks(time, waves, start, threshold, fclk):
+    """Which sinks' reference switches closed in the reference phase that
+    ended at start: a subset of {"pt", "ct"}."""
+    sinks = set()
+    for name in ("pt", "ct"):
+        windows = find_windows(time, waves[f"ref_{name}"], threshold)
+        if any(abs(stop - start) <= 2 / fclk for _, stop in windows):
+            sinks.add(name)
+    return sinks
+
+
+def evaluate_selftest(waves, pins, fclk, vdig):
+    """Known answers of a self-test reading from its waveforms, against its pins.
+
+    The first four conversions must each have one sink's reference switch
+    alone, in the controller's order, and the last four both. A known answer
+    is the time from the window's opening to its sink's comparator edge, in
+    clock cycles; the pins' sums must lie ANSWER_LAG behind twice the mean of
+    each pair. Anything else fails the reading.
+    """
+    if not fclk > 0 or not vdig > 0:
+        raise MeasurementError(f"clock {fclk} Hz, logic supply {vdig} V")
+    threshold = vdig / 2
+    time = waves["time"]
+    windows = find_windows(time, waves["meas"], threshold)
+    if len(windows) != TEST_CONVERSIONS:
+        raise MeasurementError(f"{len(windows)} measure windows, expected {TEST_CONVERSIONS}")
+    if not pins.done_time > windows[-1][1]:
+        raise MeasurementError("data sampled before the last window closed")
+    if pins.valid != 1:
+        raise MeasurementError("valid low at done")
+
+    edges = []
+    for index, (start, stop) in enumerate(windows):
+        sinks = reference_sinks(time, waves, start, threshold, fclk)
+        swap = int(np.interp(start, time, waves["swap"]) >= threshold)
+        if index < len(KNOWN_ORDER):
+            sink, swap_expected = KNOWN_ORDER[index]
+            if sinks != {sink} or swap != swap_expected:
+                raise MeasurementError(
+                    f"conversion {index + 1}: reference {sorted(sinks)}, swap {swap}, "
+                    f"expected [{sink!r}], swap {swap_expected}")
+            found = edges_in(find_edges(time, waves[f"out_{sink}"], threshold), start, stop)
+            direction = -1 if swap else 1
+            if len(found) != 1 or found[0][1] != direction:
+                raise MeasurementError(f"conversion {index + 1}: {len(found)} {sink} "
+                                       "edges or one in the wrong direction")
+            edges.append((found[0][0] - start) * fclk)
+        elif sinks != {"pt", "ct"}:
+            raise MeasurementError(f"conversion {index + 1}: reference {sorted(sinks)}, "
+                                   "expected both sinks")
+
+    wave_pt = (edges[0] + edges[1]) / 2
+    wave_ct = (edges[2] + edges[3]) / 2
+    low, high = ANSWER_LAG
+    for name, wave, pin_sum in (("pt", wave_pt, pins.pt_sum), ("ct", wave_ct, pins.ct_sum)):
+        lag = pin_sum / 2 - wave
+        if not low <= lag <= high:
+            raise MeasurementError(f"{name} known answer {pin_sum / 2:g} cycles on the pins, "
+                                   f"{wave:.2f} in the waveforms")
+
+    ordinary = sum(pins.counts[len(KNOWN_ORDER):])
+    return SelfTest(pins, tuple(edges), wave_pt, wave_ct, ordinary / len(KNOWN_ORDER))
 
 
 # master curve

@@ -1,7 +1,9 @@
 """Whole-circuit readings for the command benches: decks, ngspice runs and their checks."""
 
 import fcntl
+import hashlib
 import os
+import shutil
 import re
 import subprocess
 import time
@@ -16,17 +18,29 @@ ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "whole.inc"
 FCLK = 4e6
 SLOTS = ROOT / "build" / "ngspice_slots"
+SHARED = ROOT / "build" / "readings"
+OUTPUTS = ("ngspice.log", "ngspice.err", "reading.txt", "pins.txt", "elapsed_s.txt")
 
 PROBES = (
     ("clk", "v(clk)"),
     ("rst", "v(xdut.rst_d)"),
-    ("ref", "v(xdut.ref_d)"),
+    ("ref_pt", "v(xdut.ref_pt_d)"),
+    ("ref_ct", "v(xdut.ref_ct_d)"),
     ("meas", "v(xdut.meas_d)"),
     ("swap", "v(xdut.swap_d)"),
     ("out_pt", "v(xdut.cmp_pt)"),
     ("out_ct", "v(xdut.cmp_ct)"),
     ("done", "v(done)"),
 )
+# test and pd held low: an ordinary reading after power-up
+ORDINARY = "Vtest test 0 0\nVpd pd 0 0"
+# Power-down from power-up until start, which rises in the cycle pd falls.
+# The reading's first reference phase comes 256 cycles later.
+WAKE = """Vtest test 0 0
+Vpd pd_src 0 pwl(0 0 10u {vdig} {t_start} {vdig} {t_start + 2n} 0)
+Rpd pd_src pd 1k"""
+RUN_CYCLES = {ORDINARY: 1450, WAKE: 1750}
+
 # whole.inc's RC load on done reaches this about three cycles after done
 STOP_NODE = "v(done_late)"
 STOP_LEVEL = 0.5
@@ -208,7 +222,7 @@ def copy_includes(source, run_folder, root, links, copies):
 
 # decks
 
-def deck_text(title, env, temp, body, fclk=FCLK, vdd=None):
+def deck_text(title, env, temp, body, fclk=FCLK, vdd=None, controls=ORDINARY):
     lets = "\n".join(f"let {name} = {probe}" for name, probe in PROBES)
     saves = " ".join([probe for _, probe in PROBES] + [STOP_NODE] +
                      [f"v({pin})" for pin in PINS])
@@ -219,7 +233,9 @@ def deck_text(title, env, temp, body, fclk=FCLK, vdd=None):
 .include {env.netlist}
 .temp {temp:g}
 {rail}.param fclk={fclk:g}
+.param run_cycles={RUN_CYCLES[controls]}
 .include {body}
+{controls}
 .save {saves}
 
 .control
@@ -237,7 +253,8 @@ wrdata reading.txt {names}
 """
 
 
-def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK, vdd=None, label=None):
+def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK, vdd=None, label=None,
+            controls=ORDINARY):
     folder = env.folder / (label or f"temp_{temp:g}")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("reading.txt", "pins.txt", "ngspice.log", "ngspice.err"):
@@ -255,7 +272,10 @@ def prepare(env, temp, body=BODY, root=ROOT, fclk=FCLK, vdd=None, label=None):
         title += f", VDDA {vdd:g} V"
     if fclk != FCLK:
         title += f", {fclk / 1e6:g} MHz"
-    (folder / "deck.sp").write_text(deck_text(title, env, temp, body_copy, fclk, vdd))
+    if controls == WAKE:
+        title += ", started as pd falls"
+    (folder / "deck.sp").write_text(deck_text(title, env, temp, body_copy, fclk, vdd,
+                                              controls))
     return folder
 
 
@@ -306,12 +326,90 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
 
 
-def simulate(folder, temp=None):
-    """Run one deck; the log text and a failure, empty when the run is sound.
+# runs shared between benches
 
-    stderr goes to a file of its own because it is unbuffered and could land
-    inside a line of the buffered stdout.
-    """
+DECK_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+TEMP_LINE = re.compile(r"^\s*\.temp\b", re.IGNORECASE)
+
+
+def normalised(path, inside):
+    """A file's lines that can change a run: no comments, and no .temp in a
+    header from outside the run folder, because the deck sets its own after it."""
+    lines = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.lstrip().startswith("*") or not line.strip():
+            continue
+        if not inside and TEMP_LINE.match(line):
+            continue
+        lines.append(line.rstrip())
+    return "\n".join(lines)
+
+
+def run_key(folder):
+    """Digest of what a prepared run reads: its deck without the title line and
+    the run folder's own path, the files the deck includes, the project copies
+    and the controller the deck links. Two benches with equal keys would make
+    the same reading."""
+    folder = Path(folder).resolve()
+    deck = (folder / "deck.sp").read_text().split("\n", 1)[1]
+    outside = []
+    for target in DECK_INCLUDE.findall(deck):
+        path = Path(target.strip("\"'"))
+        if not under(path, folder):
+            if not path.is_file():
+                raise SimulationError(f"{path}: no such file")
+            outside.append(normalised(path, inside=False))
+            deck = deck.replace(target, f"<include {len(outside)}>")
+    digest = hashlib.sha256(deck.replace(str(folder), "<run>").encode())
+    for number, text in enumerate(outside, start=1):
+        digest.update(f"\0include {number}\0".encode())
+        digest.update(text.encode())
+    for path in sorted(folder.rglob("*")):
+        relative = path.relative_to(folder)
+        if path.is_symlink():
+            digest.update(f"\0link {relative}\0".encode())
+            digest.update(path.resolve().read_bytes())
+        elif path.is_file() and relative.parts[0] == "project":
+            digest.update(f"\0file {relative}\0".encode())
+            digest.update(normalised(path, inside=True).replace(str(folder), "<run>").encode())
+    return digest.hexdigest()[:32]
+
+
+@contextmanager
+def shared_run(folder, store):
+    """Hold the lock of this run's key while it runs. Yields the folder of a
+    stored sound run with the same key, or None when it must be simulated
+    and then stored with store_run."""
+    key = run_key(folder)
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            stored = store / key
+            yield stored if (stored / "complete").is_file() else None
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def store_run(folder, store):
+    stored = store / run_key(folder)
+    stored.mkdir(parents=True, exist_ok=True)
+    for name in OUTPUTS:
+        if (folder / name).is_file():
+            shutil.copy2(folder / name, stored / name)
+    (stored / "complete").write_text(f"{folder}\n")
+
+
+def take_run(stored, folder):
+    for name in OUTPUTS:
+        (folder / name).unlink(missing_ok=True)
+        if (stored / name).is_file():
+            shutil.copy2(stored / name, folder / name)
+    source = (stored / "complete").read_text().strip()
+    (folder / "shared_from.txt").write_text(f"{source}\n")
+
+
+def run_ngspice(folder):
     log = folder / "ngspice.log"
     errors_log = folder / "ngspice.err"
     with core_slot():
@@ -320,10 +418,16 @@ def simulate(folder, temp=None):
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                                     stdout=out, stderr=err)
         (folder / "elapsed_s.txt").write_text(f"{time.monotonic() - began:.1f}\n")
-    text = log.read_text(errors="replace")
-    errors = log_errors(errors_log.read_text(errors="replace")) + log_errors(text)
-    if result.returncode != 0:
-        return text, f"ngspice exited with {result.returncode}"
+    return result.returncode
+
+
+def check_run(folder, returncode, temp):
+    """The log text and a failure, empty when the run is sound."""
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = (log_errors((folder / "ngspice.err").read_text(errors="replace")) +
+              log_errors(text))
+    if returncode != 0:
+        return text, f"ngspice exited with {returncode}"
     if errors:
         return text, f"ngspice error: {errors[0]}"
     if temp is not None:
@@ -334,6 +438,27 @@ def simulate(folder, temp=None):
         if not (folder / name).is_file():
             return text, f"no {name}"
     return text, ""
+
+
+def simulate(folder, temp=None, store=None):
+    """Run one deck; the log text and a failure, empty when the run is sound.
+
+    A deck that another bench of the same sign-off run has already simulated
+    sound, with the same key, takes that run's outputs instead, and a bench
+    that asks while it runs waits for it. stderr goes to a file of its own
+    because it is unbuffered and could land inside a line of the buffered
+    stdout.
+    """
+    folder = Path(folder)
+    store = store or SHARED
+    with shared_run(folder, store) as stored:
+        if stored is not None:
+            take_run(stored, folder)
+            return check_run(folder, 0, temp)
+        text, failure = check_run(folder, run_ngspice(folder), temp)
+        if not failure:
+            store_run(folder, store)
+        return text, failure
 
 
 def read_run(folder, text, vdig, fclk):
@@ -371,6 +496,7 @@ class Point:
     temp: float
     fclk: float = FCLK
     vdd: float | None = None
+    controls: str = ORDINARY
 
 
 def run_points(env, points, body=BODY, root=ROOT, parallel=None):
@@ -380,7 +506,7 @@ def run_points(env, points, body=BODY, root=ROOT, parallel=None):
     if len(set(labels)) != len(labels):
         raise SimulationError("two sweep points share a label")
     folders = {point.label: prepare(env, point.temp, body, root, point.fclk, point.vdd,
-                                    point.label) for point in points}
+                                    point.label, point.controls) for point in points}
     with ThreadPoolExecutor(max_workers=parallel or len(points)) as pool:
         logs = list(pool.map(simulate, [folders[label] for label in labels],
                              [point.temp for point in points]))
