@@ -5,7 +5,7 @@ tsense front end and mirror: x = I_ct/I_pt at the sinks, 0, 37 and 70 C
 Vdda vdda 0 {vdd}
 
 Xfe vdda 0 0 vdda ipt ict icmp1 icmp2 tsense_fe
-Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref meas tsense_mirror
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref ref meas tsense_mirror
 
 * measure state, the ramp nodes held halfway down a ramp
 Vref ref 0 0

@@ -5,7 +5,7 @@ Vddd vddd 0 {vdig}
 
 * front end and mirror, sinks into ramp nodes held at their lowest (0.74 V)
 Xfe vdda 0 0 vdda ipt ict icmp1 icmp2 tsense_fe
-Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_ctl meas_ctl tsense_mirror
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_ctl ref_ctl meas_ctl tsense_mirror
 Vref_ctl ref_ctl 0 pwl(0 0 1u 0 1.1u {vdd})
 Vmeas_ctl meas_ctl 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 Vsnk_pt snk_pt 0 0.74

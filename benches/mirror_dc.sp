@@ -28,7 +28,7 @@ Vsnk_pt snk_pt 0 {vsnk}
 Vsnk_ct snk_ct 0 {vsnk}
 Vsnk_ref snk_ref 0 {vsnk}
 
-Xdut vdda 0 ipt ict snk_pt snk_ct snk_ref ref meas tsense_mirror
+Xdut vdda 0 ipt ict snk_pt snk_ct snk_ref ref ref meas tsense_mirror
 
 .control
 foreach low 0 1

@@ -1,4 +1,4 @@
-tsense_mirror steering: sink current through the ref to meas switch
+tsense_mirror steering: the ref to meas switch, and each sink alone on the reference
 
 Vdda vdda_src 0 {vdd}
 Rdda vdda_src vdda 10
@@ -14,11 +14,19 @@ Iref_ct ct_gate 0 62n
 Xct_diode ct_gate ct_gate bank bank sg13_hv_pmos w=1u l=10u ng=1 m=1
 Xct_out ict ct_gate bank bank sg13_hv_pmos w=1u l=10u ng=1 m=1
 
-* ref high from 2 us to 12 us, meas from 12 us to 20 us, both through shifters
-Vref_in ref_stim 0 pulse(0 {vdig} 2u 2n 2n 10u 40u)
-Rref_in ref_stim ref_buf_in 1k
-Xref_buf ref_vddd ref_buf_in vddd 0 sg13g2_buf_1
-Xref_shift vdda vddd 0 ref_vddd ref ref_unused tsense_lvlup
+* Both reference controls high from 2 us to 12 us, meas from 12 us to 20 us,
+* then ref_pt alone from 22 us to 30 us and ref_ct alone from 32 us to 40 us,
+* each control through its own shifter
+Vref_pt_in ref_pt_stim 0 pwl(0 0 2u 0 2.002u {vdig} 12u {vdig} 12.002u 0
++ 22u 0 22.002u {vdig} 30u {vdig} 30.002u 0)
+Rref_pt_in ref_pt_stim ref_pt_buf_in 1k
+Xref_pt_buf ref_pt_vddd ref_pt_buf_in vddd 0 sg13g2_buf_1
+Xref_pt_shift vdda vddd 0 ref_pt_vddd ref_pt ref_pt_unused tsense_lvlup
+Vref_ct_in ref_ct_stim 0 pwl(0 0 2u 0 2.002u {vdig} 12u {vdig} 12.002u 0
++ 32u 0 32.002u {vdig} 40u {vdig} 40.002u 0)
+Rref_ct_in ref_ct_stim ref_ct_buf_in 1k
+Xref_ct_buf ref_ct_vddd ref_ct_buf_in vddd 0 sg13g2_buf_1
+Xref_ct_shift vdda vddd 0 ref_ct_vddd ref_ct ref_ct_unused tsense_lvlup
 Vmeas_in meas_stim 0 pulse(0 {vdig} 12u 2n 2n 8u 40u)
 Rmeas_in meas_stim meas_buf_in 1k
 Xmeas_buf meas_vddd meas_buf_in vddd 0 sg13g2_buf_1
@@ -29,12 +37,13 @@ Vsnk_pt snk_pt 0 {vdd - 0.35}
 Vsnk_ct snk_ct 0 {vdd - 0.35}
 Vsnk_ref snk_ref 0 {vdd - 0.35}
 
-Xdut vdda 0 ipt ict snk_pt snk_ct snk_ref ref meas tsense_mirror
+Xdut vdda 0 ipt ict snk_pt snk_ct snk_ref ref_pt ref_ct meas tsense_mirror
 
 .control
-save v(vdda_src) v(ref) v(meas) v(xdut.vcas) i(Vsnk_pt) i(Vsnk_ct) i(Vsnk_ref)
+save v(vdda_src) v(ref_pt) v(ref_ct) v(meas) v(xdut.vcas) i(Vsnk_pt) i(Vsnk_ct) i(Vsnk_ref)
 save @n.xdut.xmpt_sink.nsg13_hv_nmos[ids] @n.xdut.xmct_sink.nsg13_hv_nmos[ids]
-tran 2n 22u
+save @n.xdut.xmpt_to_idle.nsg13_hv_nmos[ids] @n.xdut.xmct_to_idle.nsg13_hv_nmos[ids]
+tran 2n 42u
 
 let into_pt = -i(Vsnk_pt)
 let into_ref = -i(Vsnk_ref)
@@ -52,7 +61,7 @@ let settle_meas = (t_pt_last - t_meas) * 1e6
 echo "settle_meas_us = $&settle_meas"
 
 * settling of the summed reference current after ref rises
-meas tran t_ref when v(ref)=half rise=1
+meas tran t_ref when v(ref_pt)=half rise=1
 meas tran final_ref avg into_ref from=10u to=11.9u
 let error_ref = abs(into_ref - final_ref)
 let band_ref = final_ref * 1e-3
@@ -82,5 +91,33 @@ meas tran vcas_min min v(xdut.vcas) from=11.5u to=14u
 meas tran vcas_final find v(xdut.vcas) at=19.9u
 let vcas_dip = (vcas_final - vcas_min) * 1000
 echo "vcas_dip_mv = $&vcas_dip"
+
+* One sink alone on C_ref. Its share of the summed reference current should
+* match the bottoms' share (1/(1+x) for the PTAT sink), and the other sink's
+* bottom current should all flow through its idle cascode.
+let idle_pt = @n.xdut.xmpt_to_idle.nsg13_hv_nmos[ids]
+let idle_ct = @n.xdut.xmct_to_idle.nsg13_hv_nmos[ids]
+meas tran ref_bottom_pt avg bottom_pt from=10u to=11.9u
+meas tran ref_bottom_ct avg bottom_ct from=10u to=11.9u
+
+meas tran final_ref_pt avg into_ref from=28u to=29.9u
+meas tran idle_ct_in_pt avg idle_ct from=28u to=29.9u
+meas tran bottom_ct_in_pt avg bottom_ct from=28u to=29.9u
+let ref_share_pt = final_ref_pt / final_ref
+let ref_share_pt_error = (ref_share_pt / (ref_bottom_pt / (ref_bottom_pt + ref_bottom_ct)) - 1) * 100
+let idle_ct_pct = idle_ct_in_pt / bottom_ct_in_pt * 100
+echo "ref_share_pt = $&ref_share_pt"
+echo "ref_share_pt_error_pct = $&ref_share_pt_error"
+echo "idle_ct_pct = $&idle_ct_pct"
+
+meas tran final_ref_ct avg into_ref from=38u to=39.9u
+meas tran idle_pt_in_ct avg idle_pt from=38u to=39.9u
+meas tran bottom_pt_in_ct avg bottom_pt from=38u to=39.9u
+let ref_share_ct = final_ref_ct / final_ref
+let ref_share_ct_error = (ref_share_ct / (ref_bottom_ct / (ref_bottom_pt + ref_bottom_ct)) - 1) * 100
+let idle_pt_pct = idle_pt_in_ct / bottom_pt_in_ct * 100
+echo "ref_share_ct = $&ref_share_ct"
+echo "ref_share_ct_error_pct = $&ref_share_ct_error"
+echo "idle_pt_pct = $&idle_pt_pct"
 .endc
 .end

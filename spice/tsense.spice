@@ -34,7 +34,7 @@ Xbuf_meas meas_d meas_drv VDDD VSS sg13g2_buf_1
 Xbuf_swap swap_d swap_drv VDDD VSS sg13g2_buf_1
 
 * The power-down input is held low here; the controller has no pd pin yet.
-Xanalog VDDA VDDD VSS rst_d ref_d meas_d swap_d VSS out_pt out_ct tsense_analog
+Xanalog VDDA VDDD VSS rst_d ref_d ref_d meas_d swap_d VSS out_pt out_ct tsense_analog
 
 * comparator outputs back to the controller
 Xbuf_pt cmp_pt out_pt VDDD VSS sg13g2_buf_1

@@ -1,30 +1,31 @@
 * tsense analog top: front end, mirror, core and the control level shifters
 
-.subckt tsense_analog VDDA VDDD VSS rst ref meas swap pd out_pt out_ct
+.subckt tsense_analog VDDA VDDD VSS rst ref_pt ref_ct meas swap pd out_pt out_ct
 
 * controls up to VDDA
 Xlv_rst VDDA VDDD VSS rst rst_a rstb tsense_lvlup
-Xlv_ref VDDA VDDD VSS ref ref_a ref_b tsense_lvlup
+Xlv_ref_pt VDDA VDDD VSS ref_pt ref_pt_a ref_pt_b tsense_lvlup
+Xlv_ref_ct VDDA VDDD VSS ref_ct ref_ct_a ref_ct_b tsense_lvlup
 Xlv_meas VDDA VDDD VSS meas meas_a meas_b tsense_lvlup
 Xlv_swap VDDA VDDD VSS swap swap_a swap_b tsense_lvlup
 Xlv_pd VDDA VDDD VSS pd pd_a pd_b tsense_lvlup
 
 * current chain
 Xfe VDDA VSS pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
-Xmirror VDDA VSS ipt ict vpt vct vref ref_a meas_a tsense_mirror
+Xmirror VDDA VSS ipt ict vpt vct vref ref_pt_a ref_ct_a meas_a tsense_mirror
 
 * integrators and comparators
 Xcore VDDA VDDD VSS vpt vct vref rstb swap_a swap_b icmp1 icmp2 out_pt out_ct tsense_core
 
 * wire loads and wells
-Xloads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap_a swap_b out_pt out_ct
-+ tsense_analog_loads
+Xloads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_pt_a ref_ct_a meas_a swap_a swap_b
++ out_pt out_ct tsense_analog_loads
 
 .ends tsense_analog
 
 * The model's block runs carry the same loads, so they sit in a cell of their own.
-.subckt tsense_analog_loads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap_a swap_b
-+ out_pt out_ct
+.subckt tsense_analog_loads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_pt_a ref_ct_a meas_a
++ swap_a swap_b out_pt out_ct
 
 * Estimated wire loads. The ramp and reference wires are drawn with lengths
 * in the ratio of their capacitors (1:1:2), so their load keeps C_ref = 2 C_pt.
@@ -36,7 +37,8 @@ Cw_vpt vpt VSS 25f
 Cw_vct vct VSS 25f
 Cw_vref vref VSS 50f
 Cw_rstb rstb VSS 20f
-Cw_ref ref_a VSS 20f
+Cw_ref_pt ref_pt_a VSS 20f
+Cw_ref_ct ref_ct_a VSS 20f
 Cw_meas meas_a VSS 20f
 Cw_swap swap_a VSS 20f
 Cw_swapb swap_b VSS 20f

@@ -309,7 +309,7 @@ def test_chain_keeps_the_whole_circuits_instance_order(tmp_path):
     deck = blocks.chain_deck(tmp_path / "h.spice", tmp_path / "n.spice", [("row", 0.0)],
                              (1.5, 1.2))
     assert kit_instances(deck) == whole_order
-    assert whole_order.count("sg13g2_buf_1") == 6 and whole_order.count("tsense_lvlup") == 5
+    assert whole_order.count("sg13g2_buf_1") == 6 and whole_order.count("tsense_lvlup") == 6
     # the front end and mirror swapped, or a load buffer moved to the top, are seen
     lines = deck.splitlines()
     fe = next(i for i, line in enumerate(lines) if line.startswith("Xfe "))

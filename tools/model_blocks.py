@@ -119,15 +119,16 @@ Xbuf_meas meas_d meas_src vddd 0 sg13g2_buf_1
 Xbuf_swap swap_d swap_src vddd 0 sg13g2_buf_1
 
 Xlv_rst vdda vddd 0 rst_d rst_a rstb tsense_lvlup
-Xlv_ref vdda vddd 0 ref_d ref_a ref_b tsense_lvlup
+Xlv_ref_pt vdda vddd 0 ref_d ref_pt_a ref_pt_b tsense_lvlup
+Xlv_ref_ct vdda vddd 0 ref_d ref_ct_a ref_ct_b tsense_lvlup
 Xlv_meas vdda vddd 0 meas_d meas_a meas_b tsense_lvlup
 Xlv_swap vdda vddd 0 swap_d swap swapb tsense_lvlup
 Xlv_pd vdda vddd 0 0 pd_a pd_b tsense_lvlup
 Xfe vdda 0 pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
-Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_a meas_a tsense_mirror
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_pt_a ref_ct_a meas_a tsense_mirror
 Xcore vdda vddd 0 vpt vct vref rstb swap swapb icmp1 icmp2 out_pt out_ct tsense_core
-Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap swapb out_pt out_ct
-+ tsense_analog_loads
+Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_pt_a ref_ct_a meas_a swap swapb
++ out_pt out_ct tsense_analog_loads
 
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
@@ -307,7 +308,7 @@ Vddd vddd 0 {{vdig}}
 
 * sinks in the measure state, each held through a noiseless sense resistor
 Xfe vdda 0 0 vdda ipt ict icmp1 icmp2 tsense_fe
-Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref 0 vdda tsense_mirror
+Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref 0 0 vdda tsense_mirror
 Rsense_pt snk_pt hold {SENSE_OHMS:g} noisy=0
 Rsense_ct snk_ct hold {SENSE_OHMS:g} noisy=0
 Vsnk_ref snk_ref 0 {{vdd - 0.2}}
