@@ -56,7 +56,7 @@ Cwell_pt vpt 0 {well_cap}
 Cwell_ct vct 0 {well_cap}
 Cwell_ref vref 0 {2*well_cap}
 
-Xdut vdda vddd 0 vpt vct vref rstb swap swapb ibias1 ibias2 out_pt out_ct tsense_core
+Xdut vdda vddd 0 vpt vct vref rstb swap swapb vdda ibias1 ibias2 out_pt out_ct tsense_core
 
 * each output drives a kit buffer on VDDD
 Xload_pt buf_pt out_pt vbuf 0 sg13g2_buf_1

@@ -10,7 +10,7 @@ Xdut vdda 0 0 vdda ipt ict icmp1 icmp2 tsense_fe_loop
 
 * next stages: the mirror idling and the core held in reset
 Xmirror vdda 0 ipt ict vpt vct vref 0 0 tsense_mirror
-Xcore vdda vddd 0 vpt vct vref 0 0 vdda icmp1 icmp2 out_pt out_ct tsense_core
+Xcore vdda vddd 0 vpt vct vref 0 0 vdda vdda icmp1 icmp2 out_pt out_ct tsense_core
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 

@@ -18,7 +18,7 @@ Xfe vdda 0 0 vdda ipt_fe ict_fe icmp1 icmp2 tsense_fe
 Vipt ipt_fe ipt 0
 Vict ict_fe ict 0
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_a meas_a tsense_mirror
-Xcore vdda vddd 0 vpt vct vref rstb swap swapb icmp1 icmp2 out_pt out_ct tsense_core
+Xcore vdda vddd 0 vpt vct vref rstb swap swapb vdda icmp1 icmp2 out_pt out_ct tsense_core
 Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap swapb out_pt out_ct
 + tsense_analog_loads
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1

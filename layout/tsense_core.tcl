@@ -2,7 +2,9 @@
 
 # comparator devices: name, kind, total w and l (um), fingers, drain, gate,
 # source, well. The generator centres every device on a 5 nm grid, so a
-# width that is an odd multiple of 5 nm is drawn 5 nm wider.
+# width that is an odd multiple of 5 nm is drawn 5 nm wider. The Mhold
+# devices pull tail and amp to VDDA in power-down. They stand outside the
+# spans of x and y, whose wiring sets most of the delay.
 set devices {
     Mrref   pmos 1    1    1 vref   rstb   VDDA VDDA
     Mrin    pmos 1    1    1 vin    rstb   VDDA VDDA
@@ -30,6 +32,8 @@ set devices {
     Mampn   nmos 0.5  2    1 amp    mirror VSS  VSS
     Minvp   pmos 1    0.45 1 out    amp    VDDD VDDD
     Minvn   nmos 0.5  0.45 1 out    amp    VSS  VSS
+    Mholdtail pmos 0.38 0.5 1 tail  pdb    VDDA VDDA
+    Mholdamp pmos 0.38 0.5 1 amp    pdb    VDDA VDDA
 }
 
 # placement along the row; a name that appears twice is drawn as two halves.
@@ -39,12 +43,12 @@ set devices {
 set order {
     Mrref Mrin
     Mdummy1 Mdummy3 Mdummy4 Mdummy2
-    Mbias Mtail Mtail Mbias
+    Mbias Mtail Mtail Mbias Mholdtail
     Mswp Mswn Mswxp Mswxn
     Minp Minn Minn Minp
     Mloadx Mcrossy Mcrossx Mloady
     Mbleedx Mbleedy
-    Mouty Mmirror Mampn Moutx
+    Mouty Mmirror Mampn Moutx Mholdamp
     Minvn Minvp
 }
 
@@ -52,8 +56,8 @@ set order {
 # The second stage's nodes come first and stand apart because their wiring
 # sets most of the delay, quiet nets sit between nodes that swing against
 # each other, and vref and vin face the array.
-set tracks {amp - mirror - x tail y inp VDDD inn VSS out swap swapb ibias rstb vref VDDA vin}
-set shared {VDDA VSS VDDD rstb swap swapb}
+set tracks {amp - mirror - x tail y inp VDDD inn VSS out swap swapb pdb ibias rstb vref VDDA vin}
+set shared {VDDA VSS VDDD rstb swap swapb pdb}
 set outward {ibias out}
 
 set pitch 32.0
@@ -415,7 +419,7 @@ foreach net {vpt vct vref} {
     set ly $label_y($net)
     port_label $net metal4 [expr {$centre-0.5}] [expr {$ly-0.5}] [expr {$centre+0.5}] [expr {$ly+0.5}]
 }
-foreach net {rstb swap swapb} {
+foreach net {rstb swap swapb pdb} {
     set by [expr {$y0 + $bus_x($net)}]
     port_label $net metal4 [expr {$centre-0.4}] [expr {$by-0.4}] [expr {$centre+0.4}] [expr {$by+0.4}]
 }

@@ -14,7 +14,7 @@ Xfe VDDA VSS pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
 Xmirror VDDA VSS ipt ict vpt vct vref ref_a meas_a tsense_mirror
 
 * integrators and comparators
-Xcore VDDA VDDD VSS vpt vct vref rstb swap_a swap_b icmp1 icmp2 out_pt out_ct tsense_core
+Xcore VDDA VDDD VSS vpt vct vref rstb swap_a swap_b pd_b icmp1 icmp2 out_pt out_ct tsense_core
 
 * wire loads and wells
 Xloads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap_a swap_b out_pt out_ct

@@ -120,6 +120,8 @@ RULES = (
     Rule("rest", "tsense_core", models=("sg13_hv_nmos", "sg13_hv_pmos"), gate=r"x(pt|ct)_amp"),
     # dummies, in the vref well
     Rule("rest", "tsense_core", models=("sg13_hv_pmos",), bulk=r"vref"),
+    # power-down holds
+    Rule("rest", "tsense_core", models=("sg13_hv_pmos",), gate=r"pdb"),
 
     Rule("rest", "tsense_lvlup"),
     Rule("rest", "sg13g2_buf_1"),

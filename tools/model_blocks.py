@@ -125,7 +125,7 @@ Xlv_swap vdda vddd 0 swap_d swap swapb tsense_lvlup
 Xlv_pd vdda vddd 0 0 pd_a pd_b tsense_lvlup
 Xfe vdda 0 pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_a meas_a tsense_mirror
-Xcore vdda vddd 0 vpt vct vref rstb swap swapb icmp1 icmp2 out_pt out_ct tsense_core
+Xcore vdda vddd 0 vpt vct vref rstb swap swapb vdda icmp1 icmp2 out_pt out_ct tsense_core
 Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_a meas_a swap swapb out_pt out_ct
 + tsense_analog_loads
 

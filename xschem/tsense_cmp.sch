@@ -12,6 +12,9 @@ N 220 -640 420 -640 {lab=VDDA}
 N 420 -640 620 -640 {lab=VDDA}
 N 620 -640 1020 -640 {lab=VDDA}
 N 1020 -640 1320 -640 {lab=VDDA}
+N 1320 -640 1540 -640 {lab=VDDA}
+N 1540 -570 1540 -640 {lab=VDDA}
+N 1540 -540 1540 -570 {lab=VDDA}
 N -1170 -560 -1170 -640 {lab=VDDA}
 N -1010 -560 -1010 -640 {lab=VDDA}
 N 20 -570 20 -640 {lab=VDDA}
@@ -101,8 +104,12 @@ N 420 -460 260 -540 {lab=y}
 N 620 -460 620 -230 {lab=y}
 N 20 -170 20 -130 {lab=tail}
 N 620 -170 620 -130 {lab=tail}
-N 20 -130 320 -130 {lab=tail}
+N 20 -130 220 -130 {lab=tail}
+N 220 -130 320 -130 {lab=tail}
 N 320 -130 620 -130 {lab=tail}
+N 220 -160 220 -130 {lab=tail}
+N 220 -220 220 -190 {lab=VDDA}
+N 220 -250 220 -220 {lab=VDDA}
 N 320 -130 320 10 {lab=tail}
 N 20 -200 100 -200 {lab=VSS}
 N 540 -200 620 -200 {lab=VSS}
@@ -131,7 +138,9 @@ N 1320 -180 1320 10 {lab=amp}
 N 1320 -180 1540 -180 {lab=amp}
 N 1540 -260 1580 -260 {lab=amp}
 N 1540 -260 1540 -180 {lab=amp}
+N 1540 -510 1540 -260 {lab=amp}
 N 1540 -180 1540 -100 {lab=amp}
+N 1460 -540 1500 -540 {lab=pdb}
 N 1540 -100 1580 -100 {lab=amp}
 N 1020 40 1020 70 {lab=VSS}
 N 1020 70 1020 140 {lab=VSS}
@@ -158,6 +167,7 @@ C {ipin.sym} -960 -420 0 0 {name=p5 lab=vin}
 C {ipin.sym} -1120 -340 0 0 {name=p6 lab=swap}
 C {ipin.sym} -840 -340 0 0 {name=p7 lab=swapb}
 C {ipin.sym} 0 -20 0 0 {name=p8 lab=ibias}
+C {ipin.sym} 1460 -540 0 0 {name=p10 lab=pdb}
 C {opin.sym} 1720 -180 0 0 {name=p9 lab=out}
 C {lab_wire.sym} -120 -200 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_wire.sym} -500 -80 0 0 {name=l12 sig_type=std_logic lab=inn}
@@ -289,7 +299,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 T {as Mloadx} 680 -600 0 0 0.2 0.2 {}
-T {input pair and bleeds} 240 -270 0 0 0.25 0.25 {}
+T {input pair and bleeds} 300 -285 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=Minp
 l=1u
 w=10u
@@ -415,3 +425,28 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {2:1 for mobility} 1400 -120 0 0 0.2 0.2 {}
+T {power-down holds} 1400 -820 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 -540 0 0 {name=Mholdamp
+l=0.5u
+w=0.38u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {pdb low holds amp at VDDA, where both output
+devices are off in power-down. Smallest size the
+drawn row takes (0.3u fails M1.b), about 1.2 fF
+of wiring on amp} 1400 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -190 0 0 {name=Mholdtail
+l=0.5u
+w=0.38u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -190 0 0 {name=l18 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 220 -250 0 1 {name=l19 sig_type=std_logic lab=VDDA}
+T {as Mholdamp, on tail, so the
+pair has no V_GS} 240 -115 0 0 0.2 0.2 {}

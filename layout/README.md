@@ -36,18 +36,20 @@ ramp), is one row of generated devices with guard rings. Every device
 terminal drops on Metal2 into a channel of Metal3 tracks, one track a net,
 between the row and the array. The input pair and the tail and bias pair
 are split into halves in ABBA order, and the loads are mirrored about the
-middle (loadx crossy crossx loady). The swap switches' wells are
+middle (loadx crossy crossx loady). The power-down holds follow the tail
+and bias devices (on tail) and Moutx (on amp), outside the spans of the x
+and y tracks. The swap switches' wells are
 on the comparator's ramp input, and the dummy wells on vref repeat their
 outline. The nets that both comparators share (VDDA, VSS, VDDD, rstb, swap,
-swapb) cross under the array on Metal4. Device sizes are in the table at
+swapb, pdb) cross under the array on Metal4. Device sizes are in the table at
 the top of the script.
 
 ## Figures
 
 | figure | value | run |
 |---|---|---|
-| area | 62636 um2 | `signoff run signoff/tsense_core.toml`, lvs |
-| outline | 287.4 x 218.0 um | Magic, bounds of the top cell |
+| area | 63738 um2 | `signoff run signoff/tsense_core.toml`, lvs |
+| outline | 289.8 x 220.0 um | Magic, bounds of the top cell |
 | wiring to ground, vref / vpt / vct | 549.8 / 282.6 / 284.8 fF | `signoff extract`, capacitance only |
 | coupling vref to vpt, vref to vct, vpt to vct | 9.0, 9.0, 1.6 fF | `signoff extract` |
 | drawn n-well on vpt, on vct | 119.2 um2, 92.2 um perimeter each | KLayout on the GDS |
