@@ -19,8 +19,8 @@ Vsnk_ref snk_ref 0 0.74
 
 * comparators with every input at V_REF, cmp_drop below VDDA
 .param cmp_drop=0.55
-Xpt vdda vddd 0 vin vin swap swapb icmp1 out_pt tsense_cmp_dc
-Xct vdda vddd 0 vin vin swap swapb icmp2 out_ct tsense_cmp_dc
+Xpt vdda vddd 0 vin vin swap swapb vdda icmp1 out_pt tsense_cmp_dc
+Xct vdda vddd 0 vin vin swap swapb vdda icmp2 out_ct tsense_cmp_dc
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
 Vin vin 0 {vdd - cmp_drop}

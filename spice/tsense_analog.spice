@@ -15,17 +15,17 @@ Xfe VDDA VSS pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
 Xmirror VDDA VSS ipt ict vpt vct vref ref_pt_a ref_ct_a meas_a tsense_mirror
 
 * integrators and comparators
-Xcore VDDA VDDD VSS vpt vct vref rstb swap_a swap_b icmp1 icmp2 out_pt out_ct tsense_core
+Xcore VDDA VDDD VSS vpt vct vref rstb swap_a swap_b pd_b icmp1 icmp2 out_pt out_ct tsense_core
 
 * wire loads and wells
 Xloads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_pt_a ref_ct_a meas_a swap_a swap_b
-+ out_pt out_ct tsense_analog_loads
++ pd_a pd_b out_pt out_ct tsense_analog_loads
 
 .ends tsense_analog
 
 * The model's block runs carry the same loads, so they sit in a cell of their own.
 .subckt tsense_analog_loads VSS ipt ict icmp1 icmp2 vpt vct vref rstb ref_pt_a ref_ct_a meas_a
-+ swap_a swap_b out_pt out_ct
++ swap_a swap_b pd_a pd_b out_pt out_ct
 
 * Estimated wire loads. The ramp and reference wires are drawn with lengths
 * in the ratio of their capacitors (1:1:2), so their load keeps C_ref = 2 C_pt.
@@ -42,6 +42,8 @@ Cw_ref_ct ref_ct_a VSS 20f
 Cw_meas meas_a VSS 20f
 Cw_swap swap_a VSS 20f
 Cw_swapb swap_b VSS 20f
+Cw_pd pd_a VSS 20f
+Cw_pdb pd_b VSS 20f
 Cw_out_pt out_pt VSS 10f
 Cw_out_ct out_ct VSS 10f
 

@@ -114,21 +114,23 @@ Vddd vddd 0 {{vdig}}
 * instance by instance: a sample of a seed then carries the very values that
 * a whole-circuit reading of that seed draws.
 Xbuf_rst rst_d rst_src vddd 0 sg13g2_buf_1
-Xbuf_ref ref_d ref_src vddd 0 sg13g2_buf_1
+Xbuf_ref_pt ref_d ref_src vddd 0 sg13g2_buf_1
+Xbuf_ref_ct ref_ct_d ref_src vddd 0 sg13g2_buf_1
 Xbuf_meas meas_d meas_src vddd 0 sg13g2_buf_1
 Xbuf_swap swap_d swap_src vddd 0 sg13g2_buf_1
+Xbuf_pd pd_d 0 vddd 0 sg13g2_buf_1
 
 Xlv_rst vdda vddd 0 rst_d rst_a rstb tsense_lvlup
 Xlv_ref_pt vdda vddd 0 ref_d ref_pt_a ref_pt_b tsense_lvlup
-Xlv_ref_ct vdda vddd 0 ref_d ref_ct_a ref_ct_b tsense_lvlup
+Xlv_ref_ct vdda vddd 0 ref_ct_d ref_ct_a ref_ct_b tsense_lvlup
 Xlv_meas vdda vddd 0 meas_d meas_a meas_b tsense_lvlup
 Xlv_swap vdda vddd 0 swap_d swap swapb tsense_lvlup
-Xlv_pd vdda vddd 0 0 pd_a pd_b tsense_lvlup
+Xlv_pd vdda vddd 0 pd_d pd_a pd_b tsense_lvlup
 Xfe vdda 0 pd_a pd_b ipt ict icmp1 icmp2 tsense_fe
 Xmirror vdda 0 ipt ict snk_pt snk_ct snk_ref ref_pt_a ref_ct_a meas_a tsense_mirror
-Xcore vdda vddd 0 vpt vct vref rstb swap swapb icmp1 icmp2 out_pt out_ct tsense_core
+Xcore vdda vddd 0 vpt vct vref rstb swap swapb pd_b icmp1 icmp2 out_pt out_ct tsense_core
 Xloads 0 ipt ict icmp1 icmp2 vpt vct vref rstb ref_pt_a ref_ct_a meas_a swap swapb
-+ out_pt out_ct tsense_analog_loads
++ pd_a pd_b out_pt out_ct tsense_analog_loads
 
 Xload_pt cmp_pt out_pt vddd 0 sg13g2_buf_1
 Xload_ct cmp_ct out_ct vddd 0 sg13g2_buf_1
@@ -315,7 +317,7 @@ Vsnk_ref snk_ref 0 {{vdd - 0.2}}
 Vhold hold 0 {{vdd - 0.15}} ac 1
 
 * comparator in swap state 0, its input swept through V_REF
-Xcmp vdda vddd 0 vref vin 0 vdda icmp2 out tsense_cmp_dc
+Xcmp vdda vddd 0 vref vin 0 vdda vdda icmp2 out tsense_cmp_dc
 Xload buf out vddd 0 sg13g2_buf_1
 Vref vref 0 {{vdd - {vref_drop:g}}}
 Vin vin 0 {{vdd - {vref_drop:g}}} ac 1
