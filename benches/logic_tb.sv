@@ -31,8 +31,8 @@ module reading_checker #(
   localparam integer ReferenceCycles = 128;
   localparam integer MeasureCycles = 512;
   localparam integer Never = 1 << 30;
-  localparam integer KnownLow = 129;
-  localparam integer KnownHigh = 145;
+  localparam integer KnownLow = 122;
+  localparam integer KnownHigh = 146;
   localparam integer SumLow = -340;
   localparam integer SumHigh = 220;
 

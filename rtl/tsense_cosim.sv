@@ -23,9 +23,19 @@ module tsense_cosim (
     output logic [15:0] data
 );
 
+  // d_cosim passes an input on only when it changes, so an rst_n held low
+  // from time zero never gives the flops the falling edge that an
+  // asynchronous reset acts on. A 1 ps pulse at the start stands in for it.
+  logic power_on_reset = 1'b0;
+
+  initial begin
+    #0.001 power_on_reset = 1'b1;
+    #0.001 power_on_reset = 1'b0;
+  end
+
   tsense_ctrl controller (
       .clk,
-      .rst_n,
+      .rst_n(rst_n & ~power_on_reset),
       .start,
       .fine,
       .test,

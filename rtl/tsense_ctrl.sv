@@ -66,9 +66,14 @@ module tsense_ctrl (
   localparam logic [6:0] TestConversions = 7'd8;
   localparam logic [9:0] WakeCycles = 10'd256;
 
-  // Provisional window until the analog self-test runs are made.
-  localparam logic [9:0] KnownLow = 10'd129;
-  localparam logic [9:0] KnownHigh = 10'd145;
+  // Known-answer window on the sum of both swap states. The self-test bench
+  // gives 134 at tt, ss_cold and ff_hot (4 MHz), about 133 to 135 over 3 to
+  // 5 MHz, and the mismatch bench at ss_cold (30 samples, 0 and 70 C) a
+  // swap-mean sigma of at most 0.95 cycles, 1.9 on the sum. 122 to 146 holds
+  // 6 sigma beyond either clock end, and C_ref one unit large (-14 on the sum)
+  // or any other capacitor one unit out lands outside.
+  localparam logic [9:0] KnownLow = 10'd122;
+  localparam logic [9:0] KnownHigh = 10'd146;
 
   // D of -85 to +55 cycles: -40 to 85 C with room for the corners
   localparam logic signed [15:0] SumLow = -16'sd340;

@@ -56,7 +56,8 @@ def write_selftest(folder, edges=(64.6, 65.4, 65.2, 65.8), pt_sum=134, ct_sum=13
     order = options.pop("order", meas.KNOWN_ORDER)
     items = known(edges, order) + ordinary()
     write_waveform(folder / "reading.txt", build_reading(items))
-    counts = [0, 0, 0, 0, -2, -2, -2, -2]
+    # the last count on the pins is the CTAT sum
+    counts = [0, 0, 0, 0, -2, -2, -2, ct_sum]
     write_selftest_pins(folder / "pins.txt", counts, pt_sum, ct_sum, **options)
     (folder / "run.log").write_text(f"ngspice banner\nfclk_run = {FCLK:g}\n")
 
@@ -95,8 +96,8 @@ def test_post_prints_the_figures(tmp_path):
     write_selftest(tmp_path, edges=(70.1, 71.9, 60.2, 59.8), pt_sum=146, ct_sum=124)
     code, figures, text = post(tmp_path)
     assert code == 0, text
-    assert figures == {"pass": 1, "ka_pt_cycles": 73.0, "ka_ct_cycles": 62.0,
-                       "d_counts": -2.0}
+    assert figures == {"pass": 1, "ka_pt_cycles": 73.0, "ka_ct_cycles": 62.0}
+    assert "ordinary part: D -2 cycles" in text
 
 
 def test_failed_checks_read_from_the_data_pins(tmp_path):
@@ -212,3 +213,11 @@ def test_window_count(tmp_path):
     write_selftest_pins(tmp_path / "pins.txt", [0] * 4 + [-2] * 4, 134, 134)
     with pytest.raises(meas.MeasurementError, match="7 measure windows"):
         evaluate(tmp_path)
+
+
+@pytest.mark.parametrize("d", [5.25, -3.5])
+def test_ordinary_part_from_the_waveforms(tmp_path, d):
+    items = known((64.6, 65.4, 65.2, 65.8)) + ordinary(d)
+    write_waveform(tmp_path / "reading.txt", build_reading(items))
+    write_selftest_pins(tmp_path / "pins.txt", [0] * 4 + [round(d)] * 3 + [134], 134, 134)
+    assert evaluate(tmp_path).d == pytest.approx(d, abs=1e-6)

@@ -71,11 +71,11 @@ def run_selftest():
     print(f"# swap means in the waveforms: pt {result.wave_pt:.2f}, ct {result.wave_ct:.2f}")
     print(f"# pins: pt sum {pins.pt_sum}, ct sum {pins.ct_sum}, "
           f"failed checks: {', '.join(pins.flags) or 'none'}")
-    print(f"# ordinary part: counts {list(pins.counts[4:])}")
+    print(f"# ordinary part: D {format_value(result.d)} cycles in the waveforms, "
+          f"counts {list(pins.counts[4:7])} on the pins")
     print(f"pass = {pins.passed}")
     print(f"ka_pt_cycles = {pins.pt_sum / 2:g}")
     print(f"ka_ct_cycles = {pins.ct_sum / 2:g}")
-    print(f"d_counts = {format_value(result.d)}")
 
 
 def main(argv):

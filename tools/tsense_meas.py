@@ -502,8 +502,19 @@ def evaluate_selftest(waves, pins, fclk, vdig):
             raise MeasurementError(f"{name} known answer {pin_sum / 2:g} cycles on the pins, "
                                    f"{wave:.2f} in the waveforms")
 
-    ordinary = sum(pins.counts[len(KNOWN_ORDER):])
-    return SelfTest(pins, tuple(edges), wave_pt, wave_ct, ordinary / len(KNOWN_ORDER))
+    # The last count on the pins is the CTAT sum, so the ordinary part's D
+    # comes from the waveforms; it is nan when a conversion lacks an edge.
+    ordinary = []
+    for start, stop in windows[len(KNOWN_ORDER):]:
+        swap = int(np.interp(start, time, waves["swap"]) >= threshold)
+        direction = -1 if swap else 1
+        times = []
+        for sink in ("pt", "ct"):
+            found = [edge for edge in edges_in(find_edges(time, waves[f"out_{sink}"], threshold),
+                                               start, stop) if edge[1] == direction]
+            times.append(found[0][0] if found else math.nan)
+        ordinary.append(conversion_d(times[0], times[1], fclk))
+    return SelfTest(pins, tuple(edges), wave_pt, wave_ct, float(np.mean(ordinary)))
 
 
 # master curve
