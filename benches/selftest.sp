@@ -1,9 +1,11 @@
 tsense whole circuit: one self-test reading at the corner's temperature
 
 .param fclk=4e6
-.param run_cycles=2900
+.param run_cycles=5300
 .include $ROOT/benches/whole.inc
-* test follows the logic rail up and is high when start is sampled
+* test follows the logic rail up and is high when start is sampled. The run
+* is long enough for every conversion to time out, so a failing part still
+* reaches done.
 Vtest test_src 0 pwl(0 0 10u {vdig})
 Rtest test_src test 1k
 Vpd pd 0 0

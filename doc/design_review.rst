@@ -371,28 +371,37 @@ they name another bench.
        MU2; a start just after pd falls runs its reference phase on an
        unsettled front end; a reading that pd interrupts never raises done.
      - breaks the standby row and gives a wrong valid reading
-     - MU1's gate on pd and start held low by a small NMOS, with the gate
-       lines to VDDA and the base, col1 and kc to VSS. The controller keeps
-       busy high for 256 cycles after pd falls and starts a waiting reading
-       only then; an interrupted reading ends with done, valid low and err.
-     - standby_current row at every corner, 0 and 70 C (README). Logic bench
-       cases for pd in each phase, start during the wake-up and in the cycle
-       pd falls. The wake-up from pd's fall is not met yet
-       (doc/notes/fe-wake-convergence.md, signoff/pending).
+     - MU1's gate on pd and start held low by a small NMOS, the gate lines
+       and kc at VDDA, the base and col1 at VSS through a short delay, and
+       Cst on pdb so that pd's fall kicks the start-up. The comparators' amp
+       and tail nodes are held at VDDA. The controller keeps busy high for
+       256 cycles after pd falls and starts a waiting reading only then; an
+       interrupted reading ends with done, valid low and err.
+     - standby_current row at every corner, 0 and 70 C, and function_wake
+       rows (a whole-circuit reading started as pd falls, every corner,
+       37 C), README. Logic bench cases for pd in each phase, start during
+       the wake-up and in the cycle pd falls. The wake-up time itself is in
+       signoff/pending (doc/notes/fe-wake-convergence.md).
    * - 23
      - Self-test known answer at 5 MHz: one conversion in one swap state
        carries the comparator offset (2.8 cycles sigma), so a window that
        passes good parts passes a capacitor one unit out.
      - self-test fails good parts or tests nothing
-     - Each known answer taken in both swap states and their sum checked.
-     - The controller's self-test reading in the logic bench: a sound model
-       passes, C_pt one unit out fails at a sum of 166 against the window of
-       129 to 145. The windows are provisional, and the row on transistors
-       waits for the mirror's per-sink reference gates (signoff/pending).
+     - Each known answer taken in both swap states and their sum checked,
+       against a window of 122 to 146 on the sum: the self-test bench's 134
+       at every corner, 6 sigma of the mismatch bench's swap-mean spread
+       (0.95 cycles at ss_cold) beyond either clock end.
+     - selftest and selftest_known_answer rows at every corner (whole
+       circuit), and a planted fault (the CTAT sink's reference gate on the
+       PTAT control) that only the self-test catches. In the logic bench a
+       sound model passes and C_pt one unit out fails at a sum of 166.
    * - 27
      - CI: rows at -30 and -15 C and the self-test add about 30 whole-circuit
        readings, about 1800 s on 8 cores.
      - CI past 30 min
-     - -15 C through the model; the new power-down row is a block bench, and
-       the wake-up runs outside CI until it converges.
+     - -15 C through the model; the power-down row is a block bench. A
+       reading that two benches make with the same deck (the supply sweep
+       at the corner's own rail, the clock sweep at 4 MHz and the model's
+       transistor readings, all equal to accuracy runs) is simulated once
+       and shared.
      - CI wall time in the README.

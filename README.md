@@ -33,31 +33,33 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
    |  | R_CT, base    |          | steering       |          | two comparators  |---> out_pt
    |  | driver,       |          +----------------+          | (swap switches,  |---> out_ct
    |  | start-up      |---- icmp1, icmp2 (I_pt + I_ct) ----->| inverter on VDDD)|      |
-   |  +---------------+                  ^ ref, meas         +------------------+      |
-   |                                     |                     ^ rstb, swap, swapb     |
+   |  +---------------+                  ^ ref_pt, ref_ct,   +------------------+      |
+   |        ^ pd, pdb                    | meas                ^ rstb, swap, pdb       |
    |                          +----------+---------------------+---+                   |
-   +--------------------------| 4 x tsense_lvlup (VDDD to VDDA)    |                   |
+   +--------------------------| 6 x tsense_lvlup (VDDD to VDDA)    |                   |
                               +----------------^-------------------+                   |
-                                               | rst, ref, meas, swap                  |
+                                               | rst, ref_pt, ref_ct, meas, swap;      |
+                                               | pd straight from its pin              |
                               +----------------+-------------------+  cmp_pt, cmp_ct   |
                    clk, start | tsense_ctrl (SystemVerilog, VDDD)  |<------------------+
                    rst_n ---->| reset 16, reference 128, measure   |
-                   fine ----->| until both edges or 512 cycles,    |---> busy, done, err, valid,
-                              | 4 or 64 conversions                |     count, data
+                   fine, test>| until both edges or 512 cycles,    |---> busy, done, err, valid,
+                   pd ------->| 4 or 64 conversions, self-test,    |     count, data
+                              | power-down and wake-up             |
                               +------------------------------------+
 ```
 
 | block | file | content |
 |---|---|---|
 | front end | xschem/tsense_fe.sch | npn13G2 pair (4 and 32 separate devices) at about 106 nA, rppd R_PT and R_B (525 kOhm each), R_CT (5.1 MOhm), NMOS sense stage and PMOS base driver, Miller compensation, start-up that couples pg and gdrv to the supply ramp and kicks them through one degenerated leg, and lets go once a detector unit on the base node conducts, cascoded PMOS output bank copying the pair at 1:2 (about 53 nA) |
-| mirror | xschem/tsense_mirror.sch | cascoded NMOS inputs with their own cascode bias, two strong-inversion sinks copying 0.82 of the inputs (which sets the V_REF drop), each with three cascodes that steer it to C_ref, to its own capacitor or to VDDA |
+| mirror | xschem/tsense_mirror.sch | cascoded NMOS inputs with their own cascode bias, two strong-inversion sinks copying 0.82 of the inputs (which sets the V_REF drop), each with three cascodes that steer it to C_ref, to its own capacitor or to VDDA; each sink's reference and idle cascodes follow its own reference control, so a self-test can put one sink alone on C_ref |
 | integrators | xschem/tsense_integ.sch | 16 cap_cmim units of 1 pF (C_ref 8, C_pt 4, C_ct 4) to VDDA, PMOS reset switches 2:1:1 |
 | comparator | xschem/tsense_cmp.sch | PMOS swap switches in an n-well on the comparator's own ramp input, a dummy well on vref, NMOS-input current-mirror amplifier with a cross-coupled load, output inverter on VDDD |
 | core | xschem/tsense_core.sch, layout/tsense_core.tcl | the integrator array and two comparators, drawn in Magic (layout/README.md) |
 | level shifter | xschem/tsense_lvlup.sch | VDDD to VDDA, cross-coupled hv PMOS, no static current |
 | analog top | spice/tsense_analog.spice | the blocks above wired, with estimated loads of the wires between blocks and of the comparators' n-wells |
 | top | spice/tsense.spice | analog top and the controller (d_cosim, Icarus) with kit buffers |
-| controller | rtl/tsense_ctrl.sv | sequencing, two-flop synchronisers, swap, signed count, the sum of 4 (fast) or 64 (fine) counts on data, valid and err |
+| controller | rtl/tsense_ctrl.sv | sequencing, two-flop synchronisers, swap, signed count, the sum of 4 (fast) or 64 (fine) counts on data, valid and err, the self-test reading and its checks, power-down and the 256-cycle wake-up |
 | model | rtl/tsense_model.sv | the controller RTL with the ramps and comparators as real numbers (slope-dependent delays, noise estimates) and a clock with white period jitter, for Icarus |
 | controller layout | flow/ | the controller through the stock OpenROAD flow (ORFS) at the slow and fast Liberty corners |
 
@@ -72,17 +74,14 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 | rst_n | input | VDDD | asynchronous reset of the controller, active low |
 | start | input | VDDD | a high level starts one reading; looked at only while idle |
 | fine | input | VDDD | mode, sampled at start: low gives 4 conversions (fast), high gives 64 (fine) |
+| test | input | VDDD | sampled at start and winning over fine: high runs a self-test reading (doc/datasheet.md, Self-test) |
+| pd | input | VDDD | high powers the analog blocks down at once and holds the controller idle; after it falls, busy stays high for a 256-cycle wake-up |
 | busy | output | VDDD | high while a reading runs |
 | done | output | VDDD | high once the reading has ended, until the next start |
 | err | output | VDDD | a conversion of the reading timed out (512 cycles) |
 | valid | output | VDDD | set at done when no conversion timed out |
 | count_0 ... count_9 | output | VDDD | signed count of the last conversion (two's complement, count_0 the LSB), loaded as each conversion ends |
-| data_0 ... data_15 | output | VDDD | signed sum of the reading's counts (two's complement, data_0 the LSB), loaded at done; D is data/4 in fast mode and data/64 in fine mode |
-
-The controller also has a power-down input pd and a self-test input test
-(doc/datasheet.md, Modes), and the front end powers down through its own
-level shifter, but the top cell holds both low until the mirror and the
-comparators carry their parts (signoff/pending).
+| data_0 ... data_15 | output | VDDD | signed sum of the reading's counts (two's complement, data_0 the LSB), loaded at done; D is data/4 in fast mode and data/64 in fine mode; after a self-test, its pass bit and checks |
 
 The whole-circuit decks read each reading from these pins as an integrator's
 deck would. The count pins are sampled 100 ns after each conversion ends, and

@@ -29,12 +29,14 @@ controller, so its offset cancels over a reading.
 | rst_n | input | VDDD | asynchronous reset of the controller, active low |
 | start | input | VDDD | a high level starts one reading; looked at only while idle |
 | fine | input | VDDD | mode, sampled at start: low for fast (4 conversions), high for fine (64) |
+| test | input | VDDD | sampled at start and winning over fine: high runs a self-test reading |
+| pd | input | VDDD | high powers the analog blocks down at once and holds the controller idle; acts without a clock |
 | busy | output | VDDD | high while a reading runs |
 | done | output | VDDD | high from the end of a reading until the next start |
 | err | output | VDDD | a conversion of the reading timed out (512 cycles) |
 | valid | output | VDDD | set at done when no conversion timed out |
 | count_0 ... count_9 | output | VDDD | signed count of the last conversion (two's complement, count_0 the LSB), loaded as each conversion ends |
-| data_0 ... data_15 | output | VDDD | signed sum of the reading's counts (two's complement, data_0 the LSB), loaded at done |
+| data_0 ... data_15 | output | VDDD | signed sum of the reading's counts (two's complement, data_0 the LSB), loaded at done; after a self-test, the result below |
 
 Each reading is started by raising start while busy is low. A start during a
 reading is ignored, and a start held high gives one reading. At done, data
@@ -54,19 +56,74 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 
 ## Modes
 
-| mode | fine | conversions | reading time at 4 MHz | reading | LSB of the mean D | noise, 3 sigma at 70 C |
-|---|---|---|---|---|---|---|
-| fast | 0 | 4 | about 290 us | D = data / 4 | 0.25 cycle, about 0.3 C | not given (quantisation dominates) |
-| fine | 1 | 64 | about 4.6 ms | D = data / 64 | 1/64 cycle, about 0.02 C | 0.265 C (model, estimate) |
+| mode | selected by | conversions | reading time at 4 MHz | reports |
+|---|---|---|---|---|
+| fast | fine low at start | 4 | about 290 us | D = data / 4, LSB 0.25 cycle (about 0.3 C); noise not given, quantisation dominates |
+| fine | fine high at start | 64 | about 4.6 ms | D = data / 64, LSB 1/64 cycle (about 0.02 C); noise 0.265 C, 3 sigma at 70 C (model, estimate) |
+| self-test | test high at start | 4 known answers, then 4 ordinary | about 490 us | pass and the failed checks on data, valid high (below) |
+| power-down | pd high, at any time | none | 64 us wake-up after pd falls | analog rail at most 10 nA; a reading that pd cuts ends with done, err high and valid low |
 
-Power-down and self-test are in the controller (rtl/tsense_ctrl.sv, inputs
-pd and test) and in the front end, but the top cell does not bring pd and
-test out yet: it holds both low. What is built and what is open:
+### Power-down
 
-| mode | controller | circuit | status |
-|---|---|---|---|
-| power-down | pd holds rst high and the steering low at once, ends a running reading with done, err high and valid low, and keeps busy high for a 256-cycle wake-up (64 us at 4 MHz) after pd falls; a start seen in the wake-up begins when it ends | front end off through its own level shifter (gate lines to VDDA, base, col1, start and kc to VSS) | standby current at most 6.47 nA on VDDA (transistors, standby bench of the CI run on f0a8e53); wake-up from pd not met yet |
-| self-test | test is sampled at start and wins over fine; four known-answer conversions (each sink alone on C_ref, both swap states) and a fast reading; valid set, data_0 pass, data_1 and data_2 the PTAT and CTAT known answers out of their window, data_3 the fast reading timed out, data_4 its sum outside -340 to 220, data_7 ... data_15 the PTAT known-answer sum and count the CTAT sum | the mirror still has one reference gate for both sinks | logic bench only; windows of 129 to 145 cycles (sum of both swap states) are provisional |
+While pd is high the front end, mirror and comparators draw no bias. The
+gate lines of the pair mirror and base driver sit at VDDA and the base and
+col1 at VSS, the comparators' second stage and tail are held at VDDA, and
+the controller holds rst high, so the integrators sit at VDDA too. pd
+reaches the analog blocks through its own buffer and level shifter, so it
+acts even when the clock is stopped. When pd falls the start-up kicks from
+pd's own edge, and the controller keeps busy high for 256 cycles (64 us at
+4 MHz) before the first reference phase. A start raised in the wake-up,
+even in the cycle that pd falls, is kept and begins when the wake-up ends,
+so an integrator can raise pd and start together and wait for done.
+
+| figure | value | source |
+|---|---|---|
+| VDDA current with pd high | at most 6.47 nA (ss_cold, 70 C) | standby bench, transistors |
+| reading started as pd falls, tt, 37 C | D within 0.003 cycles of an ordinary reading | accuracy bench, transistors |
+| energy of one fast reading, tt, 37 C | 0.710 nJ from VDDA and 0.037 nJ from VDDD | current bench, transistors |
+| energy of one fine reading | about 11.4 nJ from VDDA (16 fast readings' worth) | scaled from the fast reading |
+| mean VDDA current at one fast reading a second, pd high in between | about 5.6 nA (standby 5 nA, reading 0.47 nA, wake-up 0.11 nA) | computed from the rows above |
+
+The VDDD figure counts the kit buffers of the controls and the level
+shifters' input side. The controller itself runs in d_cosim in these
+benches, so its own switching is not in it.
+
+The time for I_pt to settle after pd falls is not signed off yet
+(signoff/pending, wake_up): the wake-up bench stops in the solver at
+ff_hot, 0 C, and reaches 1% of I_pt within 27 to 38 us at the five other
+corner points.
+
+### Self-test
+
+A self-test reading runs four known-answer conversions and then an ordinary
+fast reading. In a known-answer conversion the controller closes one sink's
+reference switch alone, so that sink discharges C_ref by itself and its own
+ramp crosses V_REF 128 C_pt / C_ref = 64 cycles after the measure phase
+opens, plus the comparator delay and the synchroniser, whatever the
+temperature, clock and process. Each sink is taken in both swap states
+(PTAT swap 0 and 1, then CTAT swap 0 and 1) and the two answers are added,
+so the comparator offset cancels. A known answer is the measure-phase cycle
+in which the controller sees its sink's edge.
+
+Each sum must lie within 122 to 146. The self-test bench gives 134 for both
+sinks at tt, ss_cold and ff_hot, and the mismatch bench (30 samples at
+ss_cold, 0 and 70 C) a swap-mean standard deviation of at most 0.95 cycles,
+so the window holds 6 sigma beyond the 133 to 135 that 3 to 5 MHz give. A
+capacitor one unit out moves a sum by 14 or more and falls outside. The
+ordinary reading must end without a time-out and give a sum of its four
+counts within -340 to 220, which -40 to 85 C can produce.
+
+| pin at done | meaning after a self-test |
+|---|---|
+| valid | high |
+| data_0 | pass: every check below clear |
+| data_1 | PTAT known-answer sum outside 122 to 146 or an edge missing |
+| data_2 | CTAT known-answer sum outside 122 to 146 or an edge missing |
+| data_3 | the ordinary reading timed out |
+| data_4 | the ordinary reading's sum outside -340 to 220 |
+| data_5, data_6 | 0 |
+| data_7 ... data_15 | PTAT known-answer sum, unsigned, saturating at 511 |
+| count_0 ... count_9 | CTAT known-answer sum, unsigned, saturating at 1023 |
 
 A conversion is a 16-cycle reset, a 128-cycle reference phase and a measure
 phase that ends once both comparators have fired, about 290 cycles in all at

@@ -123,3 +123,26 @@ the changes by at most 0.009 C (fine-mode noise, a stretch row, 0.240 to
 0.249 C); the reading error at tt went from 0.168 to 0.171 C, the clock
 shift from 0.043 to 0.046 C and the supply shift from 0.405 to 0.406 C. The
 README table holds the figures.
+
+## Readings shared between benches
+
+Several benches ask for the very same whole-circuit reading: the supply
+sweep at the corner's own rail, the clock sweep at 4 MHz and the model
+bench's three transistor readings at tt are each equal to a reading of the
+accuracy bench at the same corner and temperature. Eleven of the readings a
+sign-off run made were such repeats, about 1,700 core-seconds.
+
+tools/whole.py now keys each prepared run by everything it reads: the deck
+without its title and its own folder, the content of the files it includes
+(without comments, and without a header's .temp, which the deck sets again
+after it), the project copies and the controller it links. The first bench
+to reach a key simulates it and stores the outputs under build/readings; a
+bench that asks while it runs waits on the key's lock and then takes the
+stored outputs, with a note of where they came from (shared_from.txt). A
+failed run is not stored, so every bench that needs it runs it again and
+fails on its own. The supply sweep leaves the corner's own rail to the
+header, so that its deck equals the accuracy bench's.
+
+The self-test reading, the reading started as pd falls and the self-test
+fault add whole-circuit runs of their own; the wall time of the first
+clean-clone run with them is in the README.
