@@ -950,7 +950,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {weak pull-up, a few nA} 2200 1110 0 0 0.2 0.2 {}
+T {weak pull-up, a few nA. Its 30 um2 gate
+sits on pdd, away from pd's fast edge} 2200 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1240 0 0 {name=MU2
 l=100u
 w=0.3u
@@ -984,7 +985,7 @@ N 2130 1120 2130 1000 {lab=VDDA}
 N 2120 1240 2130 1240 {lab=VDDA}
 N 2130 1240 2130 1120 {lab=VDDA}
 N 2080 1120 2020 1120 {lab=pd}
-C {lab_pin.sym} 2020 1120 0 0 {name=l40 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 1120 0 0 {name=l40 sig_type=std_logic lab=pdd}
 N 2080 1240 2050 1240 {lab=VSS}
 N 2050 1240 2050 1480 {lab=VSS}
 N 2120 1150 2120 1210 {lab=pullup}
@@ -1209,7 +1210,7 @@ N 1030 1970 1030 2050 {lab=VSS}
 
 C {ipin.sym} 300 2340 0 0 {name=p7 lab=pdb}
 C {ipin.sym} 800 2480 0 0 {name=p8 lab=pd}
-T {power-down: both gate lines and kc to VDDA, the base, col1 and start to VSS} 300 2080 0 0 0.3 0.3 {}
+T {power-down: both gate lines and kc to VDDA, col1 and start to VSS} 300 2080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2250 0 0 {name=MPDpg
 l=1u
 w=0.5u
@@ -1238,21 +1239,9 @@ C {lab_pin.sym} 640 2250 0 1 {name=lMPDgdrv_w sig_type=std_logic lab=VDDA}
 N 580 2250 580 2340 {lab=pdb}
 N 300 2340 580 2340 {lab=pdb}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 2250 0 0 {name=MNDbase
-l=1u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 920 2220 920 2190 {lab=base}
-N 920 2190 705 2190 {lab=base}
-N 705 2190 705 240 {lab=base}
-C {lab_pin.sym} 920 2280 0 1 {name=lMNDbase_b sig_type=std_logic lab=VSS}
-N 920 2250 940 2250 {lab=VSS}
-C {lab_pin.sym} 940 2250 0 1 {name=lMNDbase_w sig_type=std_logic lab=VSS}
-N 880 2250 880 2340 {lab=pdd}
+T {no switch on the base: RCT returns
+it to VSS, and a clamp held every
+npn13G2 at exactly zero bias} 760 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2250 0 0 {name=MNDcol1
 l=1u
 w=0.5u
@@ -1290,14 +1279,13 @@ leakage a few tens of mV above VSS,
 so Q1 never sits at zero bias, where
 the kit's npn13G2 stalls the solver} 1600 2540 0 0 0.2 0.2 {}
 
-N 880 2340 1000 2340 {lab=pdd}
 N 1000 2340 1080 2340 {lab=pdd}
 N 1080 2340 1180 2340 {lab=pdd}
-C {lab_wire.sym} 960 2340 0 0 {name=l43 sig_type=std_logic lab=pdd}
+C {lab_wire.sym} 1040 2340 0 0 {name=l43 sig_type=std_logic lab=pdd}
 C {sg13g2_pr/cap_cmim.sym} 1000 2410 0 0 {name=Cpdd
 model=cap_cmim
-w=10u
-l=10u
+w=5u
+l=5u
 m=1
 spiceprefix=X
 }
@@ -1315,9 +1303,9 @@ m=1
 }
 N 1180 2340 1180 2380 {lab=pdd}
 N 1180 2440 1180 2480 {lab=pd}
-T {1 MOhm into 0.15 pF: the base and col1
-clamps switch about 150 ns after the
-gate lines, on and off} 560 2620 0 0 0.2 0.2 {}
+T {1 MOhm into 40 fF and MU1's gate, about
+0.15 pF: the col1 clamp and MU1 switch
+about 150 ns after the gate lines} 560 2620 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2250 0 0 {name=MNDstart
 l=1u
