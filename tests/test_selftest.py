@@ -147,13 +147,32 @@ def test_known_answer_with_both_switches_fails(tmp_path):
         evaluate(tmp_path)
 
 
-def test_missing_edge_fails(tmp_path):
+def missing_edge(tmp_path, conversion, sink, flags, passed):
     items = known((64.6, 65.4, 65.2, 65.8)) + ordinary()
-    items[1]["pt"] = None
+    items[conversion][sink] = None
     write_waveform(tmp_path / "reading.txt", build_reading(items))
-    write_selftest_pins(tmp_path / "pins.txt", [0] * 4 + [-2] * 4, 134, 134)
-    with pytest.raises(meas.MeasurementError, match="conversion 2: 0 pt edges"):
+    # the sink that lost an edge keeps the one answer it saw
+    pt_sum, ct_sum = (67, 134) if sink == "pt" else (134, 67)
+    write_selftest_pins(tmp_path / "pins.txt", [0] * 4 + [-2] * 3 + [ct_sum], pt_sum, ct_sum,
+                        flags=flags, passed=passed)
+    (tmp_path / "run.log").write_text(f"ngspice banner\nfclk_run = {FCLK:g}\n")
+
+
+def test_missing_edge_that_the_pins_pass_fails(tmp_path):
+    missing_edge(tmp_path, 1, "pt", flags=0, passed=1)
+    with pytest.raises(meas.MeasurementError, match="pt known-answer edge missing"):
         evaluate(tmp_path)
+
+
+@pytest.mark.parametrize("conversion, sink, flags", [(1, "pt", 0b0001), (3, "ct", 0b0010)])
+def test_missing_edge_that_the_pins_flag_reads_as_a_fail(tmp_path, conversion, sink, flags):
+    missing_edge(tmp_path, conversion, sink, flags=flags, passed=0)
+    code, figures, text = post(tmp_path)
+    assert code == 0, text
+    assert figures["pass"] == 0
+    assert f"ka_{sink}_cycles" not in figures
+    other = "ct" if sink == "pt" else "pt"
+    assert f"ka_{other}_cycles" in figures
 
 
 def test_valid_low_fails(tmp_path):

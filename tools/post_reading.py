@@ -74,8 +74,13 @@ def run_selftest():
     print(f"# ordinary part: D {format_value(result.d)} cycles in the waveforms, "
           f"counts {list(pins.counts[4:7])} on the pins")
     print(f"pass = {pins.passed}")
-    print(f"ka_pt_cycles = {pins.pt_sum / 2:g}")
-    print(f"ka_ct_cycles = {pins.ct_sum / 2:g}")
+    # a sink whose edge is missing has no known answer to report
+    for name, wave, pin_sum in (("pt", result.wave_pt, pins.pt_sum),
+                                ("ct", result.wave_ct, pins.ct_sum)):
+        if math.isnan(wave):
+            print(f"# {name}: a known-answer edge is missing, so no known answer")
+        else:
+            print(f"ka_{name}_cycles = {pin_sum / 2:g}")
 
 
 def main(argv):

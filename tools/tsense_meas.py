@@ -483,24 +483,34 @@ def evaluate_selftest(waves, pins, fclk, vdig):
                 raise MeasurementError(
                     f"conversion {index + 1}: reference {sorted(sinks)}, swap {swap}, "
                     f"expected [{sink!r}], swap {swap_expected}")
-            found = edges_in(find_edges(time, waves[f"out_{sink}"], threshold), start, stop)
+            # the controller takes the first edge in the swap state's direction
             direction = -1 if swap else 1
-            if len(found) != 1 or found[0][1] != direction:
-                raise MeasurementError(f"conversion {index + 1}: {len(found)} {sink} "
-                                       "edges or one in the wrong direction")
-            edges.append((found[0][0] - start) * fclk)
+            found = [edge for edge in edges_in(find_edges(time, waves[f"out_{sink}"],
+                                                          threshold), start, stop)
+                     if edge[1] == direction]
+            edges.append((found[0][0] - start) * fclk if found else math.nan)
         elif sinks != {"pt", "ct"}:
             raise MeasurementError(f"conversion {index + 1}: reference {sorted(sinks)}, "
                                    "expected both sinks")
 
-    wave_pt = (edges[0] + edges[1]) / 2
-    wave_ct = (edges[2] + edges[3]) / 2
+    # A sink without both edges must be flagged on the pins; one with both
+    # must show a pin sum ANSWER_LAG behind them.
+    means = {}
     low, high = ANSWER_LAG
-    for name, wave, pin_sum in (("pt", wave_pt, pins.pt_sum), ("ct", wave_ct, pins.ct_sum)):
-        lag = pin_sum / 2 - wave
+    for name, pair, pin_sum, flag in (("pt", edges[0:2], pins.pt_sum, pins.bits[1]),
+                                      ("ct", edges[2:4], pins.ct_sum, pins.bits[2])):
+        if any(math.isnan(edge) for edge in pair):
+            if not flag:
+                raise MeasurementError(f"{name} known-answer edge missing, but the pins "
+                                       "do not flag it")
+            means[name] = math.nan
+            continue
+        means[name] = (pair[0] + pair[1]) / 2
+        lag = pin_sum / 2 - means[name]
         if not low <= lag <= high:
             raise MeasurementError(f"{name} known answer {pin_sum / 2:g} cycles on the pins, "
-                                   f"{wave:.2f} in the waveforms")
+                                   f"{means[name]:.2f} in the waveforms")
+    wave_pt, wave_ct = means["pt"], means["ct"]
 
     # The last count on the pins is the CTAT sum, so the ordinary part's D
     # comes from the waveforms; it is nan when a conversion lacks an edge.

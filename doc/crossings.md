@@ -179,29 +179,31 @@ each channel's delay with its slope and survives both the swap and the trim
 (doc/notes/cmp-delay-mismatch.md). The pooled sigma is within the plan's
 0.35 C, so no group was resized.
 
-## Standby current at the crossings
+## Standby current and wake-up at the crossings
 
 The standby bench (benches/standby.sp, the analog blocks with pd raised at
-5 us) was run once at the crossings on the tree of commit a81114c:
-`signoff sim benches/crossings.toml standby --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --at temp=0,70`
-(schematic front end, mirror and level shifters, extracted core).
+5 us) and the wake-up bench (benches/wake.sp, the front end with the mirror
+and core, pd high from 5 to 60 us) were run once at the crossings on the
+tree of commit f14afda with the wake_up row added (the front end after its third wake-up change,
+schematic front end, mirror and level shifters, extracted core):
+`signoff sim benches/crossings.toml standby wake --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs --at temp=0,70`
 
-| crossing | 0 C | 70 C |
-|---|---|---|
-| ss_cold_typ | 5.00 nA | 6.26 nA |
-| ff_hot_low | stops at 5.02 us | stops at 5.02 us |
-| ss_bcs | 4.82 nA | 6.04 nA |
-| ff_wcs | stops at 5.04 us | 6.44 nA |
+| crossing | standby, 0 C | standby, 70 C | wake-up, 0 C | wake-up, 70 C |
+|---|---|---|---|---|
+| ss_cold_typ | 4.56 nA | 5.65 nA | 34.5 us | 28.3 us |
+| ff_hot_low | 4.30 nA | 5.49 nA | 28.1 us | 21.6 us |
+| ss_bcs | 4.38 nA | 5.43 nA | 33.4 us | 28.7 us |
+| ff_wcs | 4.69 nA | 5.97 nA | 27.2 us | 33.7 us |
 
-Where it runs, the VDDA current is within 10 nA. At three points the run
-stops with "timestep too small" in Q1a as pd rises, the same failure as the
-wake-up bench at pd's edges (doc/notes/fe-wake-convergence.md), so the
-standby current is not shown at ff_hot_low or at ff_wcs, 0 C. This stands in
-signoff/pending.
+Every point is within the rows' 10 nA and 50 us, and within the plan's
+40 us for the wake-up. The I_pt peak after pd falls is at most 2.9 times
+its final value (ss_cold_typ, 0 C). Before that change the standby bench
+stopped in the solver as pd rose at three of these points
+(doc/notes/fe-wake-convergence.md).
 
 ## What the misses mean
 
-No block misses a row at the crossings, except that the standby bench does not converge at three of its eight crossing points (above). The thinnest figures are the
+No block misses a row at the crossings. The thinnest figures are the
 output cascode MPO1_cas at ss_bcs, 70 C (20.4 mV of margin, where the
 fast resistors raise the output currents) and col1's minimum at ff_wcs,
 0 C, where the kick lets go just before the ramp ends.

@@ -12,8 +12,10 @@ Rpdd, with Cpdd and MU1's own gate as the capacitor, so they switch about
 col1 rests on MNDclamp, a diode below MNDcol1.
 
 The wake-up bench (benches/wake.sp) raises pd at 5 us and drops it at 60 us,
-and times I_pt back to within 1% of its final value from pd's fall. It runs
-from benches/crossings.toml, outside CI.
+and times I_pt back to within 1% of its final value from pd's fall. It is
+the wake_up row's bench, and the README holds its CI figures. The runs below
+were made while the bench was still outside CI, on the front end of this
+note with the mirror and comparators of that time.
 
 ## Results
 
