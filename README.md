@@ -183,7 +183,7 @@ make flow        # the controller through the stock OpenROAD flow into build/flo
 python3 tools/area_estimate.py NETLIST...  # area estimate of undrawn blocks from their netlists
 signoff sim signoff/tsense.toml front_x --corner ss_cold --samples 30  # spread of x at 0, 37 and 70 C
 signoff sim signoff/tsense.toml vref --corner tt --at fclk=3e6  # V_REF's drop after the reference phase
-signoff sim benches/crossings.toml wake --corner tt --at temp=0  # I_pt back to 1% after pd falls
+signoff sim signoff/tsense.toml wake --corner tt --at temp=0  # I_pt back to 1% after pd falls
 ```
 
 `make reading` prints `d_counts` (D in cycles), `temp_c` (the master curve's
@@ -211,10 +211,12 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. While rows or
 parts are open the last line is `SIGNOFF OPEN`, and signoff/pending says what
 is open and why. The locked rows are in signoff/tsense.limits.toml, and
 signoff/tsense.toml adds the benches, the project's own rows from the design
-review (doc/design_review.rst) and three planted faults: the front end's zero
+review (doc/design_review.rst) and four planted faults: the front end's zero
 resistor drawn short (caught by loop_stability), the PTAT pair drawn at a
-twenty-fifth of its area (caught by the model's mismatch spread) and the
-controller taking the sign from the later edge (caught by the logic bench).
+twenty-fifth of its area (caught by the model's mismatch spread), the
+controller taking the sign from the later edge (caught by the logic bench)
+and the CTAT sink's reference gate driven from the PTAT sink's control,
+which leaves ordinary readings as they are (caught by the self-test).
 The drawn core
 has its own configuration, signoff/tsense_core.toml (kind analog: DRC, LVS,
 extraction, the comparator delay on the extracted core at the three corners,

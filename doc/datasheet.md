@@ -207,10 +207,10 @@ xschem/tsense_cmp.sch). The pictures are made by `make schematic-png`.
 |---|---|---|
 | core: integrator array and both comparators | 62636 um2 (287.4 x 218.0 um) | drawn, `signoff run signoff/tsense_core.toml` |
 | controller | 33356 um2 core, 1467 cells | stock OpenROAD flow (flow bench of the same CI run) |
-| front end, mirror and four level shifters | about 41700 um2 | estimate, `python3 tools/area_estimate.py` on their schematic netlists |
+| front end, mirror and six level shifters | about 45400 um2 | estimate, `python3 tools/area_estimate.py` on their schematic netlists (45181 um2 with one level shifter, 48 um2 each) |
 
 The estimate sums device footprints from the schematic netlists and adds
-half again for wiring, so the IP comes to about 0.12 mm2.
+half again for wiring, so the IP comes to about 0.14 mm2.
 
 ![The drawn core](plots/tsense_core.png)
 
