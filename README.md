@@ -101,33 +101,38 @@ the corners and temperatures that the row runs at.
 | figure | limit | result | source | bench |
 |---|---|---|---|---|
 | conversions valid of 4, whole circuit, 0 to 70 C, every corner | 4 | 4 | transistors | accuracy |
-| reading error after the 37 C trim, tt | 1.0 C | 0.132 C | transistors | accuracy |
-| reading error after the 37 C trim, every corner | 2.0 C | 0.553 C (ss_cold) | transistors | accuracy |
-| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.354 C (0.263 C at 70 C); before the power-down devices moved the draws, 0.386 C, and the whole circuit on those 30 draws, 0 C: 0.385 C | model fed by block runs; transistors outside CI (`make mismatch-crossing`) | mismatch |
-| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.056 C (0.059 C) | transistors | clock |
-| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.342 C | transistors | supply |
+| reading error after the 37 C trim, tt | 1.0 C | 0.125 C | transistors | accuracy |
+| reading error after the 37 C trim, every corner | 2.0 C | 0.536 C (ss_cold) | transistors | accuracy |
+| mismatch spread, sigma of the signed error, ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.328 C (0.230 C at 70 C); on the draws before the power-down devices, 0.386 C, and the whole circuit on those 30 draws, 0 C: 0.385 C | model fed by block runs; transistors outside CI (`make mismatch-crossing`) | mismatch |
+| reading shift, 3 to 5 MHz, tt, 70 C (0 C) | 0.5 C | 0.066 C (0.066 C) | transistors | clock |
+| reading shift, 1.35 to 1.65 V, every corner, 0 and 70 C | 0.5 C | 0.338 C | transistors | supply |
 | start-up to 1% of I_pt after a 10 us ramp | 50 us | 38.3 us at ss_cold, 70 C; 24.4 us at best | transistors | startup |
 | start-up leg residual once running | 0.1 nA | 0.0010 nA | transistors | startup |
 | I_pt peak and col1's lowest point during start-up | none (budget: 5 times final, Q1 out of saturation) | 2.07 times (ss_cold, 0 C), 262 mV (ff_hot, 70 C) | transistors | startup |
-| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.713 uA (at most 1.729 uA) | transistors | current |
-| analog rail current in power-down, every corner, 0 and 70 C | 10 nA | 6.47 nA (ss_cold, 70 C); at three of the eight crossing points the bench does not converge (doc/crossings.md) | transistors | standby |
+| analog rail current, tt, 37 C (0 and 70 C) | 2.5 uA | 1.715 uA (at most 1.730 uA) | transistors | current |
+| analog rail current in power-down, every corner, 0 and 70 C | 10 nA | 5.86 nA (ss_cold, 70 C); at most 5.97 nA at the crossings (doc/crossings.md) | transistors | standby |
+| I_pt within 1% of final after pd falls, every corner, 0 and 70 C | 50 us | 35.6 us (ss_cold, 0 C); I_pt peak at most 2.93 times final | transistors | wake |
+| self-test reading passes, every corner at its own temperature | pass | pass | transistors | selftest |
+| known answers, sum of both swap states halved, PTAT and CTAT, every corner | 61 to 73 cycles | 67 and 67 at every corner | transistors | selftest |
+| conversions valid of 4, reading started in the cycle pd falls, every corner, 37 C | 4 | 4 | transistors | accuracy |
+| error of that reading after the 37 C trim, tt (every corner) | 1.0 C (2.0 C) | 0.003 C (0.003 C) | transistors | accuracy |
 | phase margin of the base-node loop | 45 deg | 76.8 deg | transistors | loop |
 | model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.015 C | model and transistors | model |
-| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.265 C | model, noise estimate | model |
-| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.247 C | model | model |
+| fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.235 C | model, noise estimate | model |
+| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.204 C | model | model |
 | failed checks of the logic bench | 0 | 0 | controller RTL in the model, Icarus | logic |
 | controller outputs unknown after reset | 0 | 0 | controller RTL, Icarus | reset |
 | worst setup slack, routed controller, slow and fast corners, 5% derate | 0 ns | 39.5 ns | stock OpenROAD flow | flow |
-| worst hold slack, the same | 0 ns | 0.117 ns | stock OpenROAD flow | flow |
+| worst hold slack, the same | 0 ns | 0.112 ns | stock OpenROAD flow | flow |
 | routing violations of the controller | 0 | 0 | stock OpenROAD flow | flow |
-| comparator delay at 12.5 mV/us, V_REF 0.4 V below VDDA | 600 ns | 524.5 ns | transistors | cmp_ramp |
-| the same, V_REF 0.25 and 0.75 V below VDDA | 600 ns | 543.9 ns | transistors | cmp_ramp |
-| comparator delay difference, 13.9 less 11.1 mV/us (range ends) | 80 ns | -9.9 ns (14.0 ns) | transistors | cmp_ramp |
+| comparator delay at 12.5 mV/us, V_REF 0.4 V below VDDA | 600 ns | 536.9 ns | transistors | cmp_ramp |
+| the same, V_REF 0.25 and 0.75 V below VDDA | 600 ns | 556.4 ns | transistors | cmp_ramp |
+| comparator delay difference, 13.9 less 11.1 mV/us (range ends) | 80 ns | -11.3 ns (-12.6 ns) | transistors | cmp_ramp |
 | smallest V_DS - V_DSsat, ss_cold, comparators at VDDA - 0.55 V | 0 mV | 67.7 mV | transistors | margins |
 | the same, comparators at VDDA - 0.54 V, the largest V_REF drop measured (0.509 V) plus 30 mV | 0 mV | 75.4 mV | transistors | margins |
-| core area, drawn | | 62636 um2 (287.4 x 218.0 um) | layout | `signoff run signoff/tsense_core.toml` |
-| comparator delay, extracted core alone | 600 ns | 524.5 ns | transistors | tsense_core.toml, cmp_ramp |
-| controller area | | 33356 um2 core, 1467 cells (with pd, the wake-up and the self-test) | stock OpenROAD flow | flow |
+| core area, drawn | | 63738 um2 (289.8 x 220.0 um) | layout | `signoff run signoff/tsense_core.toml` |
+| comparator delay, extracted core alone | 600 ns | 536.9 ns | transistors | tsense_core.toml, cmp_ramp |
+| controller area | | 30965 um2 core, 1370 cells (with pd, the wake-up and the self-test) | stock OpenROAD flow | flow |
 
 The model (rtl/tsense_model.sv) takes its parameters from block runs that
 the model bench makes at the same corner: the front end, mirror and core of
@@ -227,18 +232,18 @@ only.
 
 CI (`.ci/run`) installs what it uses, builds the netlists, the layout and
 the controller from source and runs `make test`. On a clean clone with an
-empty HOME it exited 0 with `SIGNOFF PASS` for tsense (26 of 26 rows met and
-all three planted faults caught) and `SIGNOFF PASS` for tsense_core, in
-1997 s of wall time on 8 cores (commit f0a8e53; the table comes from that
-run, and the commit after it changes only docs and a schematic plot). The
-rows took 1420 s and the faults 526 s. That is past the 30 minutes that CI
-aims at, against 1402 s for the run before. The first seven minutes shared
-the machine with a flow run on two threads, and the flow itself now routes
-twice the cells, but how much of the rise each explains was not measured.
-signoff/pending lists the power-down and self-test parts that are not built
-or not met. The power-down devices and the pd level shifter moved the
-mismatch draws, so the mismatch row reads other samples (0.354 C at 0 C
-against 0.386 C).
+empty HOME it exited 0 with `SIGNOFF PASS` for tsense (33 of 33 rows met and
+all four planted faults caught) and `SIGNOFF PASS` for tsense_core, in
+2149 s of wall time on 8 cores (commit 27e5352; the table comes from that
+run, and the commits after it change only docs). The rows took 1414 s and
+the faults 685 s. That is past the 30 minutes that CI aims at: the rows
+take as long as before although they now hold the self-test, the reading
+started as pd falls and the wake-up, because eleven repeated readings are
+shared between benches, but the self-test fault adds three long
+whole-circuit runs to the faults, which share the cores four ways
+(doc/notes/ci-time.md). signoff/pending is empty. The new devices and
+level shifters moved the mismatch draws, so the mismatch row reads other
+samples (0.328 C at 0 C against 0.354 C before).
 A whole-circuit reading solves at reltol 1e-3 with the clock
 pin unloaded, and the model's block runs convert in both swap states after
 one operating point that starts from the corner's nodeset; what each change

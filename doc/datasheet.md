@@ -59,7 +59,7 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 | mode | selected by | conversions | reading time at 4 MHz | reports |
 |---|---|---|---|---|
 | fast | fine low at start | 4 | about 290 us | D = data / 4, LSB 0.25 cycle (about 0.3 C); noise not given, quantisation dominates |
-| fine | fine high at start | 64 | about 4.6 ms | D = data / 64, LSB 1/64 cycle (about 0.02 C); noise 0.265 C, 3 sigma at 70 C (model, estimate) |
+| fine | fine high at start | 64 | about 4.6 ms | D = data / 64, LSB 1/64 cycle (about 0.02 C); noise 0.235 C, 3 sigma at 70 C (model, estimate) |
 | self-test | test high at start | 4 known answers, then 4 ordinary | about 490 us | pass and the failed checks on data, valid high (below) |
 | power-down | pd high, at any time | none | 64 us wake-up after pd falls | analog rail at most 10 nA; a reading that pd cuts ends with done, err high and valid low |
 
@@ -78,9 +78,10 @@ so an integrator can raise pd and start together and wait for done.
 
 | figure | value | source |
 |---|---|---|
-| VDDA current with pd high | at most 6.47 nA (ss_cold, 70 C) | standby bench, transistors |
-| reading started as pd falls, tt, 37 C | D within 0.003 cycles of an ordinary reading | accuracy bench, transistors |
-| energy of one fast reading, tt, 37 C | 0.710 nJ from VDDA and 0.037 nJ from VDDD | current bench, transistors |
+| VDDA current with pd high | at most 5.86 nA (ss_cold, 70 C), 4.36 nA at least | standby bench, transistors |
+| I_pt within 1% of final after pd falls | 20.9 to 35.6 us, peak at most 2.93 times final | wake bench, transistors |
+| reading started as pd falls, 37 C | 4 of 4 valid, within 0.003 C of the trim reading at every corner | accuracy bench, transistors |
+| energy of one fast reading, tt, 37 C (0 C) | 0.710 nJ (0.742 nJ) from VDDA and 0.037 nJ (0.019 nJ) from VDDD | current bench, transistors |
 | energy of one fine reading | about 11.4 nJ from VDDA (16 fast readings' worth) | scaled from the fast reading |
 | mean VDDA current at one fast reading a second, pd high in between | about 5.6 nA (standby 5 nA, reading 0.47 nA, wake-up 0.11 nA) | computed from the rows above |
 
@@ -88,10 +89,9 @@ The VDDD figure counts the kit buffers of the controls and the level
 shifters' input side. The controller itself runs in d_cosim in these
 benches, so its own switching is not in it.
 
-The time for I_pt to settle after pd falls is not signed off yet
-(signoff/pending, wake_up): the wake-up bench stops in the solver at
-ff_hot, 0 C, and reaches 1% of I_pt within 27 to 38 us at the five other
-corner points.
+The figures above come from the CI run named under Electrical
+characteristics; the crossings of the ranges give at most 5.97 nA and
+34.5 us (doc/crossings.md).
 
 ### Self-test
 
@@ -107,8 +107,10 @@ in which the controller sees its sink's edge.
 
 Each sum must lie within 122 to 146. The self-test bench gives 134 for both
 sinks at tt, ss_cold and ff_hot, and the mismatch bench (30 samples at
-ss_cold, 0 and 70 C) a swap-mean standard deviation of at most 0.95 cycles,
-so the window holds 6 sigma beyond the 133 to 135 that 3 to 5 MHz give. A
+ss_cold, 0 and 70 C, model fed by block runs) a swap-mean standard deviation
+of at most 0.95 cycles on the tree before the comparators' holds and 0.90
+cycles in the CI run, so the window holds 6 sigma beyond the 133 to 135
+that 3 to 5 MHz give. The mismatch bench was not run at the other corners. A
 capacitor one unit out moves a sum by 14 or more and falls outside. The
 ordinary reading must end without a time-out and give a sum of its four
 counts within -340 to 220, which -40 to 85 C can produce.
@@ -154,7 +156,7 @@ reading with data = 80 has D = 20.0 and g(D) = 60.524 C, so the part reads
 
 ## Electrical characteristics
 
-All figures come from one `.ci/run` on a clean clone (commit f0a8e53), which runs
+All figures come from one `.ci/run` on a clean clone (commit 27e5352), which runs
 `signoff run signoff/tsense.toml`. The source column says whether a figure
 comes from transistors with the core extracted from its layout, from the
 schematic, or from the model. The table gives the worst value over the
@@ -163,17 +165,21 @@ bcs passives) and the temperatures each row runs at.
 
 | parameter | condition | limit | value | source | bench |
 |---|---|---|---|---|---|
-| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.132 C | transistors, extracted core | accuracy |
-| reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.553 C | transistors, extracted core | accuracy |
-| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.354 C | model fed by block runs | mismatch |
-| the same samples, whole circuit | ss_cold, 0 C, 30 samples | | 0.385 C | transistors, extracted core, outside CI | `make mismatch-crossing` |
-| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.056 C | transistors, extracted core | clock |
-| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.342 C | transistors, extracted core | supply |
-| analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.713 uA | transistors, extracted core | current |
+| reading error after the 37 C trim | tt, 0 to 70 C | 1.0 C | 0.125 C | transistors, extracted core | accuracy |
+| reading error after the 37 C trim | every corner, 0 to 70 C | 2.0 C | 0.536 C | transistors, extracted core | accuracy |
+| mismatch spread, sigma of the trimmed error | ss_cold, 0 and 70 C, 30 samples | 0.5 C | 0.328 C | model fed by block runs | mismatch |
+| the same row on the draws before the power-down devices, whole circuit | ss_cold, 0 C, 30 samples | | 0.385 C (model 0.386 C) | transistors, extracted core, outside CI | `make mismatch-crossing` |
+| reading shift over 3 to 5 MHz | tt, 70 C | 0.5 C | 0.066 C | transistors, extracted core | clock |
+| reading shift over 1.35 to 1.65 V | every corner, 0 and 70 C | 0.5 C | 0.338 C | transistors, extracted core | supply |
+| analog rail current, mean over a fast reading | tt, 37 C | 2.5 uA | 1.715 uA | transistors, extracted core | current |
+| analog rail current with pd high | every corner, 0 and 70 C | 10 nA | 5.86 nA | transistors, extracted core | standby |
+| I_pt within 1% of final after pd falls | every corner, 0 and 70 C | 50 us | 35.6 us | schematic front end, mirror, extracted core | wake |
+| self-test reading | every corner, its own temperature | pass | pass, known answers 67 and 67 cycles | transistors, extracted core | selftest |
+| reading started as pd falls, error after the trim | every corner, 37 C | 2.0 C (1.0 C at tt) | 0.003 C, 4 of 4 valid | transistors, extracted core | accuracy |
 | start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 38.3 us | schematic | startup |
 | model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.015 C | model and transistors | model |
-| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.265 C | model, noise estimate | model |
-| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.247 C | model | model |
+| fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.235 C | model, noise estimate | model |
+| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.204 C | model | model |
 
 The supply shift above is that of a part without mismatch. Five mismatch
 samples at ss_cold (doc/crossings.md, outside CI) shifted by 0.18 to 0.48 C
@@ -205,8 +211,8 @@ xschem/tsense_cmp.sch). The pictures are made by `make schematic-png`.
 
 | part | area | source |
 |---|---|---|
-| core: integrator array and both comparators | 62636 um2 (287.4 x 218.0 um) | drawn, `signoff run signoff/tsense_core.toml` |
-| controller | 33356 um2 core, 1467 cells | stock OpenROAD flow (flow bench of the same CI run) |
+| core: integrator array and both comparators | 63738 um2 (289.8 x 220.0 um) | drawn, `signoff run signoff/tsense_core.toml` |
+| controller | 30965 um2 core, 1370 cells | stock OpenROAD flow (flow bench of the same CI run) |
 | front end, mirror and six level shifters | about 45400 um2 | estimate, `python3 tools/area_estimate.py` on their schematic netlists (45181 um2 with one level shifter, 48 um2 each) |
 
 The estimate sums device footprints from the schematic netlists and adds

@@ -144,5 +144,9 @@ fails on its own. The supply sweep leaves the corner's own rail to the
 header, so that its deck equals the accuracy bench's.
 
 The self-test reading, the reading started as pd falls and the self-test
-fault add whole-circuit runs of their own; the wall time of the first
-clean-clone run with them is in the README.
+fault add whole-circuit runs of their own. The clean-clone run on commit
+27e5352 took 2149 s: rows 1414 s, about as long as before with the new rows
+in them, and faults 685 s against 526 s. The faults share the cores four
+ways, and the self-test fault's three readings run the known-answer
+conversions to their 512-cycle time-out, so they take about twice a good
+self-test. The 30-minute aim is missed by about six minutes.
