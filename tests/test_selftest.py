@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from test_tsense_meas import (FCLK, PERIOD, VDIG, bus_levels, build_reading, conversion,
-                              window_stop, write_waveform)
+from test_post_reading import post as post_reading
+from test_tsense_meas import (FCLK, VDIG, bus_levels, build_reading, conversion, window_stop,
+                              write_waveform)
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -69,15 +70,7 @@ def evaluate(folder):
 
 
 def post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDIG=str(VDIG))
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "post_reading.py"),
-                             "selftest"], cwd=ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = (part.strip() for part in line.split("="))
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout + result.stderr
+    return post_reading(folder, "selftest")
 
 
 def test_known_answers_from_waveforms_and_pins(tmp_path):

@@ -278,11 +278,16 @@ def bench_environment(tmp_path, bench, header_text):
 HEADER = "* tt{}\n.lib /kit/models.lib mos_tt\n.temp {}\n.param vdd=1.5\n"
 
 
-def test_same_reading_in_two_benches_runs_once(tmp_path, monkeypatch):
+def shared_setup(tmp_path, monkeypatch, script=COUNTING):
+    """The project, the ngspice run counter and the body deck."""
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     root = project(tmp_path, tmp_path / "kit")
-    runs = counting(tmp_path, monkeypatch)
-    body = root / "benches" / "whole.inc"
+    runs = counting(tmp_path, monkeypatch, script)
+    return root, runs, root / "benches" / "whole.inc"
+
+
+def test_same_reading_in_two_benches_runs_once(tmp_path, monkeypatch):
+    root, runs, body = shared_setup(tmp_path, monkeypatch)
     # the headers differ in their title and .temp, which the deck sets again
     first = whole.prepare(bench_environment(tmp_path, "accuracy", HEADER.format("", 37)),
                           0, body, root)
@@ -300,10 +305,7 @@ def test_same_reading_in_two_benches_runs_once(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("change", ["temp", "rail", "netlist", "body"])
 def test_a_different_reading_runs_again(tmp_path, monkeypatch, change):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    root = project(tmp_path, tmp_path / "kit")
-    runs = counting(tmp_path, monkeypatch)
-    body = root / "benches" / "whole.inc"
+    root, runs, body = shared_setup(tmp_path, monkeypatch)
     first = whole.prepare(bench_environment(tmp_path, "accuracy", HEADER.format("", 37)),
                           0, body, root)
     assert whole.simulate(first, 0)[1] == ""
@@ -326,10 +328,7 @@ def test_a_different_reading_runs_again(tmp_path, monkeypatch, change):
 
 
 def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    root = project(tmp_path, tmp_path / "kit")
-    runs = counting(tmp_path, monkeypatch, COUNTING + "exit 1\n")
-    body = root / "benches" / "whole.inc"
+    root, runs, body = shared_setup(tmp_path, monkeypatch, COUNTING + "exit 1\n")
     folders = [whole.prepare(bench_environment(tmp_path, bench, HEADER.format("", 37)),
                              0, body, root) for bench in ("accuracy", "supply")]
     for folder in folders:
@@ -338,10 +337,7 @@ def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
 
 
 def test_shared_runs_in_parallel_wait_for_the_first(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    root = project(tmp_path, tmp_path / "kit")
-    runs = counting(tmp_path, monkeypatch, "sleep 1\n" + COUNTING)
-    body = root / "benches" / "whole.inc"
+    root, runs, body = shared_setup(tmp_path, monkeypatch, "sleep 1\n" + COUNTING)
     folders = [whole.prepare(bench_environment(tmp_path, bench, HEADER.format("", 37)),
                              0, body, root) for bench in ("accuracy", "supply", "clock")]
     with ThreadPoolExecutor(max_workers=3) as pool:

@@ -41,14 +41,19 @@ def describe(label, reading):
               f"count {conversion.count}, {state}")
 
 
-def run_single(coefficients):
+def run_inputs():
+    """The run's folder, logic supply, clock and waveforms."""
     folder, vdig, text = environment()
     clocks = meas.parse_fclk_lines(text)
     if len(clocks) != 1:
         raise meas.MeasurementError(f"{len(clocks)} fclk_run lines, expected 1")
-    waves = meas.read_waveform(folder / "reading.txt")
+    return folder, vdig, clocks[0], meas.read_waveform(folder / "reading.txt")
+
+
+def run_single(coefficients):
+    folder, vdig, fclk, waves = run_inputs()
     pins = meas.read_pins(folder / "pins.txt", vdig)
-    reading = meas.evaluate_reading(waves, pins, clocks[0], vdig)
+    reading = meas.evaluate_reading(waves, pins, fclk, vdig)
 
     describe("reading", reading)
     print(f"# reading pins: data {reading.data}, valid {reading.valid_pin}")
@@ -58,13 +63,9 @@ def run_single(coefficients):
 
 
 def run_selftest():
-    folder, vdig, text = environment()
-    clocks = meas.parse_fclk_lines(text)
-    if len(clocks) != 1:
-        raise meas.MeasurementError(f"{len(clocks)} fclk_run lines, expected 1")
-    waves = meas.read_waveform(folder / "reading.txt")
+    folder, vdig, fclk, waves = run_inputs()
     pins = meas.read_selftest_pins(folder / "pins.txt", vdig)
-    result = meas.evaluate_selftest(waves, pins, clocks[0], vdig)
+    result = meas.evaluate_selftest(waves, pins, fclk, vdig)
 
     edges = ", ".join(f"{edge:.2f}" for edge in result.edges)
     print(f"# known-answer edges (pt s0, pt s1, ct s0, ct s1): {edges} cycles")

@@ -201,6 +201,9 @@ its final value (ss_cold_typ, 0 C). Before that change the standby bench
 stopped in the solver as pd rose at three of these points
 (doc/notes/fe-wake-convergence.md).
 
+The self-test reading and the reading started as pd falls were not run at
+the crossings.
+
 ## What the misses mean
 
 No block misses a row at the crossings. The thinnest figures are the
