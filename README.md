@@ -235,8 +235,10 @@ the controller from source and runs `make test`. On a clean clone with an
 empty HOME it exited 0 with `SIGNOFF PASS` for tsense (33 of 33 rows met and
 all four planted faults caught) and `SIGNOFF PASS` for tsense_core, in
 2149 s of wall time on 8 cores (commit 27e5352; the table comes from that
-run, and the commits after it change only docs). The rows took 1414 s and
-the faults 685 s. That is past the 30 minutes that CI aims at: the rows
+run). The rows took 1414 s and the faults 685 s. A second clean-clone run on
+commit 11977fd, after the core schematic was redrawn with wires (same
+netlist) and the measurement code was tidied, gave the same figures in
+2136 s (rows 1448 s, faults 628 s). That is past the 30 minutes that CI aims at: the rows
 take as long as before although they now hold the self-test, the reading
 started as pd falls and the wake-up, because eleven repeated readings are
 shared between benches, but the self-test fault adds three long

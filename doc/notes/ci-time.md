@@ -149,4 +149,5 @@ fault add whole-circuit runs of their own. The clean-clone run on commit
 in them, and faults 685 s against 526 s. The faults share the cores four
 ways, and the self-test fault's three readings run the known-answer
 conversions to their 512-cycle time-out, so they take about twice a good
-self-test. The 30-minute aim is missed by about six minutes.
+self-test. The 30-minute aim is missed by about six minutes; a second run on
+commit 11977fd took 2136 s.
