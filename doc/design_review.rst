@@ -389,8 +389,10 @@ they name another bench.
      - self-test fails good parts or tests nothing
      - Each known answer taken in both swap states and their sum checked,
        against a window of 122 to 146 on the sum: the self-test bench's 134
-       at every corner, 6 sigma of the mismatch bench's swap-mean spread
-       (0.95 cycles at ss_cold) beyond either clock end.
+       at every corner, 6 sigma of the mismatch bench's swap-mean spread of
+       one seed set (0.95 cycles at ss_cold) beyond either clock end. Pooled
+       over three seed sets the spread is 1.01 cycles, which the window does
+       not hold yet (signoff/pending).
      - selftest and selftest_known_answer rows at every corner (whole
        circuit), and a planted fault (the CTAT sink's reference gate on the
        PTAT control) that only the self-test catches. In the logic bench a

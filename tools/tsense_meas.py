@@ -190,18 +190,24 @@ def read_pin_samples(path):
     return samples
 
 
-def read_pins(path, vdig):
-    """Counts of each conversion, data and valid, decoded from pins.txt.
-
-    Every sample but the one at done is a conversion, numbered from 1, and
-    holds the count pins alone. A pin missing or undecided fails the file.
-    """
+def split_pin_samples(path, vdig):
+    """The conversions' samples of pins.txt, and the time and levels of the one at done."""
     if not vdig > 0:
         raise MeasurementError(f"logic supply {vdig} V")
     samples = read_pin_samples(path)
     if "done" not in samples:
         raise MeasurementError(f"{path}: no sample at done")
     done_time, done_levels = samples.pop("done")
+    return samples, done_time, done_levels
+
+
+def read_pins(path, vdig):
+    """Counts of each conversion, data and valid, decoded from pins.txt.
+
+    Every sample but the one at done is a conversion, numbered from 1, and
+    holds the count pins alone. A pin missing or undecided fails the file.
+    """
+    samples, done_time, done_levels = split_pin_samples(path, vdig)
     numbers = sorted(int(sample) if sample.isdigit() else -1 for sample in samples)
     if numbers != list(range(1, len(numbers) + 1)):
         raise MeasurementError(f"{path}: samples {sorted(samples)} are not 1 to N")
@@ -410,12 +416,7 @@ class SelfTest:
 def read_selftest_pins(path, vdig):
     """Pins of a self-test reading: the count pins at the end of each of its
     eight conversions, and valid, data and count at done."""
-    if not vdig > 0:
-        raise MeasurementError(f"logic supply {vdig} V")
-    samples = read_pin_samples(path)
-    if "done" not in samples:
-        raise MeasurementError(f"{path}: no sample at done")
-    done_time, done_levels = samples.pop("done")
+    samples, done_time, done_levels = split_pin_samples(path, vdig)
     if sorted(samples) != sorted(str(k) for k in range(1, TEST_CONVERSIONS + 1)):
         raise MeasurementError(f"{path}: samples {sorted(samples)} are not 1 to "
                                f"{TEST_CONVERSIONS}")

@@ -243,7 +243,7 @@ take as long as before although they now hold the self-test, the reading
 started as pd falls and the wake-up, because eleven repeated readings are
 shared between benches, but the self-test fault adds three long
 whole-circuit runs to the faults, which share the cores four ways
-(doc/notes/ci-time.md). signoff/pending is empty. The new devices and
+(doc/notes/ci-time.md). signoff/pending holds one item found after those runs: the self-test window does not hold 6 sigma of the pooled known-answer spread. The new devices and
 level shifters moved the mismatch draws, so the mismatch row reads other
 samples (0.328 C at 0 C against 0.354 C before).
 A whole-circuit reading solves at reltol 1e-3 with the clock

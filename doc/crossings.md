@@ -201,8 +201,10 @@ its final value (ss_cold_typ, 0 C). Before that change the standby bench
 stopped in the solver as pd rose at three of these points
 (doc/notes/fe-wake-convergence.md).
 
-The self-test reading and the reading started as pd falls were not run at
-the crossings.
+The self-test reading passes at the four crossings at their own temperature
+with both known answers at 67 cycles, on the tree of commit 3a04545
+(`signoff sim benches/crossings.toml selftest --corner ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs`).
+The reading started as pd falls was not run at the crossings.
 
 ## What the misses mean
 

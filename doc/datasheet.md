@@ -78,10 +78,10 @@ so an integrator can raise pd and start together and wait for done.
 
 | figure | value | source |
 |---|---|---|
-| VDDA current with pd high | at most 5.86 nA (ss_cold, 70 C), 4.36 nA at least | standby bench, transistors |
-| I_pt within 1% of final after pd falls | 20.9 to 35.6 us, peak at most 2.93 times final | wake bench, transistors |
-| reading started as pd falls, 37 C | 4 of 4 valid, within 0.003 C of the trim reading at every corner | accuracy bench, transistors |
-| energy of one fast reading, tt, 37 C (0 C) | 0.710 nJ (0.742 nJ) from VDDA and 0.037 nJ (0.019 nJ) from VDDD | current bench, transistors |
+| VDDA current with pd high | at most 5.86 nA (ss_cold, 70 C), 4.36 nA at least | standby bench, schematic front end, mirror and level shifters with the extracted core |
+| I_pt within 1% of final after pd falls | 20.9 to 35.6 us, peak at most 2.93 times final | wake bench, schematic front end and mirror with the extracted core |
+| reading started as pd falls, 37 C | 4 of 4 valid, within 0.003 C of the trim reading at every corner | accuracy bench, whole circuit, extracted core |
+| energy of one fast reading, tt, 37 C (0 C) | 0.710 nJ (0.742 nJ) from VDDA and 0.037 nJ (0.019 nJ) from VDDD | current bench, whole circuit, extracted core |
 | energy of one fine reading | about 11.4 nJ from VDDA (16 fast readings' worth) | scaled from the fast reading |
 | mean VDDA current at one fast reading a second, pd high in between | about 5.6 nA (standby 5 nA, reading 0.47 nA, wake-up 0.11 nA) | computed from the rows above |
 
@@ -106,11 +106,14 @@ so the comparator offset cancels. A known answer is the measure-phase cycle
 in which the controller sees its sink's edge.
 
 Each sum must lie within 122 to 146. The self-test bench gives 134 for both
-sinks at tt, ss_cold and ff_hot, and the mismatch bench (30 samples at
-ss_cold, 0 and 70 C, model fed by block runs) a swap-mean standard deviation
-of at most 0.95 cycles on the tree before the comparators' holds and 0.90
-cycles in the CI run, so the window holds 6 sigma beyond the 133 to 135
-that 3 to 5 MHz give. The mismatch bench was not run at the other corners. A
+sinks at tt, ss_cold and ff_hot and at the four crossings, and the mismatch
+bench (30 samples at ss_cold, 0 and 70 C, model fed by block runs) a
+swap-mean standard deviation of at most 0.95 cycles on the tree before the
+comparators' holds and 0.90 cycles in the CI run. Pooled over three seed
+sets (90 samples at ss_cold, 0 C) it is 1.01 cycles, with a tail towards
+long answers up to 71.7 cycles, so the window does not yet hold 6 sigma of
+the pooled spread (signoff/pending, selftest_window). The mismatch bench was
+not run at the other corners. A
 capacitor one unit out moves a sum by 14 or more and falls outside. The
 ordinary reading must end without a time-out and give a sum of its four
 counts within -340 to 220, which -40 to 85 C can produce.
