@@ -75,7 +75,7 @@ IEEE Transactions on Circuits and Systems I, 2014 (Sections II-A and II-C).
 | start | input | VDDD | a high level starts one reading; looked at only while idle |
 | fine | input | VDDD | mode, sampled at start: low gives 4 conversions (fast), high gives 64 (fine) |
 | test | input | VDDD | sampled at start and winning over fine: high runs a self-test reading (doc/datasheet.md, Self-test) |
-| pd | input | VDDD | high powers the analog blocks down at once and holds the controller idle; after it falls, busy stays high for a 256-cycle wake-up |
+| pd | input | VDDD | high powers the analog blocks down at once and holds the controller idle; acts on the analog blocks without a clock, and the controller sees it only at rising clock edges; after it falls, busy stays high for a 256-cycle wake-up |
 | busy | output | VDDD | high while a reading runs |
 | done | output | VDDD | high once the reading has ended, until the next start |
 | err | output | VDDD | a conversion of the reading timed out (512 cycles) |
@@ -114,12 +114,12 @@ the corners and temperatures that the row runs at.
 | I_pt within 1% of final after pd falls, every corner, 0 and 70 C | 50 us | 35.6 us (ss_cold, 0 C); I_pt peak at most 2.93 times final | transistors | wake |
 | self-test reading passes, every corner at its own temperature | pass | pass | transistors | selftest |
 | known answers, sum of both swap states halved, PTAT and CTAT, every corner | 61 to 73 cycles | 67 and 67 at every corner | transistors | selftest |
-| conversions valid of 4, reading started in the cycle pd falls, every corner, 37 C | 4 | 4 | transistors | accuracy |
+| conversions valid of 4, reading started in the cycle pd falls, with start held high, every corner, 37 C | 4 | 4 | transistors | accuracy |
 | error of that reading after the 37 C trim, tt (every corner) | 1.0 C (2.0 C) | 0.003 C (0.003 C) | transistors | accuracy |
 | phase margin of the base-node loop | 45 deg | 76.8 deg | transistors | loop |
 | model against transistors, untrimmed, tt, 0, 37 and 70 C | 0.3 C | 0.015 C | model and transistors | model |
 | fine-mode noise, 3 sigma, tt, 70 C, 5.2% clock jitter (stretch) | 0.3 C | 0.235 C | model, noise estimate | model |
-| fine-mode error after the trim, tt, 0 to 70 C (stretch) | 0.5 C | 0.204 C | model | model |
+| fine-mode error after the trim, tt, 0 to 70 C, 5.2% jitter (stretch) | 0.5 C | 0.204 C | model | model |
 | failed checks of the logic bench | 0 | 0 | controller RTL in the model, Icarus | logic |
 | controller outputs unknown after reset | 0 | 0 | controller RTL, Icarus | reset |
 | worst setup slack, routed controller, slow and fast corners, 5% derate | 0 ns | 39.5 ns | stock OpenROAD flow | flow |

@@ -30,7 +30,7 @@ controller, so its offset cancels over a reading.
 | start | input | VDDD | a high level starts one reading; looked at only while idle |
 | fine | input | VDDD | mode, sampled at start: low for fast (4 conversions), high for fine (64) |
 | test | input | VDDD | sampled at start and winning over fine: high runs a self-test reading |
-| pd | input | VDDD | high powers the analog blocks down at once and holds the controller idle; acts without a clock |
+| pd | input | VDDD | high powers the analog blocks down at once and holds the controller idle; acts on the analog blocks without a clock, and the controller sees it only at rising clock edges |
 | busy | output | VDDD | high while a reading runs |
 | done | output | VDDD | high from the end of a reading until the next start |
 | err | output | VDDD | a conversion of the reading timed out (512 cycles) |
@@ -52,16 +52,16 @@ fires ends its conversion after 512 cycles, raises err and leaves valid low.
 | clock frequency | 3 | 4 | 5 | MHz |
 | clock period jitter, white, standard deviation | | | 5.2 | % |
 | temperature | 0 | | 70 | C |
-| time from the start of a 10 us VDDA ramp to the first reading | 50 | | | us |
+| time from the later of the two rails' ramps to the first reading, counted from the start of that 10 us ramp | 50 | | | us |
 
 ## Modes
 
 | mode | selected by | conversions | reading time at 4 MHz | reports |
 |---|---|---|---|---|
 | fast | fine low at start | 4 | about 290 us | D = data / 4, LSB 0.25 cycle (about 0.3 C); noise not given, quantisation dominates |
-| fine | fine high at start | 64 | about 4.6 ms | D = data / 64, LSB 1/64 cycle (about 0.02 C); noise 0.235 C, 3 sigma at 70 C (model, estimate) |
+| fine | fine high at start | 64 | about 4.6 ms | D = data / 64, LSB 1/64 cycle (about 0.02 C) with the clock's period jitter. With a jitter-free clock the counts repeat, and a fine reading keeps the quantisation of one conversion. Noise 0.235 C, 3 sigma at 70 C (model, estimate) |
 | self-test | test high at start | 4 known answers, then 4 ordinary | about 490 us | pass and the failed checks on data, valid high (below) |
-| power-down | pd high, at any time | none | 64 us wake-up after pd falls | analog rail at most 10 nA; a reading that pd cuts ends with done, err high and valid low |
+| power-down | pd high over at least one rising clock edge | none | 64 us wake-up after pd falls | analog rail at most 10 nA; a reading that pd cuts ends with done, err high and valid low. A pd pulse that no rising clock edge sees, including one while the clock is stopped, powers the analog blocks down without the controller noticing. A reading that it cuts can then end valid and wrong, and no wake-up follows. |
 
 ### Power-down
 
@@ -72,15 +72,19 @@ the controller holds rst high, so the integrators sit at VDDA too. pd
 reaches the analog blocks through its own buffer and level shifter, so it
 acts even when the clock is stopped. When pd falls the start-up kicks from
 pd's own edge, and the controller keeps busy high for 256 cycles (64 us at
-4 MHz) before the first reference phase. A start raised in the wake-up,
-even in the cycle that pd falls, is kept and begins when the wake-up ends,
-so an integrator can raise pd and start together and wait for done.
+4 MHz) before the first reference phase. The controller sees pd fall at
+the third rising clock edge after the pin falls, and raises busy there. A
+start that is high at that edge, or raised later in the wake-up, is kept and
+begins when the wake-up ends. A start that falls before that edge is lost.
+done, valid and data keep the reading from before the power-down until the
+kept start begins, so hold start until busy is high, then wait for busy to
+fall.
 
 | figure | value | source |
 |---|---|---|
 | VDDA current with pd high | at most 5.86 nA (ss_cold, 70 C), 4.36 nA at least | standby bench, schematic front end, mirror and level shifters with the extracted core |
 | I_pt within 1% of final after pd falls | 20.9 to 35.6 us, peak at most 2.93 times final | wake bench, schematic front end and mirror with the extracted core |
-| reading started as pd falls, 37 C | 4 of 4 valid, within 0.003 C of the trim reading at every corner | accuracy bench, whole circuit, extracted core |
+| reading started as pd falls, with start held high, 37 C | 4 of 4 valid, within 0.003 C of the trim reading at every corner | accuracy bench, whole circuit, extracted core |
 | energy of one fast reading, tt, 37 C (0 C) | 0.710 nJ (0.742 nJ) from VDDA and 0.037 nJ (0.019 nJ) from VDDD | current bench, whole circuit, extracted core |
 | energy of one fine reading | about 11.4 nJ from VDDA (16 fast readings' worth) | scaled from the fast reading |
 | mean VDDA current at one fast reading a second, pd high in between | about 5.6 nA (standby 5 nA, reading 0.47 nA, wake-up 0.11 nA) | computed from the rows above |
@@ -147,7 +151,9 @@ by `make mastercurve`). Each part is trimmed once at one known temperature
 near 37 C:
 
 1. Hold the part at a known temperature T_trim close to 37 C and take a
-   reading. Fine mode gives the lowest noise for the trim.
+   reading. Fine mode gives the lowest noise for the trim when the clock
+   has period jitter. With a jitter-free clock it is no better than one
+   conversion.
 2. Compute D_trim from data (data/64 in fine mode) and store
    offset = T_trim - g(D_trim) in the SoC's non-volatile memory.
 3. For every later reading, report T = g(D) + offset.
@@ -178,11 +184,11 @@ bcs passives) and the temperatures each row runs at.
 | analog rail current with pd high | every corner, 0 and 70 C | 10 nA | 5.86 nA | transistors, extracted core | standby |
 | I_pt within 1% of final after pd falls | every corner, 0 and 70 C | 50 us | 35.6 us | schematic front end, mirror, extracted core | wake |
 | self-test reading | every corner, its own temperature | pass | pass, known answers 67 and 67 cycles | transistors, extracted core | selftest |
-| reading started as pd falls, error after the trim | every corner, 37 C | 2.0 C (1.0 C at tt) | 0.003 C, 4 of 4 valid | transistors, extracted core | accuracy |
+| reading started as pd falls, with start held high, error after the trim | every corner, 37 C | 2.0 C (1.0 C at tt) | 0.003 C, 4 of 4 valid | transistors, extracted core | accuracy |
 | start-up to 1% of I_pt after a 10 us rail ramp | every corner, 0 and 70 C | 50 us | 38.3 us | schematic | startup |
 | model against transistors, untrimmed | tt, 0, 37 and 70 C | 0.3 C | 0.015 C | model and transistors | model |
 | fine-mode noise, 3 sigma | tt, 70 C, 5.2% jitter | 0.3 C | 0.235 C | model, noise estimate | model |
-| fine-mode error after the trim | tt, 0 to 70 C | 0.5 C | 0.204 C | model | model |
+| fine-mode error after the trim | tt, 0 to 70 C, 5.2% jitter | 0.5 C | 0.204 C | model | model |
 
 The supply shift above is that of a part without mismatch. Five mismatch
 samples at ss_cold (doc/crossings.md, outside CI) shifted by 0.18 to 0.48 C
@@ -225,6 +231,9 @@ half again for wiring, so the IP comes to about 0.14 mm2.
 
 ## Integration notes
 
+- VDDD must be up whenever VDDA is. pd and the controls reach the analog
+  blocks through level shifters supplied from both rails, so with VDDD off
+  pd cannot power the analog blocks down.
 - Drive clk, start and fine from the VDDD domain. The comparator outputs are
   synchronised inside the controller, and the flow times the controller at a
   100 ns clock, which covers 5 MHz with 5.2% jitter.
