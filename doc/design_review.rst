@@ -407,3 +407,9 @@ they name another bench.
        transistor readings, all equal to accuracy runs) is simulated once
        and shared.
      - CI wall time in the README.
+   * - 30, 32
+     - The controller misses pd pulses between clock edges, and without
+       VDDD pd's shifter sits low.
+     - a wrong valid reading, or microamps in sleep
+     - Not fixed; the datasheet states both.
+     - The pulse in the controller RTL, outside CI.
